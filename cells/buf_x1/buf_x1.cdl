@@ -1,9 +1,8 @@
-* dustack buf_x1: FSCL buffer, Y = A
 .SUBCKT buf_x1 A A_N Y Y_N VDD VSS VBN VBP
 *.PININFO A:I A_N:I Y:O Y_N:O VDD:B VSS:B VBN:I VBP:I
 * OUTPUT SECTION
-XPS1 Y VBP VDD VDD sg13_hv_pmos w=2.3u l=1u
-XPS2 Y_N VBP VDD VDD sg13_hv_pmos w=2.3u l=1u
+XPS1 Y VBP VDD VDD sg13_hv_pmos w=2.25u l=1u
+XPS2 Y_N VBP VDD VDD sg13_hv_pmos w=2.25u l=1u
 XPL1 VSS VSS Y VDD sg13_hv_pmos w=0.5u l=0.6u
 XPL2 VSS VSS Y_N VDD sg13_hv_pmos w=0.5u l=0.6u
 * LOGIC TREE

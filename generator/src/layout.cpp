@@ -38,6 +38,7 @@ CellLayout draw_cell(const Problem& p, const Solution& s, const RowTemplate& row
     cell.width = static_cast<Coord>(s.width) * row.site_width;
     cell.height = row.height();
     for (std::size_t i = 0; i < p.ports.size(); ++i) cell.directions[p.nets[p.ports[i]]] = p.directions[i];
+    cell.ports.assign(p.nets.begin(), p.nets.begin() + p.port_count);
     const Coord W = cell.width, H = cell.height;
     const NodeSizes node = NodeSizes::derive(rules);
     auto add = [&](const char* layer, Rect r, const std::string& net = "") { cell.shapes.push_back({layer, r, net}); };
@@ -334,10 +335,8 @@ void write_lef(const CellLayout& cell, const RowTemplate& row, const std::string
     lef << "MACRO " << cell.name << "\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  FOREIGN " << cell.name << " 0 0 ;\n";
     lef << "  SIZE " << um(cell.width) << " BY " << um(cell.height) << " ;\n  SYMMETRY X Y ;\n  SITE " << row.site_name << " ;\n";
 
-    std::set<std::string> port_nets;
-    for (const auto& shape : cell.shapes)
-        if (shape.layer == "Metal1.pin") port_nets.insert(shape.net);
-    for (const auto& net : port_nets) {
+    std::set<std::string> port_nets(cell.ports.begin(), cell.ports.end());
+    for (const auto& net : cell.ports) {
         const bool power = net == "VDD", ground = net == "VSS", bias = net == "VBN" || net == "VBP";
         lef << "  PIN " << net << "\n";
         const auto direction = cell.directions.find(net);

@@ -18,6 +18,7 @@ struct CellLayout {
     std::vector<Shape> shapes;
     std::vector<Label> labels;
     std::map<std::string, std::string> directions;  // LEF direction of each signal port
+    std::vector<std::string> ports;                 // in the schematic's order
 };
 
 CellLayout draw_cell(const Problem& p, const Solution& s, const RowTemplate& row, const Rules& rules);

@@ -39,6 +39,7 @@ Problem build_problem(const Subckt& cell, const RowTemplate& row, const Rules& r
         if (!seen.insert(port).second) throw Error(cell.name + ": port " + port + " is listed twice");
         p.nets.push_back(port);
     }
+    p.port_count = static_cast<int>(p.nets.size());
     for (const auto& device : cell.devices)
         for (const auto* net : {&device.drain, &device.gate, &device.source})
             if (seen.insert(*net).second) p.nets.push_back(*net);

@@ -41,7 +41,8 @@ struct Problem {
     int box_columns = 1, box_tracks = 3; // a net's wires stay within its terminals' columns and tracks, widened by these
     int min_width = 0, max_width = 0;    // in sites
     bool fixed_width = false;
-    std::vector<std::string> nets;
+    std::vector<std::string> nets;       // the ports first, in the schematic's order
+    int port_count = 0;
     std::vector<int> ports;              // signal ports, each needs a pin node
     std::vector<std::string> directions; // INPUT where a port reaches gates only, else OUTPUT
     std::vector<Finger> fingers;

@@ -367,6 +367,8 @@ void RouteModel::build() {
                     }
                     z3::expr is_root = ctx_.bool_val(false);
                     if (layer == kMetal1 && root[k]) is_root = ctx_.bool_val(root[k]->first == c && root[k]->second == t);
+                    // The lines of a net are joined already: the VSS rail and the ring through the ring's own Activ
+                    if (layer == kMetal1 && lines_.count({c, t})) is_root = ctx_.bool_val(true);
                     if (layer == kMetal1 && gate_root[k] >= 0)
                         for (const auto& [gc, gt, chosen] : gate_choice_[gate_root[k]])
                             if (gc == c && gt == t) is_root = chosen;

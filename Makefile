@@ -1,0 +1,66 @@
+# dustack: FSCL cells for IHP SG13G2
+
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+PYTHON ?= .venv/bin/python
+BUILD := build
+GENERATOR := $(BUILD)/generator/dustack-gen
+TEMPLATE := template/dustack.toml
+
+ROW_CELLS := buf_x1 tap fill_2 fill_4
+FIXED_SITES_fill_2 := 2
+FIXED_SITES_fill_4 := 4
+RLIMIT := 200000000
+SEED := 1
+
+GDS := $(ROW_CELLS:%=$(BUILD)/gds/%.gds)
+BUILT_LEF := $(ROW_CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/dustack_site.lef
+
+.PHONY: all generator gds lef extract check test unit signoff clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: gds lef extract
+
+# GENERATOR
+generator: $(GENERATOR)
+
+$(GENERATOR): generator/CMakeLists.txt $(wildcard generator/src/*) $(wildcard generator/tests/*)
+	cmake -S generator -B $(BUILD)/generator -DCMAKE_BUILD_TYPE=Release -DDUSTACK_PYTHON=$(abspath $(PYTHON)) > $(BUILD)/generator.cmake.log
+	cmake --build $(BUILD)/generator -j 2 > $(BUILD)/generator.build.log
+
+# CELLS
+gds: $(GDS)
+
+$(BUILD)/gds/%.gds: cells/$$*/$$*.cdl $(TEMPLATE) $(GENERATOR)
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/solver
+	$(GENERATOR) --cell $* --cdl $< --template $(TEMPLATE) --kit $(KIT) \
+	    --gds $@ --lef $(BUILD)/lef/$*.lef --solver $(BUILD)/solver \
+	    --rlimit $(RLIMIT) --seed $(SEED) $(if $(FIXED_SITES_$*),--sites $(FIXED_SITES_$*))
+
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds
+	@test -f $@
+
+$(BUILD)/lef/dustack_site.lef: $(TEMPLATE) $(GENERATOR)
+	$(GENERATOR) --template $(TEMPLATE) --kit $(KIT) --site-lef $@
+
+# Committed LEF views are refreshed from the built ones
+lef: $(BUILT_LEF)
+	@mkdir -p lef
+	cp $(BUILT_LEF) lef/
+
+# EXTRACTION
+extract: gds
+	signoff extract signoff/dustack.toml
+
+# TESTS AND SIGN-OFF
+unit: $(GENERATOR)
+	cd $(BUILD)/generator && ctest --output-on-failure
+
+check: unit signoff
+
+signoff: all
+	signoff run signoff/dustack.toml
+
+clean:
+	rm -rf $(BUILD)

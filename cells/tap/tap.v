@@ -1,0 +1,3 @@
+// Well ties and bias decoupling.
+module tap ();
+endmodule

@@ -1,0 +1,9 @@
+VERSION 5.8 ;
+
+SITE dustack_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 8.4 ;
+END dustack_site
+
+END LIBRARY

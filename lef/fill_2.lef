@@ -1,0 +1,51 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO fill_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN fill_2 0 0 ;
+  SIZE 0.96 BY 8.4 ;
+  SYMMETRY X Y ;
+  SITE dustack_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.9 0.96 8.9 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.5 0.96 0.5 ;
+        RECT 0 3.675 0.96 3.885 ;
+    END
+  END VSS
+  PIN VBN
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 2.415 0.96 2.625 ;
+    END
+  END VBN
+  PIN VBP
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.515 0.96 4.725 ;
+    END
+  END VBP
+END fill_2
+
+END LIBRARY

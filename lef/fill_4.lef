@@ -1,0 +1,51 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO fill_4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN fill_4 0 0 ;
+  SIZE 1.92 BY 8.4 ;
+  SYMMETRY X Y ;
+  SITE dustack_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.9 1.92 8.9 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.5 1.92 0.5 ;
+        RECT 0 3.675 1.92 3.885 ;
+    END
+  END VSS
+  PIN VBN
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 2.415 1.92 2.625 ;
+    END
+  END VBN
+  PIN VBP
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.515 1.92 4.725 ;
+    END
+  END VBP
+END fill_4
+
+END LIBRARY
