@@ -16,16 +16,17 @@ SEED := 1
 GDS := $(ROW_CELLS:%=$(BUILD)/gds/%.gds)
 BUILT_LEF := $(ROW_CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/dustack_site.lef
 
-.PHONY: all generator gds lef extract check test unit signoff clean
+.PHONY: all setup generator gds lef extract check unit signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: gds lef extract
+all: gds $(BUILT_LEF) extract
 
 # GENERATOR
 generator: $(GENERATOR)
 
 $(GENERATOR): generator/CMakeLists.txt $(wildcard generator/src/*) $(wildcard generator/tests/*)
+	@mkdir -p $(BUILD)
 	cmake -S generator -B $(BUILD)/generator -DCMAKE_BUILD_TYPE=Release -DDUSTACK_PYTHON=$(abspath $(PYTHON)) > $(BUILD)/generator.cmake.log
 	cmake --build $(BUILD)/generator -j 2 > $(BUILD)/generator.build.log
 
@@ -53,13 +54,24 @@ lef: $(BUILT_LEF)
 extract: gds
 	signoff extract signoff/dustack.toml
 
+# SET-UP
+setup:
+	scripts/setup
+
 # TESTS AND SIGN-OFF
 unit: $(GENERATOR)
 	cd $(BUILD)/generator && ctest --output-on-failure
 
-check: unit signoff
+check: unit
+	$(MAKE) all
+	$(MAKE) pending
+	$(MAKE) signoff
 
-signoff: all
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v -E '^[[:space:]]*(#|$$)' signoff/pending
+
+signoff:
 	signoff run signoff/dustack.toml
 
 clean:

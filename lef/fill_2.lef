@@ -6,7 +6,7 @@ MACRO fill_2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN fill_2 0 0 ;
-  SIZE 0.96 BY 8.4 ;
+  SIZE 0.96 BY 9.66 ;
   SYMMETRY X Y ;
   SITE dustack_site ;
   PIN VDD
@@ -15,7 +15,7 @@ MACRO fill_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 7.9 0.96 8.9 ;
+        RECT 0 9.16 0.96 10.16 ;
     END
   END VDD
   PIN VSS
@@ -25,7 +25,7 @@ MACRO fill_2
     PORT
       LAYER Metal1 ;
         RECT 0 -0.5 0.96 0.5 ;
-        RECT 0 3.675 0.96 3.885 ;
+        RECT 0 4.935 0.96 5.145 ;
     END
   END VSS
   PIN VBN
@@ -43,7 +43,7 @@ MACRO fill_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.515 0.96 4.725 ;
+        RECT 0 5.775 0.96 5.985 ;
     END
   END VBP
 END fill_2

@@ -6,7 +6,7 @@ MACRO fill_4
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN fill_4 0 0 ;
-  SIZE 1.92 BY 8.4 ;
+  SIZE 1.92 BY 9.66 ;
   SYMMETRY X Y ;
   SITE dustack_site ;
   PIN VDD
@@ -15,7 +15,7 @@ MACRO fill_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 7.9 1.92 8.9 ;
+        RECT 0 9.16 1.92 10.16 ;
     END
   END VDD
   PIN VSS
@@ -25,7 +25,7 @@ MACRO fill_4
     PORT
       LAYER Metal1 ;
         RECT 0 -0.5 1.92 0.5 ;
-        RECT 0 3.675 1.92 3.885 ;
+        RECT 0 4.935 1.92 5.145 ;
     END
   END VSS
   PIN VBN
@@ -43,7 +43,7 @@ MACRO fill_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.515 1.92 4.725 ;
+        RECT 0 5.775 1.92 5.985 ;
     END
   END VBP
 END fill_4

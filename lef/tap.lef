@@ -6,7 +6,7 @@ MACRO tap
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN tap 0 0 ;
-  SIZE 3.84 BY 8.4 ;
+  SIZE 3.84 BY 9.66 ;
   SYMMETRY X Y ;
   SITE dustack_site ;
   PIN VDD
@@ -15,41 +15,37 @@ MACRO tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 7.9 3.84 8.9 ;
-        RECT 0.575 5.355 0.865 5.565 ;
-        RECT 0.615 5.46 0.825 5.88 ;
-        RECT 0.575 5.775 0.865 5.985 ;
-        RECT 0.615 5.88 0.825 6.3 ;
-        RECT 0.575 6.195 0.865 6.405 ;
-        RECT 0.615 6.3 0.825 6.72 ;
+        RECT 0 9.16 3.84 10.16 ;
         RECT 0.575 6.615 0.865 6.825 ;
         RECT 0.615 6.72 0.825 7.14 ;
         RECT 0.575 7.035 0.865 7.245 ;
         RECT 0.615 7.14 0.825 7.56 ;
         RECT 0.575 7.455 0.865 7.665 ;
-        RECT 0.72 7.455 1.2 7.665 ;
-        RECT 1.055 7.455 1.345 7.665 ;
-        RECT 1.2 7.455 1.68 7.665 ;
-        RECT 1.535 7.455 1.825 7.665 ;
-        RECT 1.575 7.56 1.785 7.98 ;
-        RECT 1.535 7.875 1.825 8.085 ;
-        RECT 1.575 7.98 1.785 8.4 ;
-        RECT 2.495 7.455 2.785 7.665 ;
-        RECT 2.64 7.455 3.12 7.665 ;
-        RECT 2.535 7.56 2.745 7.98 ;
-        RECT 2.495 7.875 2.785 8.085 ;
-        RECT 2.535 7.98 2.745 8.4 ;
-        RECT 2.975 5.355 3.265 5.565 ;
-        RECT 3.015 5.46 3.225 5.88 ;
-        RECT 2.975 5.775 3.265 5.985 ;
-        RECT 3.015 5.88 3.225 6.3 ;
-        RECT 2.975 6.195 3.265 6.405 ;
-        RECT 3.015 6.3 3.225 6.72 ;
+        RECT 0.615 7.56 0.825 7.98 ;
+        RECT 0.575 7.875 0.865 8.085 ;
+        RECT 0.615 7.98 0.825 8.4 ;
+        RECT 0.575 8.295 0.865 8.505 ;
+        RECT 0.615 8.4 0.825 8.82 ;
+        RECT 0.575 8.715 0.865 8.925 ;
+        RECT 0.72 8.715 1.2 8.925 ;
+        RECT 1.055 8.715 1.345 8.925 ;
+        RECT 1.095 8.82 1.305 9.24 ;
+        RECT 1.055 9.135 1.345 9.345 ;
+        RECT 1.095 9.24 1.305 9.66 ;
         RECT 2.975 6.615 3.265 6.825 ;
         RECT 3.015 6.72 3.225 7.14 ;
         RECT 2.975 7.035 3.265 7.245 ;
         RECT 3.015 7.14 3.225 7.56 ;
         RECT 2.975 7.455 3.265 7.665 ;
+        RECT 3.015 7.56 3.225 7.98 ;
+        RECT 2.975 7.875 3.265 8.085 ;
+        RECT 3.015 7.98 3.225 8.4 ;
+        RECT 2.975 8.295 3.265 8.505 ;
+        RECT 3.015 8.4 3.225 8.82 ;
+        RECT 2.975 8.715 3.265 8.925 ;
+        RECT 3.015 8.82 3.225 9.24 ;
+        RECT 2.975 9.135 3.265 9.345 ;
+        RECT 3.015 9.24 3.225 9.66 ;
     END
   END VDD
   PIN VSS
@@ -59,7 +55,7 @@ MACRO tap
     PORT
       LAYER Metal1 ;
         RECT 0 -0.5 3.84 0.5 ;
-        RECT 0 3.675 3.84 3.885 ;
+        RECT 0 4.935 3.84 5.145 ;
         RECT 0.615 0 0.825 0.42 ;
         RECT 0.575 0.315 0.865 0.525 ;
         RECT 0.615 0.42 0.825 0.84 ;
@@ -97,7 +93,7 @@ MACRO tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.515 3.84 4.725 ;
+        RECT 0 5.775 3.84 5.985 ;
     END
   END VBP
 END tap

@@ -22,7 +22,7 @@ namespace {
 
 const char* const kUsage =
     "usage: dustack-gen --cell NAME --cdl FILE --template FILE --kit DIR --gds FILE --lef FILE --solver DIR\n"
-    "                   [--sites N] [--rlimit N] [--seed N]\n"
+    "                   [--sites N] [--rlimit N] [--seed N] [--problem-only yes]\n"
     "       dustack-gen --template FILE --kit DIR --site-lef FILE\n";
 
 void write_json(const fs::path& path, const nlohmann::json& doc) {
@@ -75,6 +75,7 @@ int main(int argc, char** argv) {
         const int sites = args.count("sites") ? std::stoi(args["sites"]) : 0;
         const Problem problem = build_problem(cell, row, rules, sites);
         write_json(outputs[2], problem.to_json());
+        if (args.count("problem-only") && args["problem-only"] == "yes") return 0;
 
         SolveOptions options;
         if (args.count("rlimit")) options.rlimit = std::stoull(args["rlimit"]);

@@ -152,7 +152,7 @@ nlohmann::json Problem::to_json() const {
     doc["tracks"] = tracks;
     doc["edge_columns"] = edge_columns;
     doc["break_columns"] = break_columns;
-    doc["box"] = {{"columns", box_columns}, {"tracks", box_tracks}};
+    doc["box_columns"] = box_columns;
     doc["width"] = {{"min", min_width}, {"max", max_width}, {"fixed", fixed_width}};
     doc["nets"] = nets;
     doc["ports"] = ports;

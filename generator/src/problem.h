@@ -38,7 +38,7 @@ struct Problem {
     int tracks = 0;                      // index of the top track
     int edge_columns = 1;
     int break_columns = 2;               // least distance between source/drain columns of separate Activ islands
-    int box_columns = 1, box_tracks = 3; // a net's wires stay within its terminals' columns and tracks, widened by these
+    int box_columns = 1;                 // a net's wires stay within its terminals' columns, widened by this
     int min_width = 0, max_width = 0;    // in sites
     bool fixed_width = false;
     std::vector<std::string> nets;       // the ports first, in the schematic's order

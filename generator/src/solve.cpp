@@ -248,28 +248,23 @@ void RouteModel::build() {
     for (int t : p_.m2_forbidden)
         for (int c = 0; c < W; ++c) fixed[index(kMetal2, c, t)] = -1;
 
-    // NET BOXES: a net's free nodes lie within its terminals' columns and tracks, widened by the margin
-    std::vector<int> lo_c(K, W), hi_c(K, -1), lo_t(K, T), hi_t(K, -1);
-    auto cover = [&](int k, int c0, int c1, int t0, int t1) {
-        lo_c[k] = std::min(lo_c[k], c0); hi_c[k] = std::max(hi_c[k], c1);
-        lo_t[k] = std::min(lo_t[k], t0); hi_t[k] = std::max(hi_t[k], t1);
+    // NET BOXES: a net's free nodes lie within its terminals' columns, widened by the margin
+    std::vector<int> lo_c(K, W), hi_c(K, -1);
+    auto cover = [&](int k, int c0, int c1) {
+        lo_c[k] = std::min(lo_c[k], c0);
+        hi_c[k] = std::max(hi_c[k], c1);
     };
-    for (const auto& line : p_.lines) cover(line.net, 0, W - 1, line.track, line.track);
+    for (const auto& line : p_.lines) cover(line.net, 0, W - 1);
     for (std::size_t i = 0; i < p_.fingers.size(); ++i) {
         const auto& f = p_.fingers[i];
         const int x = placement_.x[i];
-        const int t0 = f.contact_tracks.front(), t1 = f.contact_tracks.back();
-        cover(f.source, x, x + f.span, t0, t1);
-        cover(f.drain, x, x + f.span, t0, t1);
-        cover(f.gate, x + 1, x + f.span - 1, *std::min_element(f.gate_tracks.begin(), f.gate_tracks.end()),
-              *std::max_element(f.gate_tracks.begin(), f.gate_tracks.end()));
+        cover(f.source, x, x + f.span);
+        cover(f.drain, x, x + f.span);
+        cover(f.gate, x + 1, x + f.span - 1);
     }
-    for (int port : p_.ports)
-        cover(port, lo_c[port], hi_c[port], *std::min_element(p_.pin_tracks.begin(), p_.pin_tracks.end()),
-              *std::max_element(p_.pin_tracks.begin(), p_.pin_tracks.end()));
     auto in_box = [&](int k, int c, int t) {
-        return c >= lo_c[k] - p_.box_columns && c <= hi_c[k] + p_.box_columns && t >= lo_t[k] - p_.box_tracks &&
-               t <= hi_t[k] + p_.box_tracks;
+        (void)t;
+        return c >= lo_c[k] - p_.box_columns && c <= hi_c[k] + p_.box_columns;
     };
 
     for (int layer = 0; layer < 2; ++layer)
@@ -419,25 +414,70 @@ Solution solve(const Problem& problem, const SolveOptions& options) {
         return Error(problem.cell + ": " + what + " (rlimit " + std::to_string(options.rlimit) + " per query)");
     };
 
+    // The placement of least spread at one width, among those not excluded
+    struct Placed {
+        Placement placement;
+        int spread = 0;
+        bool least = false;
+    };
+    auto best_placement = [&](int width, const std::vector<Placement>& blocked, const std::string& goal) -> std::optional<Placed> {
+        // The bound steps down by a quarter of the gap to the largest bound that failed, at least by one
+        std::optional<Placed> found;
+        int floor = -1;            // largest spread bound that failed
+        bool floor_proven = true;  // that bound failed as unsatisfiable, not by the budget
+        SolveOptions step = options;
+        step.rlimit = options.rlimit / 8;
+        for (int attempt = 0;; ++attempt) {
+            if (found && (attempt > options.spread_steps || floor + 1 >= found->spread)) {
+                found->least = floor + 1 >= found->spread && floor_proven;
+                return found;
+            }
+            std::optional<int> bound;
+            if (found) bound = std::max(floor + 1, found->spread - std::max(1, (found->spread - floor) / 4));
+            PlaceModel place(problem, width, blocked, bound, found ? step : options);
+            log.push_back(place.check(width, found ? "spread" : goal, bound ? *bound : -1, static_cast<int>(blocked.size())));
+            if (place.result() == z3::sat) {
+                found = Placed{place.placement(), place.spread(), false};
+                continue;
+            }
+            if (!found) {
+                if (place.result() == z3::unknown) throw fail("no answer from z3 for the placement at width " + std::to_string(width));
+                return found;
+            }
+            floor = *bound;
+            floor_proven = place.result() == z3::unsat;
+        }
+    };
+
     // Placements at one width that route; unroutable ones are excluded in turn
-    auto place_and_route = [&](int width, std::vector<Placement>& blocked, std::optional<int> spread_bound,
+    auto place_and_route = [&](int width, std::vector<Placement>& blocked,
                                const std::string& goal) -> std::optional<std::pair<Solution, Placement>> {
         for (;;) {
             if (static_cast<int>(blocked.size()) > options.max_placements)
                 throw fail("more than " + std::to_string(options.max_placements) + " placements failed to route at width " +
                            std::to_string(width));
-            PlaceModel place(problem, width, blocked, spread_bound, options);
-            log.push_back(place.check(width, goal, spread_bound ? *spread_bound : -1, static_cast<int>(blocked.size())));
-            if (place.result() == z3::unknown) throw fail("no answer from z3 for the placement at width " + std::to_string(width));
-            if (place.result() == z3::unsat) return std::nullopt;
-            const Placement candidate = place.placement();
-            const int spread = place.spread();
+            const auto placed = best_placement(width, blocked, goal);
+            if (!placed) return std::nullopt;
+            const Placement& candidate = placed->placement;
+            if (std::getenv("DUSTACK_VERBOSE")) {
+                std::string row[2];
+                std::vector<std::pair<int, std::size_t>> order;
+                for (std::size_t i = 0; i < problem.fingers.size(); ++i) order.push_back({candidate.x[i], i});
+                std::sort(order.begin(), order.end());
+                for (auto [x, i] : order) {
+                    const auto& f = problem.fingers[i];
+                    const int l = candidate.flip[i] ? f.drain : f.source, r = candidate.flip[i] ? f.source : f.drain;
+                    row[f.kind == 'p'] += std::to_string(x) + ":" + problem.nets[l] + "|" + problem.nets[f.gate] + "|" + problem.nets[r] + " ";
+                }
+                std::fprintf(stderr, "    n: %s\n    p: %s\n", row[0].c_str(), row[1].c_str());
+            }
             RouteModel route(problem, width, candidate, std::nullopt, nullptr, options);
             log.push_back(route.check(width, "route", -1, static_cast<int>(blocked.size())));
             if (route.result() == z3::unknown) throw fail("no answer from z3 for the routing at width " + std::to_string(width));
             if (route.result() == z3::sat) {
                 Solution s = route.solution();
-                s.spread = spread;
+                s.spread = placed->spread;
+                s.spread_least = placed->least;
                 return std::make_pair(s, candidate);
             }
             blocked.push_back(candidate);
@@ -450,35 +490,18 @@ Solution solve(const Problem& problem, const SolveOptions& options) {
     int width = problem.min_width;
     for (; width <= problem.max_width; ++width) {
         blocked.clear();
-        found = place_and_route(width, blocked, std::nullopt, "place");
+        found = place_and_route(width, blocked, "place");
         if (found) break;
     }
     if (!found) throw fail("no layout up to " + std::to_string(problem.max_width) + " sites");
     if (!problem.fixed_width && width == problem.min_width) {
         // One site less must be proven unsatisfiable too
         std::vector<Placement> none;
-        if (place_and_route(width - 1, none, std::nullopt, "place"))
+        if (place_and_route(width - 1, none, "place"))
             throw fail("a layout fits below the least width bound");
     }
-
-    // LEAST SPREAD AMONG ROUTABLE PLACEMENTS
     Solution best = found->first;
-    Placement placement = found->second;
-    best.spread_least = false;
-    for (;;) {
-        if (best.spread == 0) { best.spread_least = true; break; }
-        std::optional<std::pair<Solution, Placement>> better;
-        try {
-            better = place_and_route(width, blocked, best.spread - 1, "spread");
-        } catch (const Error&) {
-            break;  // the descent stops at its budget; the record says the spread is not proven least
-        }
-        if (!better) { best.spread_least = true; break; }
-        const bool least = best.spread_least;
-        best = better->first;
-        best.spread_least = least;
-        placement = better->second;
-    }
+    const Placement placement = found->second;
 
     // LEAST WIRE FOR THAT PLACEMENT
     // A few global steps under a smaller budget, then the least wire within the found routing, so that

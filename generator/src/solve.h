@@ -53,6 +53,7 @@ struct SolveOptions {
     unsigned seed = 1;
     int max_placements = 40;            // routing attempts at one width
     int wire_steps = 4;                 // global wire steps before the trim
+    int spread_steps = 16;              // placement steps towards the least spread
 };
 
 Solution solve(const Problem& problem, const SolveOptions& options);

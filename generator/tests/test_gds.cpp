@@ -43,7 +43,7 @@ TEST(Gds, KLayoutReadsBackShapesAndLabels) {
                              "    info = ly.get_info(li)\n"
                              "    for s in top.shapes(li).each():\n"
                              "        if s.is_text(): print('text', info.layer, info.datatype, s.text.string, s.text.x, s.text.y)\n"
-                             "        else: b = s.bbox; print('box', info.layer, info.datatype, b.left, b.bottom, b.right, b.top)\n";
+                             "        else: b = s.bbox(); print('box', info.layer, info.datatype, b.left, b.bottom, b.right, b.top)\n";
     const std::string out = run(std::string(DUSTACK_PYTHON) + " " + script.string() + " 2>&1");
     EXPECT_NE(out.find("dbu 0.001"), std::string::npos) << out;
     EXPECT_NE(out.find("top probe_cell"), std::string::npos) << out;

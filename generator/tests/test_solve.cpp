@@ -30,11 +30,11 @@ Solution solve_text(const std::string& cdl, const std::string& name) {
 TEST(Solve, SingleFingerTakesFiveSites) {
     const Solution s = solve_text(
         ".SUBCKT one A Y VDD VSS VBN VBP\n"
-        "XN1 Y A VSS VSS sg13_hv_nmos w=2u l=0.45u\n"
+        "XN1 Y A VSS VSS sg13_hv_nmos w=1.6u l=0.45u\n"
         ".ENDS\n", "one");
     EXPECT_EQ(s.width, 5);
     bool proven = false;
-    for (const auto& q : s.queries) proven |= q.goal == "width" && q.width == 4 && q.result == "unsat";
+    for (const auto& q : s.queries) proven |= q.goal == "place" && q.width == 4 && q.result == "unsat";
     EXPECT_TRUE(proven);
 }
 
@@ -45,7 +45,7 @@ TEST(Solve, SingleFingerTakesFiveSites) {
 TEST(Solve, UnsharedFingersNeedABreak) {
     const Solution s = solve_text(
         ".SUBCKT two A B Y Z VDD VSS VBN VBP\n"
-        "XN1 Y A VSS VSS sg13_hv_nmos w=2u l=0.45u\n"
+        "XN1 Y A VSS VSS sg13_hv_nmos w=1.6u l=0.45u\n"
         "XN2 Z B Y VSS sg13_hv_nmos w=1u l=0.45u\n"
         ".ENDS\n", "two");
     EXPECT_EQ(s.width, 9);
@@ -56,8 +56,8 @@ TEST(Solve, UnsharedFingersNeedABreak) {
 TEST(Solve, SharedColumnSavesTheBreak) {
     const Solution s = solve_text(
         ".SUBCKT shared A B Y Z VDD VSS VBN VBP\n"
-        "XN1 Y A VSS VSS sg13_hv_nmos w=2u l=0.45u\n"
-        "XN2 Z B VSS VSS sg13_hv_nmos w=2u l=0.45u\n"
+        "XN1 Y A VSS VSS sg13_hv_nmos w=1.6u l=0.45u\n"
+        "XN2 Z B VSS VSS sg13_hv_nmos w=1.6u l=0.45u\n"
         ".ENDS\n", "shared");
     EXPECT_EQ(s.width, 7);
 }

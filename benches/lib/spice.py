@@ -1,0 +1,92 @@
+"""ngspice runs for the library's own benches: one run folder and one ngspice thread a run."""
+
+import os
+import re
+import subprocess
+import tempfile
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+CORNERS = {"typ_3p30V_27C": ("tt", 3.3, 27), "slow_3p00V_125C": ("ss", 3.0, 125), "fast_3p60V_m40C": ("ff", 3.6, -40)}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def fixture() -> str:
+    """The bias fixture that signoff pastes around every cell, read from the configuration."""
+    with open(ROOT / "signoff" / "dustack.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    return config["library"]["fixture"]
+
+
+def subckt(cell: str) -> str:
+    return (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+
+
+def header(process: str, vdd: float, temp: float) -> str:
+    return (f"* {process} {vdd} V {temp} C\n"
+            f".lib cornerMOShv.lib mos_{process}\n"
+            f".temp {temp}\n"
+            ".option gmin=1e-15 reltol=1e-5\n"
+            f"VDD VDD 0 {vdd}\nVSS VSS 0 0\n")
+
+
+def run(deck: str, workdir: Path | None = None) -> dict[str, float]:
+    """Runs one deck and returns every 'name = value' line it printed; any error fails."""
+    values, _ = _run(deck, workdir)
+    return values
+
+
+def run_folder(deck: str, workdir: Path | None = None) -> Path:
+    """Runs one deck and returns its folder, for the files the deck wrote."""
+    _, folder = _run(deck, workdir)
+    return folder
+
+
+def _run(deck: str, workdir: Path | None):
+    base = Path(workdir or ROOT / "build" / "runs")
+    base.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix="run_", dir=base))
+    spiceinit = (KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=600)
+    text = done.stdout + done.stderr
+    if done.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", text, re.M) or "failed" in text.lower():
+        raise SimulationError(f"ngspice failed in {folder}:\n{text[-2000:]}")
+    values = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.()\[\]@:]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        values[match.group(1).lower()] = float(match.group(2))
+    return values, folder
+
+
+def flat(cell: str, tag: str, nets: dict[str, str], cdl: Path | None = None, probe_loads: bool = False,
+         probe_sources: tuple[str, ...] = ()) -> str:
+    """A cell's devices flattened into a deck, ports renamed by nets and inner nets prefixed by tag.
+
+    With probe_loads, each PMOS load (gate and drain on VSS) gets an ammeter V<tag><device> in its drain;
+    each device named in probe_sources gets one in its source.
+    """
+    text = Path(cdl).read_text() if cdl else subckt(cell)
+    ports = {"VDD": "VDD", "VSS": "VSS", "VBN": "VBN", "VBP": "VBP", **nets}
+    lines = []
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        name, d, g, s, b, *rest = line.split()
+        d, g, s, b = (ports.get(n, f"{tag}_{n}") for n in (d, g, s, b))
+        if probe_loads and g == "VSS" and d == "VSS":
+            lines.append(f"V{tag}{name} {tag}_{name}_probe VSS 0")
+            d = f"{tag}_{name}_probe"
+        if name in probe_sources:
+            lines.append(f"V{tag}{name} {tag}_{name}_source {s} 0")
+            s = f"{tag}_{name}_source"
+        lines.append(" ".join([f"X{tag}{name}", d, g, s, b, *rest]))
+    if not lines:
+        raise SimulationError(f"{cell}: no device found")
+    return "\n".join(lines) + "\n"

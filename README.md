@@ -1,0 +1,43 @@
+# dustack
+
+dustack is a library of folded source-coupled logic (FSCL) cells for IHP SG13G2 at 3.3 V. Each cell steers a
+constant tail current between the two branches of a differential tree, so its supply current stays flat while it
+switches. The library serves control logic placed beside sampling circuits, where the current spikes of static CMOS
+gates would reach the analog side.
+
+Every logic input and output is a differential pair (A and A_N, Y and Y_N). The cells share a row template of
+21 Metal1 tracks (8.82 um) with Metal1 VDD and VSS rails, a VBN line for the NMOS tails and a VBP line for the
+PMOS sources, and a ptap guard ring around every NMOS tree. The layouts come from our own generator, which
+places and routes each cell on the site and track grid with z3 and proves its width least.
+
+## Using the library
+
+| Path | Contents |
+|---|---|
+| `cells/CELL/` | schematic (CDL) and Verilog model of each cell |
+| `lef/` | LEF abstracts and the site `dustack_site` |
+| `template/dustack.toml` | the row template that the generator reads |
+| `generator/` | the layout generator (C++17, z3) and its unit tests |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `doc/` | the template, the sizing, the generator and the design review notes |
+
+GDS views are rebuilt from source and never committed: `make gds` writes them to `build/gds/`.
+
+## Building and testing
+
+Two commands set up a fresh machine and run the whole job with its tests:
+
+    make setup
+    make check
+
+`make setup` installs the Debian packages and a Python environment in `.venv`. `make check` runs the unit tests,
+rebuilds the generator and every cell, extracts them and runs the sign-off. `.ci/run` calls both.
+
+The build needs these tools on the machine: `signoff`, ngspice, Magic, Netgen and KLayout, and the IHP SG13G2
+kit under `PDK_ROOT`.
+
+## Sign-off
+
+`signoff run signoff/dustack.toml` is the library's sign-off. Only its last line `SIGNOFF PASS` signs the library
+off. `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, which `make check` prints.
+No release is cut while that list holds a row.
