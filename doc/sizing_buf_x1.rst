@@ -17,7 +17,7 @@ The VL-side load carries Iss2 - Iss1 = 2.5 uA by design. Delays are per stage of
      - Ratio
      - Half-curve
      - VL load (uA)
-     - VDD current (uA)
+     - VDD current with the fixture (uA)
      - fo1 (ps)
      - fo5 (ps)
    * - typ_3p30V_27C
@@ -27,7 +27,7 @@ The VL-side load carries Iss2 - Iss1 = 2.5 uA by design. Delays are per stage of
      - 568
      - 2.06
      - 3.71
-     - -2.84
+     - 2.84
      - 86.1
      - 172
      - 629
@@ -38,7 +38,7 @@ The VL-side load carries Iss2 - Iss1 = 2.5 uA by design. Delays are per stage of
      - 640
      - 1.86
      - 3.35
-     - -2.77
+     - 2.77
      - 85.8
      - 200
      - 727
@@ -49,7 +49,7 @@ The VL-side load carries Iss2 - Iss1 = 2.5 uA by design. Delays are per stage of
      - 751
      - 1.69
      - 3.03
-     - -2.71
+     - 2.71
      - 85.5
      - 244
      - 876
@@ -60,7 +60,7 @@ The VL-side load carries Iss2 - Iss1 = 2.5 uA by design. Delays are per stage of
      - 579
      - 2.05
      - 3.71
-     - -2.59
+     - 2.59
      - 85.0
      - 175
      - 631
@@ -71,7 +71,7 @@ The VL-side load carries Iss2 - Iss1 = 2.5 uA by design. Delays are per stage of
      - 650
      - 1.86
      - 3.34
-     - -2.54
+     - 2.54
      - 84.6
      - 204
      - 728
@@ -82,7 +82,7 @@ The VL-side load carries Iss2 - Iss1 = 2.5 uA by design. Delays are per stage of
      - 751
      - 1.66
      - 2.97
-     - -2.48
+     - 2.48
      - 83.8
      - 248
      - 870
@@ -93,7 +93,7 @@ The VL-side load carries Iss2 - Iss1 = 2.5 uA by design. Delays are per stage of
      - 557
      - 2.05
      - 3.70
-     - -3.08
+     - 3.08
      - 87.0
      - 169
      - 628
@@ -104,7 +104,7 @@ The VL-side load carries Iss2 - Iss1 = 2.5 uA by design. Delays are per stage of
      - 627
      - 1.86
      - 3.34
-     - -2.99
+     - 2.99
      - 86.7
      - 197
      - 726
@@ -115,7 +115,7 @@ The VL-side load carries Iss2 - Iss1 = 2.5 uA by design. Delays are per stage of
      - 738
      - 1.69
      - 3.03
-     - -2.91
+     - 2.91
      - 86.4
      - 242
      - 878

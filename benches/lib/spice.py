@@ -66,11 +66,11 @@ def _run(deck: str, workdir: Path | None):
 
 
 def flat(cell: str, tag: str, nets: dict[str, str], cdl: Path | None = None, probe_loads: bool = False,
-         probe_sources: tuple[str, ...] = ()) -> str:
+         probe_sources: tuple[str, ...] = (), widths: dict[str, str] | None = None) -> str:
     """A cell's devices flattened into a deck, ports renamed by nets and inner nets prefixed by tag.
 
     With probe_loads, each PMOS load (gate and drain on VSS) gets an ammeter V<tag><device> in its drain;
-    each device named in probe_sources gets one in its source.
+    each device named in probe_sources gets one in its source. widths replaces the w of the devices it names.
     """
     text = Path(cdl).read_text() if cdl else subckt(cell)
     ports = {"VDD": "VDD", "VSS": "VSS", "VBN": "VBN", "VBP": "VBP", **nets}
@@ -86,6 +86,8 @@ def flat(cell: str, tag: str, nets: dict[str, str], cdl: Path | None = None, pro
         if name in probe_sources:
             lines.append(f"V{tag}{name} {tag}_{name}_source {s} 0")
             s = f"{tag}_{name}_source"
+        if widths and name in widths:
+            rest = [f"w={widths[name]}" if item.lower().startswith("w=") else item for item in rest]
         lines.append(" ".join([f"X{tag}{name}", d, g, s, b, *rest]))
     if not lines:
         raise SimulationError(f"{cell}: no device found")

@@ -16,8 +16,11 @@ ISS1_UA = 20.0      # reference current of the fixture, mirrored 1:1 into every 
 ISS2_UA = 22.5      # source current: 2.25 um against the fixture's 2 um PMOS diode
 
 
+PAIR = {}  # pair finger width in place of the schematic's, from --pair
+
+
 def flat_cell(tag: str, a: str, a_n: str, y: str, y_n: str, probes: bool = False) -> str:
-    return spice.flat("buf_x1", tag, {"A": a, "A_N": a_n, "Y": y, "Y_N": y_n}, probe_loads=probes)
+    return spice.flat("buf_x1", tag, {"A": a, "A_N": a_n, "Y": y, "Y_N": y_n}, probe_loads=probes, widths=PAIR)
 
 
 def levels(process, vdd, temp):
@@ -85,15 +88,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default=str(spice.ROOT / "doc" / "sizing_buf_x1.rst"))
+    parser.add_argument("--pair", help="pair finger width in um, in place of the schematic's")
     args = parser.parse_args()
+    if args.pair:
+        PAIR.update({"XNA": f"{args.pair}u", "XNAN": f"{args.pair}u"})
     points = [(corner, temp) for corner in spice.CORNERS for temp in TEMPS]
-    with ProcessPoolExecutor(args.jobs) as pool:
+    with ProcessPoolExecutor(args.jobs, initializer=PAIR.update, initargs=(PAIR,)) as pool:
         rows = list(pool.map(point, points))
     lines = [
         "buf_x1 at schematic level",
         "=========================",
         "",
-        f"Made by ``benches/sizing/buf_x1.py`` on {datetime.date.today().isoformat()} from ``cells/buf_x1/buf_x1.cdl`` "
+        f"Made by ``benches/sizing/buf_x1.py{' --pair ' + args.pair if args.pair else ''}`` on "
+        f"{datetime.date.today().isoformat()} from ``cells/buf_x1/buf_x1.cdl``{' with pair fingers of ' + args.pair + ' um' if args.pair else ''} "
         "with the bias fixture of ``signoff/dustack.toml``, ngspice and the kit's corner models, no layout.",
         "The ratio is the operating swing over the input span between the outputs -0.8 and +0.8 of the swing.",
         "The half-curve column is the figure that a bench measuring only from +0.1 to +0.9 of the swing would report.",

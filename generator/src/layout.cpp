@@ -56,7 +56,7 @@ CellLayout draw_cell(const Problem& p, const Solution& s, const RowTemplate& row
     add(kTgo, box(-row.tgo_overhang, -row.tgo_overhang, W + row.tgo_overhang, H + row.tgo_overhang));
     add(kNwell, box(-row.nwell_overhang, row.nwell_bottom, W + row.nwell_overhang, H + row.nwell_overhang));
     add(kPsd, box(0, row.pmos_psd_bottom, W, row.pmos_psd_top));
-    if (row.digibnd) add(kDigi, box(0, 0, W, H));
+    if (row.digibnd) add(kDigi, box(-row.tgo_overhang, -row.tgo_overhang, W + row.tgo_overhang, H + row.tgo_overhang));
 
     // SUBSTRATE RING AND NWELL TIE
     const Coord ring_y = ty(row.ring_track);

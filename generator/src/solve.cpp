@@ -262,8 +262,7 @@ void RouteModel::build() {
         cover(f.drain, x, x + f.span);
         cover(f.gate, x + 1, x + f.span - 1);
     }
-    auto in_box = [&](int k, int c, int t) {
-        (void)t;
+    auto in_box = [&](int k, int c) {
         return c >= lo_c[k] - p_.box_columns && c <= hi_c[k] + p_.box_columns;
     };
 
@@ -272,7 +271,7 @@ void RouteModel::build() {
             for (int t = 0; t < T; ++t) {
                 const std::size_t n = index(layer, c, t);
                 for (int k = 0; k < K; ++k) {
-                    bool free = fixed[n] == -2 && (only[n] < 0 || only[n] == k) && in_box(k, c, t) &&
+                    bool free = fixed[n] == -2 && (only[n] < 0 || only[n] == k) && in_box(k, c) &&
                                 (!within_ || within_->grid[layer][c][t] == k);
                     if (free)
                         occ_.push_back(ctx_.bool_const(("o" + std::to_string(n) + "_" + std::to_string(k)).c_str()));

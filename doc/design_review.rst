@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed twice before design work. The first review's nine findings were folded into the plan; the
+second review added four cases, each checked here by the shortest simulation that shows it
+(``benches/studies/review_cases.py``, run on 2026-12-19, and ``benches/sizing/buf_x1.py`` for case R2). The table
+gives each finding in our own words, what was done, and what covers it now. A row of ``signoff/pending`` is named
+where the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - fscl2cmos with a plain mirror load leaves its output near 0.8 V in one state, so the inverter draws static
+       current in that state only.
+     - high
+     - A symmetrical mirror stage into the inverter. R4 below shows that the plan's stage still draws twice the
+       current in one state; the stage needs a matching leg on the pull-up side.
+     - not built yet: ``plan:cell:fscl2cmos``, ``dustack:spec:static_fscl2cmos*``
+   * - 2
+     - Tie strips at the cell edge break TGO.a, NW.e1 and pSD.b when a cell stands alone or at a row end.
+     - high
+     - Fixed overhangs of ThickGateOx, NWell and the ties' pSD past every edge, ring sides centred on the edges
+       (``doc/template.rst``).
+     - signoff drc of every cell alone and abutment of every pair and flip (both pass); the routed block and the
+       template check are not built yet: ``dustack:routed``, ``plan:check:template``
+   * - 3
+     - Fault copies that rebuild every cell and a characterisation of thousands of transients overrun the CI hour.
+     - high
+     - Each fault rebuilds one cell; ``make corners`` stays out of CI; the budget is measured.
+     - the CI minutes of this run in ``doc/ci.rst``; characterisation and faults are not built yet
+   * - 4
+     - ao21_x1 and oa21_x1 as first planned steer input C to the wrong output.
+     - medium
+     - C high pulls its current from Y_N in ao21_x1, C low from Y in oa21_x1.
+     - not built yet: ``plan:cell:ao21_x1``, ``plan:cell:oa21_x1``, ``plan:fault:ao21_inputs_swapped``
+   * - 5
+     - Pairs sized by equation (6) fail restoration, and restoration is tightest at 125 C.
+     - medium
+     - Pairs sized by simulation of the full-span measure at every corner and temperature: 3.2 um, least ratio
+       1.66 at the slow corner and 125 C (``doc/sizing.rst``).
+     - the sizing run; the restoration rows wait for the restoration bench: ``dustack:spec:restore_*``
+   * - 6
+     - A level-1 source follower cannot shift far enough at a useful current and starves the tail.
+     - high
+     - Level 1 is unshifted. The three-level tree keeps its tail node at 1.04 V or more over every corner,
+       temperature and input state (R3).
+     - the review-case run; no follower is drawn
+   * - 7
+     - The swing rests on a small current difference, and a fixture of ideal bias currents hides the mirror errors.
+     - medium
+     - The fixture has bias_ref's topology (``signoff/dustack.toml``); tails 1.5 um long, sources 1 um long; the
+       VL branch carries 2.5 uA by design and the sizing run shows 2.48 to 3.08 uA.
+     - the sizing run; the mirror and swing rows wait for the DC bench: ``dustack:spec:mirror_buf_x1*``,
+       ``dustack:spec:swing_buf_x1*``
+   * - 8
+     - The planned connectivity fault may drop a constraint that diffusion sharing satisfies anyway.
+     - medium
+     - The fault drops the tie of buf_x1's tail gate to VBN, which only wiring meets, and its test compares GDS.
+     - not built yet: ``plan:fault:dropped_connectivity``
+   * - 9
+     - One-site fill and one-site gaps break TGO.f, TGO.e and NW.b and cut the bias lines.
+     - high
+     - Fill of two sites or more (``fill_2``, ``fill_4``); the generator refuses narrower; gaps disallowed in
+       placement.
+     - the generator's template tests; block placement and the template check's case are not built yet:
+       ``dustack:routed``, ``plan:check:template``
+   * - R1
+     - Nothing bounds the VSS drop along a populated row, and a one-cell tail-error bench passes anyway.
+     - held
+     - With the cell's VSS 33 mV above the reference, its tail current falls by 10.9 % (8.4 % at the slow corner
+       and 125 C); 5 mV costs 1.7 %. The block must keep the VSS drop from bias_ref to any cell under 10 mV, and
+       the tail-error bench must load the rails with full rows between straps.
+     - not built yet: ``dustack:routed``, ``dustack:spec:bias_tail_error*``
+   * - R2
+     - A restoration bench measuring from +0.1 to +0.9 of the swing reads about twice the true ratio.
+     - held
+     - The sizing run reads 1.66 at the slow corner and 125 C over the full span (-0.8 to +0.8 of the swing), where
+       the half curve reads 2.97. Every restoration bench measures the full span.
+     - the sizing run; the restoration bench is not built yet: ``plan:check:restoration``
+   * - R3
+     - Choosing level-1 followers after step 2 would change the shared tail device and VBN.
+     - held
+     - Chosen now: no follower, one unit tail (1.6 um by 1.5 um) for every cell on one VBN.
+     - the review-case run (least tail node 1.04 V at the slow corner and 125 C)
+   * - R4
+     - The plan's four-mirror fscl2cmos draws twice the supply current in one state.
+     - held
+     - Shown at 60.4 uA against 80.6 uA with the fixture's 40 uA included (20 uA against 40 uA for the stage). The
+       stage needs a matching mirror leg into a diode on the pull-up side, and a static-current bench before
+       layout.
+     - not built yet: ``plan:cell:fscl2cmos``, ``dustack:spec:static_fscl2cmos*``

@@ -6,7 +6,7 @@ switches. The library serves control logic placed beside sampling circuits, wher
 gates would reach the analog side.
 
 Every logic input and output is a differential pair (A and A_N, Y and Y_N). The cells share a row template of
-21 Metal1 tracks (8.82 um) with Metal1 VDD and VSS rails, a VBN line for the NMOS tails and a VBP line for the
+23 Metal1 tracks (9.66 um) with Metal1 VDD and VSS rails, a VBN line for the NMOS tails and a VBP line for the
 PMOS sources, and a ptap guard ring around every NMOS tree. The layouts come from our own generator, which
 places and routes each cell on the site and track grid with z3 and proves its width least.
 
