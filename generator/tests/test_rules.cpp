@@ -20,11 +20,8 @@ TEST(Rules, MissingFileFails) {
 }
 
 TEST(Rules, GarbledFileFails) {
-    const auto path = scratch("garbled.json");
-    std::ofstream(path) << "{ \"drc_rules\": { \"Cnt_a\": 0.16, ";
-    EXPECT_THROW(Rules::load(path), Error);
-    std::ofstream(path) << "{ \"other\": 1 }";
-    EXPECT_THROW(Rules::load(path), Error);
+    EXPECT_THROW(Rules::load(source_dir() / "tests/cases/generator/garbled_rules.json"), Error);
+    EXPECT_THROW(Rules::load(source_dir() / "tests/cases/generator/no_rule_table.json"), Error);
 }
 
 TEST(LayerMap, ReadsKitLayers) {
@@ -36,9 +33,7 @@ TEST(LayerMap, ReadsKitLayers) {
 
 TEST(LayerMap, MissingAndGarbledFail) {
     EXPECT_THROW(LayerMap::load(kit_dir() / "nokit.lyp"), Error);
-    const auto path = scratch("garbled.lyp");
-    std::ofstream(path) << "<layer-properties><properties><name>Metal1.drawing</name>";
-    EXPECT_THROW(LayerMap::load(path), Error);
+    EXPECT_THROW(LayerMap::load(source_dir() / "tests/cases/generator/garbled_layers.lyp"), Error);
 }
 
 TEST(Template, ProjectTemplateHoldsTheRules) {
@@ -63,8 +58,6 @@ TEST(Template, TooLowNWellFails) {
 
 TEST(Template, GarbledFails) {
     const Rules rules = Rules::load(rule_file());
-    const auto path = scratch("garbled.toml");
-    std::ofstream(path) << "[site\nname = ";
-    EXPECT_THROW(RowTemplate::load(path, rules), Error);
+    EXPECT_THROW(RowTemplate::load(source_dir() / "tests/cases/generator/garbled_template.toml", rules), Error);
     EXPECT_THROW(RowTemplate::load(scratch("missing.toml"), rules), Error);
 }

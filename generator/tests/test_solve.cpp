@@ -1,5 +1,3 @@
-#include <sstream>
-
 #include <gtest/gtest.h>
 
 #include "cdl.h"
@@ -13,14 +11,14 @@ using namespace dustack;
 
 namespace {
 
-Solution solve_text(const std::string& cdl, const std::string& name) {
+Problem problem_of(const std::string& file, const std::string& name) {
     const Rules rules = Rules::load(rule_file());
     const RowTemplate row = RowTemplate::load(source_dir() / "template/dustack.toml", rules);
-    std::istringstream in(cdl);
-    const auto cells = parse_cdl(in, "case.cdl");
-    const Problem problem = build_problem(find_subckt(cells, name, "case.cdl"), row, rules, 0);
-    return solve(problem, SolveOptions{});
+    const std::string path = (source_dir() / "tests/cases/generator" / file).string();
+    return build_problem(find_subckt(read_cdl(path), name, path), row, rules, 0);
 }
+
+Solution solve_case(const std::string& file, const std::string& name) { return solve(problem_of(file, name), SolveOptions{}); }
 
 }  // namespace
 
@@ -28,10 +26,7 @@ Solution solve_text(const std::string& cdl, const std::string& name) {
 // 0.16 = 0.83 um fits in 0.96 um), so its three columns x, x+1, x+2 and one empty edge column on each side
 // give 5 sites. Four sites are too few, so 5 is the least width.
 TEST(Solve, SingleFingerTakesFiveSites) {
-    const Solution s = solve_text(
-        ".SUBCKT one A Y VDD VSS VBN VBP\n"
-        "XN1 Y A VSS VSS sg13_hv_nmos w=1.6u l=0.45u\n"
-        ".ENDS\n", "one");
+    const Solution s = solve_case("one_finger.cdl", "one");
     EXPECT_EQ(s.width, 5);
     bool proven = false;
     for (const auto& q : s.queries) proven |= q.goal == "place" && q.width == 4 && q.result == "unsat";
@@ -43,21 +38,20 @@ TEST(Solve, SingleFingerTakesFiveSites) {
 // 0.21 = 0.51 um of Activ edge and space is more than 0.48 um). The columns are 3 + 1 + 3 = 7, plus the
 // two edge columns, so 9 sites.
 TEST(Solve, UnsharedFingersNeedABreak) {
-    const Solution s = solve_text(
-        ".SUBCKT two A B Y Z VDD VSS VBN VBP\n"
-        "XN1 Y A VSS VSS sg13_hv_nmos w=1.6u l=0.45u\n"
-        "XN2 Z B Y VSS sg13_hv_nmos w=1u l=0.45u\n"
-        ".ENDS\n", "two");
+    const Solution s = solve_case("unequal_widths.cdl", "two");
     EXPECT_EQ(s.width, 9);
 }
 
 // Two fingers of equal width that both have VSS on one side share that column: 2 + 2 spans give five
 // source/drain columns, plus two edge columns, so 7 sites.
 TEST(Solve, SharedColumnSavesTheBreak) {
-    const Solution s = solve_text(
-        ".SUBCKT shared A B Y Z VDD VSS VBN VBP\n"
-        "XN1 Y A VSS VSS sg13_hv_nmos w=1.6u l=0.45u\n"
-        "XN2 Z B VSS VSS sg13_hv_nmos w=1.6u l=0.45u\n"
-        ".ENDS\n", "shared");
+    const Solution s = solve_case("shared_column.cdl", "shared");
     EXPECT_EQ(s.width, 7);
+}
+
+// A budget too small for any answer stops the solve instead of giving a layout.
+TEST(Solve, UnansweredQueryFails) {
+    SolveOptions starved;
+    starved.rlimit = 1;
+    EXPECT_THROW(solve(problem_of("shared_column.cdl", "shared"), starved), Error);
 }

@@ -1,0 +1,3 @@
+.SUBCKT one A Y VDD VSS VBN VBP
+XN1 Y A VSS VSS sg13_hv_nmos w=1.6u l=0.45u
+.ENDS
