@@ -51,7 +51,7 @@ lef: $(BUILT_LEF)
 	cp $(BUILT_LEF) lef/
 
 # EXTRACTION
-extract: gds
+extract: gds $(BUILT_LEF)
 	signoff extract signoff/dustack.toml
 
 # SET-UP
@@ -62,10 +62,13 @@ setup:
 unit: $(GENERATOR)
 	cd $(BUILD)/generator && ctest --output-on-failure
 
-check: unit
-	$(MAKE) all
-	$(MAKE) pending
-	$(MAKE) signoff
+# Each step prints its own time for the CI budget in doc/ci.rst
+check:
+	@for step in unit gds extract pending signoff; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$step || exit 1; \
+	    echo "step $$step: $$(( $$(date +%s) - start )) s"; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"
