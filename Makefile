@@ -1,6 +1,8 @@
 # dustack: FSCL cells for IHP SG13G2
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
 KIT := $(PDK_ROOT)/ihp-sg13g2
 PYTHON ?= .venv/bin/python
 BUILD := build

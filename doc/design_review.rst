@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before design work. The first review's nine findings were folded into the plan; the
-second review added four cases, each checked here by the shortest simulation that shows it
+Two reviews of the plan came before the design work. The first one's nine findings are folded into the plan; the
+second added four cases, each checked here by the shortest simulation that shows it
 (``benches/studies/review_cases.py``, run on 2026-12-19, and ``benches/sizing/buf_x1.py`` for case R2). The table
 gives each finding in our own words, what was done, and what covers it now. A row of ``signoff/pending`` is named
 where the part is not built yet.

@@ -1,5 +1,3 @@
-"""ngspice runs for the library's own benches: one run folder and one ngspice thread a run."""
-
 import os
 import re
 import subprocess
@@ -8,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 CORNERS = {"typ_3p30V_27C": ("tt", 3.3, 27), "slow_3p00V_125C": ("ss", 3.0, 125), "fast_3p60V_m40C": ("ff", 3.6, -40)}
 
 

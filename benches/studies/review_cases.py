@@ -1,5 +1,3 @@
-"""Shortest simulations of the cases from the second review of the plan; prints one line a figure."""
-
 import itertools
 import sys
 from pathlib import Path

@@ -1,12 +1,11 @@
-"""Builds buf_x1, tap and fill_2 in the chosen template and in a DigiBnd variant, and runs the kit's DRC on each."""
-
+import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-KIT = Path(sys.argv[1] if len(sys.argv) > 1 else "/opt/pdk") / "ihp-sg13g2"
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 OUT = ROOT / "build" / "study" / "digibnd"
 CELLS = {"buf_x1": None, "tap": None, "fill_2": 2}
 

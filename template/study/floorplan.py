@@ -1,10 +1,4 @@
-"""Channel density of the tallest tree: the least number of NMOS channel tracks that any least-width placement needs.
-
-Reads the placement problem that the generator writes (CELL.problem.json) and asks z3 for placements whose every
-column is crossed by at most D nets of the NMOS channel, for D rising from 1. A net crosses a column where the
-column lies between its leftmost and rightmost NMOS terminal; VSS and VBN have their own lines and are not counted,
-and Y and Y_N may be counted or left to the middle channel.
-"""
+"""Least NMOS channel density of least-width placements, from a CELL.problem.json of the generator."""
 
 import argparse
 import json
@@ -14,6 +8,8 @@ import z3
 
 
 def model(problem, width, density, outputs_in_middle):
+    # A net crosses a column between its leftmost and rightmost NMOS terminal. Nets with a line of their own
+    # are not counted, nor Y and Y_N where they take the middle channel.
     fingers = problem["fingers"]
     nets = problem["nets"]
     lines = {line["net"] for line in problem["lines"]}
