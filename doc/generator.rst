@@ -68,6 +68,6 @@ seconds of that run), the width and its proof, the spread and the wire count, an
 Limits
 ------
 
-The grid routing suits the cells of build step 2: buf_x1 (17 sites, 30 queries, 36 s on this machine in the run
-recorded in ``build/solver/buf_x1.z3.json``). It does not finish and3_x1 within the budget, so the three-level
-cells need a channel routing model on the same template before they are drawn.
+The grid routing suits the cells of build step 2. buf_x1 takes 17 sites and 30 queries, and the four cells built so
+far take 26 s on two cores (the CI run in ``ci.rst``). The routing of and3_x1 does not finish within the budget,
+so the three-level cells need a channel routing model on the same template before they are drawn.

@@ -221,7 +221,6 @@ void RouteModel::build() {
     for (int t : p_.stripe_only)
         for (int c = 0; c < W; ++c) fixed[index(kMetal1, c, t)] = -1;
     // A stripe column may carry its own net on the band tracks beyond a short finger's contacts
-    std::set<int> band_tracks(p_.stripe_only.begin(), p_.stripe_only.end());
     for (std::size_t i = 0; i < p_.fingers.size(); ++i) {
         const auto& f = p_.fingers[i];
         const int left = placement_.flip[i] ? f.drain : f.source;
