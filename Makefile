@@ -63,6 +63,7 @@ setup:
 # TESTS AND SIGN-OFF
 unit: $(GENERATOR)
 	cd $(BUILD)/generator && ctest --output-on-failure
+	$(PYTHON) -m pytest -q tests/python
 
 # Each step prints its own time for the CI budget in doc/ci.rst
 check:

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 import spice  # noqa: E402
+from measure import operating_swing, restoration  # noqa: E402
 
 TEMPS = (-40, 27, 125)
 ISS1_UA = 20.0      # reference current of the fixture, mirrored 1:1 into every tail
@@ -47,12 +48,9 @@ def transfer(process, vdd, temp, high, low):
     folder = spice.run_folder(deck)
     data = np.loadtxt(folder / "transfer.txt")
     x, y = data[:, 0], data[:, 1]
-    out_op = min(abs(np.interp(op, x, y)), abs(np.interp(-op, x, y)))
-    if not np.all(np.diff(y) > -1e-9):
-        raise spice.SimulationError("transfer curve is not monotonic")
-    full = np.interp(0.8 * out_op, y, x) - np.interp(-0.8 * out_op, y, x)
-    half = np.interp(0.9 * out_op, y, x) - np.interp(0.1 * out_op, y, x)
-    return out_op, out_op / full, out_op / half
+    out_op = operating_swing(x, y, op)
+    ratio, half = restoration(x, y, out_op)
+    return out_op, ratio, half
 
 
 def chain_delay(process, vdd, temp, fanout, high, low, stages=8):
