@@ -1,3 +1,4 @@
+# Written by dustack-gen from the row template
 VERSION 5.8 ;
 
 SITE dustack_site

@@ -1,3 +1,4 @@
+# Written by dustack-gen from the cell's schematic and the row template
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

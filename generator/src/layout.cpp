@@ -331,6 +331,7 @@ void write_text(const std::string& path, const std::string& text) {
 
 void write_lef(const CellLayout& cell, const RowTemplate& row, const std::string& path) {
     std::ostringstream lef;
+    lef << "# Written by dustack-gen from the cell's schematic and the row template\n";
     lef << "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
     lef << "MACRO " << cell.name << "\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  FOREIGN " << cell.name << " 0 0 ;\n";
     lef << "  SIZE " << um(cell.width) << " BY " << um(cell.height) << " ;\n  SYMMETRY X Y ;\n  SITE " << row.site_name << " ;\n";
@@ -367,6 +368,7 @@ void write_lef(const CellLayout& cell, const RowTemplate& row, const std::string
 
 void write_site_lef(const RowTemplate& row, const std::string& path) {
     std::ostringstream lef;
+    lef << "# Written by dustack-gen from the row template\n";
     lef << "VERSION 5.8 ;\n\nSITE " << row.site_name << "\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE " << um(row.site_width)
         << " BY " << um(row.height()) << " ;\nEND " << row.site_name << "\n\nEND LIBRARY\n";
     write_text(path, lef.str());
