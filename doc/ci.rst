@@ -13,7 +13,7 @@ environment.
      - Seconds
    * - set-up (Python environment)
      - 9
-   * - unit: generator build, its 17 tests and 10 Python tests
+   * - unit: generator build, its 17 tests and 11 Python tests
      - 27
    * - gds: buf_x1, tap, fill_2, fill_4 and the site LEF
      - 26

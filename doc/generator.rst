@@ -63,7 +63,8 @@ it.
    unsatisfiable. No node is left that the routing can do without.
 
 ``build/solver/CELL.z3.json`` records every query (goal, width, bound, result, z3 resource units used and the
-seconds of that run), the width and its proof, the spread and the wire count, and whether each was proven least.
+seconds of that run), the width and its proof, the spread and the wire count, and whether each was proven least
+(the spread among the placements not excluded, the wire count for the placement kept).
 
 Limits
 ------

@@ -72,8 +72,16 @@ def flat(cell: str, tag: str, nets: dict[str, str], cdl: Path | None = None, pro
     """
     text = Path(cdl).read_text() if cdl else subckt(cell)
     ports = {"VDD": "VDD", "VSS": "VSS", "VBN": "VBN", "VBP": "VBP", **nets}
-    lines = []
+    joined = []
     for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    lines = []
+    for line in joined:
+        if line[:1] in ("M", "m") or (line[:1] == "x" and len(line.split()) > 5):
+            raise SimulationError(f"{cell}: write devices as X lines: {line}")
         if not line.startswith("X"):
             continue
         name, d, g, s, b, *rest = line.split()

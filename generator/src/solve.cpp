@@ -396,6 +396,21 @@ void RouteModel::build() {
         if (variable_[n]) counted_.push_back(occ_[n]);
 }
 
+// The fingers of each band in column order, as "x:left|gate|right"
+void print_placement(const Problem& problem, const Placement& placement) {
+    std::string row[2];
+    std::vector<std::pair<int, std::size_t>> order;
+    for (std::size_t i = 0; i < problem.fingers.size(); ++i) order.push_back({placement.x[i], i});
+    std::sort(order.begin(), order.end());
+    for (auto [x, i] : order) {
+        const auto& f = problem.fingers[i];
+        const int left = placement.flip[i] ? f.drain : f.source, right = placement.flip[i] ? f.source : f.drain;
+        row[f.kind == 'p'] += std::to_string(x) + ":" + problem.nets[left] + "|" + problem.nets[f.gate] + "|" +
+                              problem.nets[right] + " ";
+    }
+    std::fprintf(stderr, "    n: %s\n    p: %s\n", row[0].c_str(), row[1].c_str());
+}
+
 }  // namespace
 
 int Solution::left_net(const Problem& p, int i) const {
@@ -457,18 +472,7 @@ Solution solve(const Problem& problem, const SolveOptions& options) {
             const auto placed = best_placement(width, blocked, goal);
             if (!placed) return std::nullopt;
             const Placement& candidate = placed->placement;
-            if (std::getenv("DUSTACK_VERBOSE")) {
-                std::string row[2];
-                std::vector<std::pair<int, std::size_t>> order;
-                for (std::size_t i = 0; i < problem.fingers.size(); ++i) order.push_back({candidate.x[i], i});
-                std::sort(order.begin(), order.end());
-                for (auto [x, i] : order) {
-                    const auto& f = problem.fingers[i];
-                    const int l = candidate.flip[i] ? f.drain : f.source, r = candidate.flip[i] ? f.source : f.drain;
-                    row[f.kind == 'p'] += std::to_string(x) + ":" + problem.nets[l] + "|" + problem.nets[f.gate] + "|" + problem.nets[r] + " ";
-                }
-                std::fprintf(stderr, "    n: %s\n    p: %s\n", row[0].c_str(), row[1].c_str());
-            }
+            if (std::getenv("DUSTACK_VERBOSE")) print_placement(problem, candidate);
             RouteModel route(problem, width, candidate, std::nullopt, nullptr, options);
             log.push_back(route.check(width, "route", -1, static_cast<int>(blocked.size())));
             if (route.result() == z3::unknown) throw fail("no answer from z3 for the routing at width " + std::to_string(width));

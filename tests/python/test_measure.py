@@ -81,3 +81,9 @@ def test_swing_beyond_the_sweep_fails():
     x, y = tanh_curve(0.6, 0.1)
     with pytest.raises(MeasureError):
         operating_swing(x, y, 1.5)
+
+
+def test_flat_joins_continuation_lines(tmp_path):
+    cdl = tmp_path / "cont.cdl"
+    cdl.write_text(".SUBCKT cont A Y VDD VSS VBN VBP\nXN1 Y A VSS VSS sg13_hv_nmos\n+ w=1.6u l=0.45u\n.ENDS\n")
+    assert "XuXN1 Y A VSS VSS sg13_hv_nmos w=1.6u l=0.45u" in spice.flat("cont", "u", {"A": "A", "Y": "Y"}, cdl)
