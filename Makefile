@@ -30,7 +30,8 @@ NETLISTS := $(ROW_CELLS:%=$(BUILD)/extracted/%.spice)
 LIBS := $(CORNERS:%=$(BUILD)/lib/dustack_%.lib)
 MODELS := $(ROW_CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all setup environment generator gds lef extract char lib datasheet check check-template check-solver check-char unit
+.PHONY: all setup environment generator gds lef extract char lib datasheet check check-template check-solver check-char
+.PHONY: check-wiring unit
 .PHONY: signoff pending clean FORCE
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -110,6 +111,10 @@ check-template: $(SETUP_DONE)
 check-solver: $(SETUP_DONE)
 	$(PYTHON) checks/solver/check_solver.py --solver $(BUILD)/solver $(ROW_CELLS)
 
+# Wiring capacitance of each differential pair, from the extracted netlists
+check-wiring: $(NETLISTS)
+	$(PYTHON) checks/wiring/pair_caps.py --extracted $(BUILD)/extracted $(ROW_CELLS)
+
 # TESTS AND SIGN-OFF
 unit: $(SETUP_DONE) $(GENERATOR)
 	cd $(BUILD)/generator && ctest --output-on-failure
@@ -125,7 +130,7 @@ datasheet:
 
 # Each step prints its own time for the CI budget in doc/ci.rst. The build steps do nothing after a plain make.
 check:
-	@for step in environment unit gds check-template check-solver extract char check-char pending signoff; do \
+	@for step in environment unit gds check-template check-solver extract check-wiring char check-char pending signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) -j2 --no-print-directory $$step || exit 1; \
 	    echo "step $$step: $$(( $$(date +%s) - start )) s"; \

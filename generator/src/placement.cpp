@@ -1,6 +1,7 @@
 #include "placement.h"
 
 #include <algorithm>
+#include <cstdlib>
 #include <map>
 #include <set>
 
@@ -112,8 +113,35 @@ int nmos_density(const Problem& p, int width, const Placement& placement) {
     return most;
 }
 
+std::vector<int> net_spans(const Problem& p, const Placement& placement) {
+    const int K = static_cast<int>(p.nets.size());
+    std::vector<int> lo(K, 1 << 30), hi(K, -1);
+    auto at = [&](int net, int column) {
+        lo[net] = std::min(lo[net], column);
+        hi[net] = std::max(hi[net], column);
+    };
+    for (std::size_t i = 0; i < p.fingers.size(); ++i) {
+        const auto& f = p.fingers[i];
+        const int x = placement.x[i];
+        at(placement.flip[i] ? f.drain : f.source, x);
+        at(placement.flip[i] ? f.source : f.drain, x + f.span);
+        at(f.gate, x + f.span / 2);
+    }
+    std::vector<int> out(K, 0);
+    for (int k = 0; k < K; ++k)
+        if (!has_line(p, k) && hi[k] > lo[k]) out[k] = hi[k] - lo[k];
+    return out;
+}
+
+int pair_gap(const Problem& p, const Placement& placement) {
+    const std::vector<int> spans = net_spans(p, placement);
+    int most = 0;
+    for (auto [a, b] : p.pairs) most = std::max(most, std::abs(spans[a] - spans[b]));
+    return most;
+}
+
 PlaceModel::PlaceModel(const Problem& p, int width, const Exclusions& excluded, std::optional<int> spread_bound,
-                       Budget& budget, bool cut, std::optional<int> density_bound)
+                       Budget& budget, bool cut, std::optional<int> density_bound, std::optional<int> gap_bound)
     : Model(budget, p.cell), p_(p), spread_(ctx_) {
     auto& s = solver_;
     const int edge = p.edge_columns;
@@ -187,19 +215,34 @@ PlaceModel::PlaceModel(const Problem& p, int width, const Exclusions& excluded, 
 
     // SPREAD: column span of every net's terminals, the fixed lines aside
     z3::expr_vector spans_sum(ctx_);
+    std::vector<std::vector<z3::expr>> positions(K);
     for (int k = 0; k < K; ++k) {
         if (has_line(p, k)) continue;
-        std::vector<z3::expr> at = sd[k];
+        positions[k] = sd[k];
         for (std::size_t i = 0; i < p.fingers.size(); ++i)
-            if (p.fingers[i].gate == k) at.push_back(x_[i] + p.fingers[i].span / 2);
-        if (at.size() < 2) continue;
+            if (p.fingers[i].gate == k) positions[k].push_back(x_[i] + p.fingers[i].span / 2);
+        if (positions[k].size() < 2) continue;
         const z3::expr lo = ctx_.int_const(("lo" + std::to_string(k)).c_str());
         const z3::expr hi = ctx_.int_const(("hi" + std::to_string(k)).c_str());
-        for (const auto& position : at) s.add(lo <= position && hi >= position);
+        for (const auto& position : positions[k]) s.add(lo <= position && hi >= position);
         spans_sum.push_back(hi - lo);
     }
     spread_ = spans_sum.empty() ? ctx_.int_val(0) : z3::sum(spans_sum);
     if (spread_bound) s.add(spread_ <= *spread_bound);
+
+    // PAIR GAP: the spans of a differential pair's nets, each exactly its extreme columns, differ by no more than
+    // the bound
+    if (gap_bound) {
+        auto exact_span = [&](int k) {
+            if (positions[k].size() < 2) return ctx_.int_val(0);
+            const std::string id = std::to_string(k);
+            return extreme(s, positions[k], false, "ghi" + id) - extreme(s, positions[k], true, "glo" + id);
+        };
+        for (auto [a, b] : p.pairs) {
+            const z3::expr gap = exact_span(a) - exact_span(b);
+            s.add(gap <= *gap_bound && -gap <= *gap_bound);
+        }
+    }
 
     // COLUMN-DENSITY CUT: the nets that must cross a column need a free Metal1 track each there
     if (!cut) return;

@@ -35,10 +35,17 @@ std::optional<int> cut_violation(const Problem& p, int width, const Placement& p
 // The most nets without a PMOS terminal that must cross one column: the load of the NMOS channel
 int nmos_density(const Problem& p, int width, const Placement& placement);
 
+// The column span of each net's terminals, as the spread counts it (0 for a net with a fixed line)
+std::vector<int> net_spans(const Problem& p, const Placement& placement);
+
+// The largest difference of those spans within a differential pair
+int pair_gap(const Problem& p, const Placement& placement);
+
 class PlaceModel : public Model {
 public:
     PlaceModel(const Problem& p, int width, const Exclusions& excluded, std::optional<int> spread_bound, Budget& budget,
-               bool cut = true, std::optional<int> density_bound = std::nullopt);
+               bool cut = true, std::optional<int> density_bound = std::nullopt,
+               std::optional<int> gap_bound = std::nullopt);
     Placement placement();
     int spread();
 

@@ -104,6 +104,9 @@ Problem build_problem(const Subckt& cell, const RowTemplate& row, const Rules& r
         used.insert({device.drain, device.gate, device.source});
     }
     for (int port : p.ports) {
+        const auto complement = std::find(p.nets.begin(), p.nets.begin() + p.port_count, p.nets[port] + "_N");
+        if (complement != p.nets.begin() + p.port_count)
+            p.pairs.push_back({port, static_cast<int>(complement - p.nets.begin())});
         if (!used.count(p.nets[port])) throw Error(cell.name + ": port " + p.nets[port] + " reaches no device");
         bool channel = false;
         for (const auto& device : cell.devices) channel |= device.drain == p.nets[port] || device.source == p.nets[port];
@@ -120,6 +123,7 @@ Problem build_problem(const Subckt& cell, const RowTemplate& row, const Rules& r
     p.stripe_only = row.nmos.contact_tracks;
     p.stripe_only.insert(p.stripe_only.end(), row.pmos.contact_tracks.begin(), row.pmos.contact_tracks.end());
     p.pin_tracks = row.pin_tracks;
+    p.bias_tracks = {row.vbn_track, row.vbp_track};
     p.split_track = row.ring_track;
     p.nmos_tracks = row.nmos.contact_tracks;
     p.pmos_tracks = row.pmos.contact_tracks;
@@ -179,6 +183,10 @@ nlohmann::json Problem::to_json() const {
     doc["nmos_tracks"] = nmos_tracks;
     doc["pmos_tracks"] = pmos_tracks;
     doc["pin_tracks"] = pin_tracks;
+    doc["bias_tracks"] = bias_tracks;
+    json pairs_json = json::array();
+    for (auto [net, complement] : pairs) pairs_json.push_back({net, complement});
+    doc["pairs"] = pairs_json;
     return doc;
 }
 

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <string>
+#include <utility>
 #include <vector>
 
 #include <nlohmann/json_fwd.hpp>
@@ -53,6 +54,8 @@ struct Problem {
     std::vector<int> stripe_only;        // band tracks where Metal1 belongs to source/drain stripes only
     std::vector<int> nmos_tracks, pmos_tracks;  // the contact tracks of each band
     std::vector<int> pin_tracks;
+    std::vector<int> bias_tracks;        // tracks of the VBN and VBP lines
+    std::vector<std::pair<int, int>> pairs;  // differential port pairs, X and X_N
 
     int net_index(const std::string& name) const;
     nlohmann::json to_json() const;

@@ -18,6 +18,8 @@ struct RouterResult {
     std::string left;                  // what was still in conflict, where no routing was found
 };
 
-RouterResult route_by_negotiation(const Problem& p, const Grid& grid, const Placement& placement, int max_rounds);
+// beside_cost: what a Metal1 node beside a bias line adds for a net of a differential pair
+RouterResult route_by_negotiation(const Problem& p, const Grid& grid, const Placement& placement, int max_rounds,
+                                  double beside_cost = 0.0);
 
 }  // namespace dustack

@@ -3,7 +3,9 @@
 #include "placement.h"
 
 #include <algorithm>
+#include <cstdlib>
 #include <deque>
+#include <functional>
 #include <map>
 #include <string>
 
@@ -360,6 +362,43 @@ std::optional<std::string> check_routing(const Problem& p, const Grid& g, const 
     return std::nullopt;
 }
 
+// BALANCE
+
+bool beside_bias(const Problem& p, int track) {
+    return std::any_of(p.bias_tracks.begin(), p.bias_tracks.end(), [&](int bias) { return std::abs(track - bias) == 1; });
+}
+
+Balance balance_of(const Problem& p, const Grid& g, const Solution& s) {
+    Balance out;
+    out.wire.assign(g.nets, 0);
+    out.beside.assign(g.nets, 0);
+    for (int n = 0; n < 2 * g.width * g.tracks; ++n) {
+        const int k = s.grid[g.layer_of(n)][g.column_of(n)][g.track_of(n)];
+        if (k < 0 || g.fixed[n] != -2) continue;
+        ++out.wire[k];
+        if (g.layer_of(n) == kMetal1 && beside_bias(p, g.track_of(n))) ++out.beside[k];
+    }
+    return out;
+}
+
+int Balance::beside_total(const Problem& p) const {
+    int total = 0;
+    for (auto [a, b] : p.pairs) total += beside[a] + beside[b];
+    return total;
+}
+
+int Balance::cost(const Problem& p, int weight) const {
+    int total = weight * beside_total(p);
+    for (int w : wire) total += w;
+    return total;
+}
+
+int Balance::difference(const Problem& p) const {
+    int most = 0;
+    for (auto [a, b] : p.pairs) most = std::max(most, std::abs(wire[a] - wire[b]));
+    return most;
+}
+
 // EXACT QUERY
 
 RouteModel::RouteModel(const Problem& p, const Grid& grid, const Placement& placement, std::optional<int> wire_bound,
@@ -380,7 +419,8 @@ void RouteModel::build() {
     auto& s = solver_;
 
     // NODES
-    std::vector<char> variable(static_cast<std::size_t>(N) * K, 0);
+    variable_.assign(static_cast<std::size_t>(N) * K, 0);
+    auto& variable = variable_;
     for (int n = 0; n < N; ++n) {
         z3::expr_vector here(ctx_);
         for (int k = 0; k < K; ++k) {
@@ -537,6 +577,20 @@ void RouteModel::build() {
         if (variable[n]) counted_.push_back(occ_[n]);
 }
 
+void RouteModel::bound_cost(int cost, int weight) {
+    const int N = 2 * g_.width * g_.tracks, K = g_.nets;
+    std::vector<char> paired(K, 0);
+    for (auto [a, b] : p_.pairs) paired[a] = paired[b] = 1;
+    z3::expr_vector terms(ctx_);
+    for (int n = 0; n < N; ++n)
+        for (int k = 0; k < K; ++k) {
+            if (!variable_[static_cast<std::size_t>(n) * K + k]) continue;
+            const bool beside = paired[k] && g_.layer_of(n) == kMetal1 && beside_bias(p_, g_.track_of(n));
+            terms.push_back(z3::ite(occ(n, k), ctx_.int_val(beside ? 1 + weight : 1), ctx_.int_val(0)));
+        }
+    if (!terms.empty()) solver_.add(z3::sum(terms) <= cost);
+}
+
 void RouteModel::assume(const Solution& routing) {
     const int N = 2 * g_.width * g_.tracks;
     for (int n = 0; n < N; ++n) {
@@ -554,37 +608,52 @@ void RouteModel::assume(const Solution& routing) {
             assumptions_.push_back(routing.pins[i] == std::pair{c, t} ? chosen : !chosen);
 }
 
+namespace {
+
+// Assumptions that hold each net of a routing where it is, but the free ones, with the net of each
+std::vector<int> hold_nets(const Problem& p, const Grid& g, const Solution& near, const std::vector<char>& is_free,
+                           const std::function<z3::expr(int, int)>& occ,
+                           const std::vector<std::vector<std::tuple<int, int, z3::expr>>>& gate_choice,
+                           const std::vector<std::vector<std::tuple<int, int, z3::expr>>>& pin_choice,
+                           z3::expr_vector& assumptions) {
+    const int N = 2 * g.width * g.tracks;
+    std::vector<int> owner;
+    auto hold = [&](const z3::expr& literal, int net) {
+        assumptions.push_back(literal);
+        owner.push_back(net);
+    };
+    for (int n = 0; n < N; ++n) {
+        const int carried = near.grid[g.layer_of(n)][g.column_of(n)][g.track_of(n)];
+        for (int k = 0; k < g.nets; ++k) {
+            const z3::expr e = occ(n, k);
+            if (!e.is_const() || e.is_true() || e.is_false() || is_free[k]) continue;
+            hold(carried == k ? e : !e, k);
+        }
+    }
+    for (std::size_t i = 0; i < gate_choice.size(); ++i) {
+        const int net = p.fingers[i].gate;
+        if (is_free[net] || near.place[i].gate_column < 0) continue;
+        for (const auto& [c, t, chosen] : gate_choice[i])
+            hold(near.place[i].gate_column == c && near.place[i].gate_track == t ? chosen : !chosen, net);
+    }
+    for (std::size_t i = 0; i < pin_choice.size(); ++i) {
+        const int net = p.ports[i];
+        if (is_free[net] || near.pins[i].first < 0) continue;
+        for (const auto& [c, t, chosen] : pin_choice[i]) hold(near.pins[i] == std::pair{c, t} ? chosen : !chosen, net);
+    }
+    return owner;
+}
+
+}  // namespace
+
 Query RouteModel::repair(const Solution& near, std::vector<int> free, int width, int blocked, int rounds) {
-    const int N = 2 * g_.width * g_.tracks;
     Query total;
     for (int round = 0; round < rounds; ++round) {
         std::vector<char> is_free(g_.nets, 0);
         for (int k : free) is_free[k] = 1;
         assumptions_ = z3::expr_vector(ctx_);
-        std::vector<int> owner;   // the net each assumption holds in place
-        auto hold = [&](const z3::expr& literal, int net) {
-            assumptions_.push_back(literal);
-            owner.push_back(net);
-        };
-        for (int n = 0; n < N; ++n) {
-            const int carried = near.grid[g_.layer_of(n)][g_.column_of(n)][g_.track_of(n)];
-            for (int k = 0; k < g_.nets; ++k) {
-                const z3::expr& e = occ(n, k);
-                if (!e.is_const() || e.is_true() || e.is_false() || is_free[k]) continue;
-                hold(carried == k ? e : !e, k);
-            }
-        }
-        for (std::size_t i = 0; i < gate_choice_.size(); ++i) {
-            const int net = p_.fingers[i].gate;
-            if (is_free[net] || near.place[i].gate_column < 0) continue;
-            for (const auto& [c, t, chosen] : gate_choice_[i])
-                hold(near.place[i].gate_column == c && near.place[i].gate_track == t ? chosen : !chosen, net);
-        }
-        for (std::size_t i = 0; i < pin_choice_.size(); ++i) {
-            const int net = p_.ports[i];
-            if (is_free[net] || near.pins[i].first < 0) continue;
-            for (const auto& [c, t, chosen] : pin_choice_[i]) hold(near.pins[i] == std::pair{c, t} ? chosen : !chosen, net);
-        }
+        const std::vector<int> owner = hold_nets(p_, g_, near, is_free, [&](int n, int k) { return occ(n, k); },
+                                                 gate_choice_, pin_choice_, assumptions_);
 
         Query q = check(width, "routing", "repair", static_cast<int>(free.size()), blocked);
         total.width = q.width;

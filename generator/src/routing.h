@@ -53,6 +53,16 @@ std::vector<int> distances(const Grid& grid, const Solution& routing);
 // Whether a routing keeps every rule of the grid model, with the first rule it breaks
 std::optional<std::string> check_routing(const Problem& p, const Grid& grid, const Solution& routing);
 
+// Per net of a routing: the free nodes it takes, and its Metal1 nodes on a track beside a bias line
+struct Balance {
+    std::vector<int> wire, beside;
+    int beside_total(const Problem& p) const;   // over the nets of every differential pair
+    int difference(const Problem& p) const;     // the largest wire difference within a pair
+    int cost(const Problem& p, int weight) const;   // all wire, and each pair node beside a bias line weight more
+};
+bool beside_bias(const Problem& p, int track);
+Balance balance_of(const Problem& p, const Grid& grid, const Solution& routing);
+
 // The exact routing query of one placement in z3. Connectivity: every node of a net but its root has a
 // neighbour of the same net with a smaller integer label.
 class RouteModel : public Model {
@@ -60,6 +70,7 @@ public:
     RouteModel(const Problem& p, const Grid& grid, const Placement& placement, std::optional<int> wire_bound,
                const Solution* within, Budget& budget);
     void assume(const Solution& routing);  // decide this routing: its nodes, contacts and pins are assumed
+    void bound_cost(int cost, int weight);   // a bound on Balance::cost
 
     // A routing near this one: z3 routes the given nets afresh with the others held where they are, and after
     // each unsatisfiable answer frees the nets of the unsatisfiable core too, until it answers sat or unknown
@@ -72,6 +83,7 @@ private:
     Placement placement_;
     const Solution* within_;               // where set, a node may be used only if this routing used it
     std::vector<z3::expr> occ_, label_;
+    std::vector<char> variable_;           // per node and net: a free choice of the query
     std::vector<z3::expr> escape_, escape_label_;   // NMOS grid only: a net's way across the split track
     std::vector<std::vector<std::tuple<int, int, z3::expr>>> gate_choice_, pin_choice_;
     z3::expr_vector counted_{ctx_};

@@ -41,6 +41,21 @@ struct Excluded {
     std::string by;            // routing: the whole placement; nmos: every placement with its NMOS columns
 };
 
+struct BalanceRecord {
+    struct Pair {
+        int net = -1, complement = -1;
+        int wire = 0, complement_wire = 0;
+        int beside = 0, complement_beside = 0;
+    };
+    int weight = 0;                              // what a pair's node beside a bias line adds to the cost
+    int cost_before = 0, cost = 0;               // all wire, and the weighted nodes beside a bias line
+    int beside_before = 0, beside = 0;           // Metal1 nodes of the pairs beside a bias line
+    int difference_before = 0, difference = 0;   // the largest wire difference within a pair
+    int gap_before = 0, gap = 0;                 // the largest difference of column spans within a pair
+    int routed = 0;                              // placements routed at the weighted cost
+    std::vector<Pair> pairs;
+};
+
 struct Solution {
     int width = 0;
     std::vector<FingerPlace> place;
@@ -53,6 +68,7 @@ struct Solution {
     std::string open_reason;   // why the proof is open, where it is
     std::vector<Query> queries;
     std::vector<Excluded> excluded;    // exclusions that a proof of the width rests on
+    BalanceRecord balance;
 
     int left_net(const Problem& p, int finger) const;
     int right_net(const Problem& p, int finger) const;

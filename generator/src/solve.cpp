@@ -4,7 +4,9 @@
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
+#include <numeric>
 #include <optional>
+#include <tuple>
 
 #include <nlohmann/json.hpp>
 
@@ -225,7 +227,7 @@ Solution solve(const Problem& problem, const SolveOptions& options) {
         if (narrower.result() != z3::unsat) throw fail("a placement fits below the finger-span bound");
     }
     Solution best = found->first;
-    const Placement placement = found->second;
+    Placement placement = found->second;
     best.least = problem.fixed_width             ? "fixed"
                  : width == problem.min_width      ? "span"
                  : !open.empty()                   ? "open"
@@ -235,8 +237,7 @@ Solution solve(const Problem& problem, const SolveOptions& options) {
 
     // LEAST WIRE WITHIN THE ROUTING
     // Queries that may only drop nodes of the routing found, until one is unsatisfiable, so that no node
-    // stays that the routing can do without
-    const Grid grid = make_grid(problem, width, placement);
+    // stays that the routing can do without. Where a cost is given, the routing keeps within it.
     auto keep_figures = [&](Solution next) {
         next.spread = best.spread;
         next.spread_least = best.spread_least;
@@ -245,16 +246,92 @@ Solution solve(const Problem& problem, const SolveOptions& options) {
         next.open_reason = best.open_reason;
         best = next;
     };
-    while (best.wire > 0) {
-        const Solution within = best;
-        RouteModel route(problem, grid, placement, best.wire - 1, &within, budget);
-        log.push_back(route.check(width, "routing", "trim", best.wire - 1, 0));
-        if (route.result() == z3::unknown) throw fail("no answer from z3 while trimming the routing");
-        if (route.result() == z3::unsat) break;
-        keep_figures(route.solution());
-    }
-    if (auto broken = check_routing(problem, grid, best)) throw fail("the trimmed routing breaks a rule: " + *broken);
+    auto trim = [&](Solution routing, const Placement& at, const Grid& on, std::optional<int> cost,
+                    Budget& spend) -> Solution {
+        while (routing.wire > 0) {
+            const Solution within = routing;
+            RouteModel route(problem, on, at, routing.wire - 1, &within, spend);
+            if (cost) route.bound_cost(*cost, options.beside_weight);
+            log.push_back(route.check(width, "routing", "trim", routing.wire - 1, 0));
+            if (route.result() == z3::unknown) throw fail("no answer from z3 while trimming the routing");
+            if (route.result() == z3::unsat) break;
+            routing = route.solution();
+        }
+        if (auto broken = check_routing(problem, on, routing)) throw fail("the trimmed routing breaks a rule: " + *broken);
+        return routing;
+    };
+    Grid grid = make_grid(problem, width, placement);
+    keep_figures(trim(best, placement, grid, std::nullopt, budget));
     best.wire_trimmed = true;
+
+    // BALANCE OF THE DIFFERENTIAL PAIRS
+    // A Metal1 node of a pair's net beside a bias line costs beside_weight nodes more than other wire. The router
+    // routes the kept placement again at that cost, and then placements of the same width whose pairs' column
+    // spans differ less. z3 decides each routing, which is trimmed within its cost, and the routing kept is the
+    // one with the fewest pair nodes beside a bias line, then the least wire difference within a pair, then the
+    // least cost. The width stays. These queries are limited by their count and each by a sixteenth of the
+    // per-query limit, outside the cell's total, and nothing here is proven least.
+    BalanceRecord record;
+    if (!problem.pairs.empty()) {
+        const int weight = options.beside_weight;
+        auto key = [&](const Solution& routing, const Grid& on) {
+            const Balance b = balance_of(problem, on, routing);
+            return std::tuple{b.beside_total(problem), b.difference(problem), b.cost(problem, weight)};
+        };
+        const Balance start = balance_of(problem, grid, best);
+        record.weight = weight;
+        record.beside_before = start.beside_total(problem);
+        record.difference_before = start.difference(problem);
+        record.cost_before = start.cost(problem, weight);
+        record.gap_before = pair_gap(problem, placement);
+
+        Budget step = budget;
+        step.per_query = budget.per_query / 16;
+        step.total = 0;
+        auto attempt = [&](const Placement& at) -> bool {
+            const Grid on = make_grid(problem, width, at);
+            const RouterResult routed = route_by_negotiation(problem, on, at, options.router_rounds, weight);
+            if (!routed.routing) return false;
+            RouteModel route(problem, on, at, std::nullopt, nullptr, step);
+            route.assume(*routed.routing);
+            log.push_back(route.check(width, "routing", "route", -1, 0));
+            if (route.result() != z3::sat) return false;
+            Solution routing = route.solution();
+            routing = trim(routing, at, on, balance_of(problem, on, routing).cost(problem, weight), step);
+            ++record.routed;
+            if (key(routing, on) >= key(best, grid)) return true;
+            const bool moved = !(at == placement);
+            keep_figures(routing);
+            if (moved) {
+                const std::vector<int> spans = net_spans(problem, at);
+                best.spread = std::accumulate(spans.begin(), spans.end(), 0);
+                best.spread_least = false;
+                placement = at;
+            }
+            grid = on;
+            return true;
+        };
+        attempt(placement);
+        int gap = record.gap_before;
+        Exclusions tried;
+        tried.placements.push_back(placement);
+        for (int count = 0; gap > 0 && count < options.balance_placements; ++count) {
+            PlaceModel place(problem, width, tried, std::nullopt, step, true, std::nullopt, gap - 1);
+            log.push_back(place.check(width, "placement", "gap", gap - 1, tried.size()));
+            if (place.result() != z3::sat) break;
+            const Placement at = place.placement();
+            tried.placements.push_back(at);
+            if (attempt(at)) gap = pair_gap(problem, at);
+        }
+        const Balance end = balance_of(problem, grid, best);
+        record.gap = pair_gap(problem, placement);
+        record.cost = end.cost(problem, weight);
+        record.beside = end.beside_total(problem);
+        record.difference = end.difference(problem);
+        for (auto [a, b] : problem.pairs)
+            record.pairs.push_back({a, b, end.wire[a], end.wire[b], end.beside[a], end.beside[b]});
+    }
+    best.balance = record;
     best.queries = log;
     best.excluded = exclusions;
     return best;
@@ -289,6 +366,16 @@ nlohmann::json Solution::to_json(const Problem& p) const {
     for (const auto& e : excluded)
         excluded_json.push_back({{"width", e.width}, {"x", e.placement.x}, {"flip", e.placement.flip}, {"by", e.by}});
     doc["excluded"] = excluded_json;
+    json pairs_json = json::array();
+    for (const auto& pair : balance.pairs)
+        pairs_json.push_back({{"nets", {p.nets[pair.net], p.nets[pair.complement]}},
+                              {"wire", {pair.wire, pair.complement_wire}},
+                              {"beside", {pair.beside, pair.complement_beside}}});
+    doc["balance"] = {{"weight", balance.weight}, {"routed", balance.routed}, {"gap_before", balance.gap_before},
+                      {"gap", balance.gap}, {"cost_before", balance.cost_before},
+                      {"cost", balance.cost}, {"beside_before", balance.beside_before}, {"beside", balance.beside},
+                      {"difference_before", balance.difference_before}, {"difference", balance.difference},
+                      {"pairs", pairs_json}};
     json place_json = json::array();
     for (std::size_t i = 0; i < place.size(); ++i)
         place_json.push_back({{"finger", p.fingers[i].device + "." + std::to_string(p.fingers[i].copy)}, {"x", place[i].x},
