@@ -56,15 +56,15 @@ library (dustack_fast_3p60V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0052795;
-      rise_capacitance : 0.0052798;
-      fall_capacitance : 0.0052792;
+      capacitance : 0.0051325;
+      rise_capacitance : 0.0051329;
+      fall_capacitance : 0.0051322;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0055228;
-      rise_capacitance : 0.0055227;
-      fall_capacitance : 0.0055229;
+      capacitance : 0.0051062;
+      rise_capacitance : 0.0051065;
+      fall_capacitance : 0.0051059;
     }
     pin (Y) {
       direction : output;
@@ -76,46 +76,46 @@ library (dustack_fast_3p60V_m40C) {
         cell_rise (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.15172, 0.17792, 0.2042, 0.25674, 0.30916, 0.48293, 0.82766" \
-                  "0.13617, 0.16164, 0.18754, 0.23977, 0.29207, 0.46561, 0.80997" \
-                  "0.13066, 0.15493, 0.18014, 0.23169, 0.28374, 0.45691, 0.80078" \
-                  "0.12436, 0.14974, 0.17563, 0.22822, 0.27829, 0.44973, 0.79198" \
-                  "0.12655, 0.1504, 0.17504, 0.22579, 0.27753, 0.4481, 0.78862" \
-                  "0.13988, 0.16401, 0.18769, 0.2346, 0.28194, 0.44594, 0.78387" \
-                  "0.12291, 0.15422, 0.18424, 0.24113, 0.29479, 0.46055, 0.78029");
+          values ("0.11814, 0.14347, 0.16895, 0.22007, 0.27123, 0.44153, 0.78163" \
+                  "0.10081, 0.12518, 0.15, 0.20051, 0.2514, 0.42127, 0.76047" \
+                  "0.084818, 0.11442, 0.14051, 0.1901, 0.24057, 0.40985, 0.74805" \
+                  "0.075565, 0.10053, 0.12638, 0.17979, 0.23367, 0.40066, 0.73599" \
+                  "0.079649, 0.10282, 0.1265, 0.17619, 0.22794, 0.39979, 0.73243" \
+                  "0.095463, 0.12005, 0.14389, 0.19036, 0.23652, 0.3964, 0.7307" \
+                  "0.067179, 0.10073, 0.13249, 0.1918, 0.24695, 0.41418, 0.72927");
         }
         rise_transition (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.2734, 0.32279, 0.3715, 0.46749, 0.56218, 0.87293, 1.4865" \
-                  "0.27874, 0.32607, 0.37316, 0.46668, 0.56123, 0.87241, 1.4856" \
-                  "0.28406, 0.33022, 0.37699, 0.47056, 0.56341, 0.87152, 1.4847" \
-                  "0.30205, 0.34258, 0.38578, 0.47577, 0.56742, 0.87311, 1.4826" \
-                  "0.32049, 0.35732, 0.39712, 0.48277, 0.5716, 0.87417, 1.4821" \
-                  "0.381, 0.41444, 0.45044, 0.5277, 0.609, 0.88949, 1.4807" \
-                  "0.6401, 0.65733, 0.67726, 0.72388, 0.77844, 1.0017, 1.5334");
+          values ("0.19403, 0.23966, 0.28538, 0.37674, 0.46797, 0.77199, 1.3818" \
+                  "0.21393, 0.25536, 0.29789, 0.38385, 0.47025, 0.7718, 1.3799" \
+                  "0.23247, 0.26912, 0.30882, 0.39304, 0.47979, 0.77164, 1.3781" \
+                  "0.29386, 0.31482, 0.34243, 0.41271, 0.49291, 0.78065, 1.3741" \
+                  "0.33286, 0.34984, 0.37497, 0.43347, 0.50706, 0.78472, 1.3758" \
+                  "0.38053, 0.4014, 0.42711, 0.48921, 0.56011, 0.81959, 1.3748" \
+                  "0.6147, 0.62947, 0.64717, 0.68883, 0.73735, 0.94058, 1.4471");
         }
         cell_fall (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.19058, 0.22788, 0.26431, 0.33555, 0.40556, 0.6349, 1.0858" \
-                  "0.15059, 0.18955, 0.22887, 0.30414, 0.37637, 0.60906, 1.0625" \
-                  "0.14131, 0.16872, 0.20477, 0.28233, 0.35684, 0.5928, 1.0487" \
-                  "0.16265, 0.18666, 0.21057, 0.25906, 0.32887, 0.57076, 1.0316" \
-                  "0.17583, 0.20161, 0.22752, 0.27944, 0.3313, 0.55648, 1.0213" \
-                  "0.2205, 0.24681, 0.27347, 0.32817, 0.38454, 0.57792, 0.98822" \
-                  "0.31067, 0.3396, 0.36791, 0.42339, 0.47806, 0.66236, 1.057");
+          values ("0.12711, 0.16339, 0.19966, 0.27033, 0.33932, 0.56539, 1.0133" \
+                  "0.10517, 0.12901, 0.16021, 0.23193, 0.30343, 0.53373, 0.98569" \
+                  "0.11454, 0.13017, 0.14859, 0.2063, 0.27736, 0.51093, 0.96673" \
+                  "0.12957, 0.15075, 0.17161, 0.21272, 0.25403, 0.47678, 0.9394" \
+                  "0.13981, 0.16289, 0.18584, 0.23162, 0.27701, 0.45595, 0.92136" \
+                  "0.17594, 0.2016, 0.22683, 0.27725, 0.32851, 0.50514, 0.87135" \
+                  "0.24951, 0.27962, 0.30888, 0.3655, 0.42036, 0.59942, 0.97612");
         }
         fall_transition (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.50382, 0.59418, 0.68158, 0.85043, 1.0145, 1.5476, 2.6023" \
-                  "0.46032, 0.55594, 0.64803, 0.82773, 1.0003, 1.5458, 2.6026" \
-                  "0.42835, 0.52794, 0.62217, 0.8023, 0.9765, 1.5387, 2.6026" \
-                  "0.36035, 0.47667, 0.57863, 0.76629, 0.94373, 1.5072, 2.5992" \
-                  "0.29991, 0.42449, 0.53961, 0.73829, 0.92083, 1.4893, 2.5796" \
-                  "0.44365, 0.50069, 0.55896, 0.67789, 0.82225, 1.4366, 2.5374" \
-                  "0.75767, 0.80338, 0.85256, 0.95935, 1.0744, 1.4915, 2.4991");
+          values ("0.31503, 0.40372, 0.49035, 0.65981, 0.82565, 1.3642, 2.4246" \
+                  "0.23452, 0.33587, 0.43057, 0.61358, 0.79209, 1.3553, 2.4239" \
+                  "0.16441, 0.27804, 0.3802, 0.57044, 0.75291, 1.3363, 2.4224" \
+                  "0.15899, 0.19629, 0.28656, 0.49313, 0.68746, 1.2871, 2.4083" \
+                  "0.19421, 0.23058, 0.26635, 0.43186, 0.63502, 1.2561, 2.3793" \
+                  "0.3263, 0.36715, 0.41104, 0.50497, 0.60478, 1.1411, 2.3185" \
+                  "0.66114, 0.6949, 0.73184, 0.81557, 0.91113, 1.2848, 2.2244");
         }
       }
       internal_power () {
@@ -123,24 +123,24 @@ library (dustack_fast_3p60V_m40C) {
         rise_power (energy_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("-0.018052, -0.037498, -0.056943, -0.095833, -0.13472, -0.26435, -0.52361" \
-                  "-0.018053, -0.037498, -0.056944, -0.095834, -0.13472, -0.26435, -0.52362" \
-                  "-0.018054, -0.037499, -0.056944, -0.095833, -0.13472, -0.26435, -0.52361" \
-                  "-0.018054, -0.037499, -0.056944, -0.095833, -0.13472, -0.26435, -0.52361" \
-                  "-0.018055, -0.0375, -0.056945, -0.095834, -0.13472, -0.26435, -0.52362" \
-                  "-0.01806, -0.037504, -0.056948, -0.095837, -0.13473, -0.26436, -0.52362" \
-                  "-0.018086, -0.037528, -0.056971, -0.095858, -0.13474, -0.26437, -0.52363");
+          values ("-0.014828, -0.034271, -0.053715, -0.092603, -0.13149, -0.26112, -0.52038" \
+                  "-0.014829, -0.034272, -0.053716, -0.092605, -0.13149, -0.26112, -0.52039" \
+                  "-0.01483, -0.034272, -0.053716, -0.092604, -0.13149, -0.26112, -0.52038" \
+                  "-0.01483, -0.034272, -0.053716, -0.092604, -0.13149, -0.26112, -0.52038" \
+                  "-0.01483, -0.034273, -0.053716, -0.092604, -0.13149, -0.26112, -0.52039" \
+                  "-0.014834, -0.034276, -0.05372, -0.092608, -0.1315, -0.26113, -0.52039" \
+                  "-0.014858, -0.0343, -0.053743, -0.092629, -0.13152, -0.26114, -0.5204");
         }
         fall_power (energy_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("-0.0079444, -0.027382, -0.046823, -0.085708, -0.1246, -0.25422, -0.51348" \
-                  "-0.0079425, -0.027381, -0.046822, -0.085707, -0.12459, -0.25422, -0.51349" \
-                  "-0.0079398, -0.027379, -0.04682, -0.085706, -0.12459, -0.25422, -0.51348" \
-                  "-0.0079361, -0.027376, -0.046817, -0.085704, -0.12459, -0.25422, -0.51348" \
-                  "-0.0079338, -0.027374, -0.046816, -0.085702, -0.12459, -0.25422, -0.51349" \
-                  "-0.0079278, -0.027369, -0.046812, -0.0857, -0.12459, -0.25422, -0.51348" \
-                  "-0.0079417, -0.027384, -0.046826, -0.085713, -0.1246, -0.25423, -0.51349");
+          values ("-0.011136, -0.030579, -0.050023, -0.088911, -0.1278, -0.25743, -0.51669" \
+                  "-0.011136, -0.03058, -0.050024, -0.088912, -0.1278, -0.25743, -0.5167" \
+                  "-0.011136, -0.030579, -0.050023, -0.088911, -0.1278, -0.25743, -0.51669" \
+                  "-0.011136, -0.030579, -0.050023, -0.088911, -0.1278, -0.25743, -0.51669" \
+                  "-0.011138, -0.03058, -0.050024, -0.088911, -0.1278, -0.25743, -0.5167" \
+                  "-0.011142, -0.030584, -0.050027, -0.088915, -0.1278, -0.25744, -0.5167" \
+                  "-0.011166, -0.030607, -0.05005, -0.088936, -0.12782, -0.25745, -0.51671");
         }
       }
     }
@@ -154,46 +154,46 @@ library (dustack_fast_3p60V_m40C) {
         cell_rise (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.10756, 0.13226, 0.1571, 0.20704, 0.25713, 0.42469, 0.76167" \
-                  "0.09218, 0.11554, 0.13952, 0.18846, 0.23809, 0.40512, 0.7416" \
-                  "0.079116, 0.10657, 0.13243, 0.18001, 0.22897, 0.39516, 0.73098" \
-                  "0.074254, 0.098029, 0.12252, 0.17299, 0.22442, 0.38759, 0.72128" \
-                  "0.077895, 0.10049, 0.12335, 0.17097, 0.22035, 0.38684, 0.71812" \
-                  "0.083933, 0.10957, 0.13402, 0.18091, 0.22673, 0.38352, 0.71384" \
-                  "0.039672, 0.074913, 0.10812, 0.16968, 0.22644, 0.39625, 0.71137");
+          values ("0.12078, 0.14606, 0.1715, 0.22255, 0.27364, 0.44373, 0.78355" \
+                  "0.10326, 0.12757, 0.15239, 0.20286, 0.25369, 0.4234, 0.76233" \
+                  "0.088015, 0.11725, 0.1427, 0.19229, 0.24274, 0.4119, 0.74985" \
+                  "0.078145, 0.10309, 0.12895, 0.18213, 0.23555, 0.4025, 0.73768" \
+                  "0.081927, 0.10509, 0.12885, 0.17855, 0.23018, 0.40148, 0.73404" \
+                  "0.097395, 0.12195, 0.14577, 0.19226, 0.23844, 0.39836, 0.73223" \
+                  "0.069185, 0.10266, 0.13436, 0.19357, 0.24867, 0.41583, 0.73098");
         }
         rise_transition (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.16467, 0.20782, 0.25134, 0.33907, 0.42748, 0.72569, 1.3311" \
-                  "0.18067, 0.21921, 0.25963, 0.3427, 0.42741, 0.72509, 1.3301" \
-                  "0.19699, 0.22968, 0.26697, 0.34861, 0.43371, 0.72418, 1.3293" \
-                  "0.2419, 0.26356, 0.29012, 0.36074, 0.44153, 0.73055, 1.327" \
-                  "0.26563, 0.2805, 0.30899, 0.37535, 0.45083, 0.73347, 1.3294" \
-                  "0.31972, 0.34211, 0.36777, 0.4284, 0.49804, 0.76213, 1.333" \
-                  "0.57789, 0.59089, 0.60721, 0.64644, 0.69247, 0.88903, 1.3984");
+          values ("0.19791, 0.24349, 0.28913, 0.38033, 0.47139, 0.77507, 1.3847" \
+                  "0.21652, 0.25807, 0.30064, 0.38665, 0.47316, 0.77481, 1.3828" \
+                  "0.23404, 0.27107, 0.31097, 0.39547, 0.48226, 0.77449, 1.381" \
+                  "0.29297, 0.31446, 0.3428, 0.41409, 0.4948, 0.78283, 1.3769" \
+                  "0.33128, 0.34862, 0.37398, 0.434, 0.50837, 0.78665, 1.3782" \
+                  "0.38006, 0.40169, 0.42776, 0.4902, 0.56121, 0.82052, 1.3765" \
+                  "0.61485, 0.62985, 0.64773, 0.68962, 0.73839, 0.94203, 1.4484");
         }
         cell_fall (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.10472, 0.14003, 0.17597, 0.24522, 0.31217, 0.53135, 0.97007" \
-                  "0.09384, 0.11402, 0.1428, 0.21314, 0.28318, 0.50681, 0.94855" \
-                  "0.10356, 0.12168, 0.13842, 0.19338, 0.26367, 0.49122, 0.93569" \
-                  "0.11608, 0.13832, 0.1604, 0.20437, 0.24757, 0.46876, 0.9186" \
-                  "0.12537, 0.1491, 0.17298, 0.2209, 0.26888, 0.45386, 0.90742" \
-                  "0.15901, 0.18546, 0.21127, 0.26255, 0.31476, 0.49583, 0.87309" \
-                  "0.21868, 0.25024, 0.28079, 0.33947, 0.39584, 0.57756, 0.95734");
+          values ("0.12861, 0.16443, 0.20039, 0.27067, 0.33942, 0.56502, 1.0124" \
+                  "0.10635, 0.13035, 0.16164, 0.23283, 0.30393, 0.53357, 0.98492" \
+                  "0.11546, 0.13101, 0.14974, 0.20767, 0.27829, 0.51101, 0.96606" \
+                  "0.13063, 0.15171, 0.17251, 0.21365, 0.25514, 0.47735, 0.93897" \
+                  "0.14091, 0.16387, 0.18679, 0.23248, 0.27788, 0.4569, 0.92114" \
+                  "0.17713, 0.20267, 0.2278, 0.27806, 0.3292, 0.50566, 0.87195" \
+                  "0.25054, 0.28058, 0.30978, 0.36629, 0.42105, 0.59985, 0.97625");
         }
         fall_transition (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.24261, 0.32127, 0.39843, 0.55226, 0.70679, 1.2277, 2.2862" \
-                  "0.17682, 0.2687, 0.35214, 0.51467, 0.67898, 1.2218, 2.286" \
-                  "0.12937, 0.22862, 0.31912, 0.48658, 0.65144, 1.2066, 2.2854" \
-                  "0.15171, 0.18535, 0.25804, 0.43931, 0.60998, 1.1692, 2.2764" \
-                  "0.18287, 0.22127, 0.26095, 0.40102, 0.57817, 1.1465, 2.2523" \
-                  "0.30249, 0.34182, 0.38505, 0.47963, 0.58176, 1.0695, 2.2014" \
-                  "0.6221, 0.65261, 0.68627, 0.76397, 0.85488, 1.2239, 2.1412");
+          values ("0.31223, 0.40066, 0.48704, 0.65611, 0.82172, 1.3602, 2.4211" \
+                  "0.23379, 0.33403, 0.42817, 0.61048, 0.78855, 1.3513, 2.4204" \
+                  "0.16707, 0.27805, 0.37894, 0.5679, 0.74973, 1.3325, 2.4188" \
+                  "0.16034, 0.19864, 0.28859, 0.49227, 0.68524, 1.2837, 2.4049" \
+                  "0.19533, 0.23183, 0.26774, 0.43287, 0.63391, 1.2531, 2.3762" \
+                  "0.32653, 0.36744, 0.41139, 0.50544, 0.60539, 1.1399, 2.3162" \
+                  "0.66086, 0.6946, 0.73151, 0.8152, 0.91075, 1.2846, 2.2243");
         }
       }
     }

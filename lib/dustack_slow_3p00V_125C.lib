@@ -56,15 +56,15 @@ library (dustack_slow_3p00V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0056102;
-      rise_capacitance : 0.0056083;
-      fall_capacitance : 0.0056122;
+      capacitance : 0.0054587;
+      rise_capacitance : 0.0054556;
+      fall_capacitance : 0.0054617;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0058247;
-      rise_capacitance : 0.0058187;
-      fall_capacitance : 0.0058307;
+      capacitance : 0.005423;
+      rise_capacitance : 0.0054199;
+      fall_capacitance : 0.005426;
     }
     pin (Y) {
       direction : output;
@@ -74,73 +74,73 @@ library (dustack_slow_3p00V_125C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (grid_7x7) {
-          index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
-          index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.21549, 0.2505, 0.28556, 0.35564, 0.42559, 0.65784, 1.1196" \
-                  "0.19684, 0.23079, 0.26527, 0.33473, 0.40439, 0.63623, 1.0974" \
-                  "0.19266, 0.22712, 0.25988, 0.32738, 0.39614, 0.62671, 1.0868" \
-                  "0.19253, 0.22558, 0.25921, 0.32763, 0.39454, 0.62309, 1.0817" \
-                  "0.1977, 0.23108, 0.26393, 0.3294, 0.3957, 0.6213, 1.0754" \
-                  "0.19817, 0.23384, 0.26838, 0.33528, 0.40087, 0.62171, 1.0725" \
-                  "0.14558, 0.19153, 0.23575, 0.31971, 0.39877, 0.63902, 1.0786");
+          index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
+          index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
+          values ("0.16827, 0.20235, 0.23649, 0.37317, 0.48706, 0.60094, 1.0567" \
+                  "0.14724, 0.18002, 0.21327, 0.34844, 0.46191, 0.5755, 1.0301" \
+                  "0.13315, 0.16683, 0.20024, 0.33742, 0.44823, 0.56027, 1.0108" \
+                  "0.13348, 0.16896, 0.20311, 0.33493, 0.44634, 0.5598, 1.0055" \
+                  "0.12963, 0.1677, 0.20413, 0.33983, 0.44873, 0.55871, 1.0048" \
+                  "0.10231, 0.14645, 0.18856, 0.34209, 0.4583, 0.56904, 1.0044" \
+                  "0.059402, 0.10817, 0.15488, 0.32524, 0.45278, 0.57185, 1.0121");
         }
         rise_transition (grid_7x7) {
-          index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
-          index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.37433, 0.43868, 0.50245, 0.62865, 0.75359, 1.1648, 1.9772" \
-                  "0.37849, 0.44084, 0.50317, 0.62739, 0.75203, 1.1639, 1.9761" \
-                  "0.39518, 0.45296, 0.51224, 0.63331, 0.75563, 1.1628, 1.9748" \
-                  "0.41822, 0.47092, 0.52661, 0.6424, 0.76125, 1.1646, 1.9732" \
-                  "0.48241, 0.52841, 0.57692, 0.67863, 0.78794, 1.1726, 1.973" \
-                  "0.55559, 0.59321, 0.63547, 0.72971, 0.82995, 1.1928, 1.9751" \
-                  "1.0124, 1.0297, 1.0507, 1.1014, 1.162, 1.422, 2.0852");
+          index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
+          index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
+          values ("0.26897, 0.32907, 0.38927, 0.63027, 0.8313, 1.0326, 1.8395" \
+                  "0.28978, 0.34406, 0.40057, 0.63278, 0.83187, 1.0324, 1.8373" \
+                  "0.37549, 0.41064, 0.45347, 0.65915, 0.84717, 1.041, 1.8328" \
+                  "0.45956, 0.48771, 0.52489, 0.70545, 0.87668, 1.0589, 1.8357" \
+                  "0.54615, 0.56764, 0.59673, 0.76119, 0.92006, 1.0901, 1.84" \
+                  "0.76638, 0.78331, 0.80419, 0.92149, 1.0528, 1.2042, 1.8857" \
+                  "0.99964, 1.0117, 1.0279, 1.1209, 1.2257, 1.3515, 1.9786");
         }
         cell_fall (grid_7x7) {
-          index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
-          index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.29641, 0.34626, 0.39554, 0.49287, 0.58908, 0.90523, 1.5277" \
-                  "0.24586, 0.29847, 0.35104, 0.45303, 0.552, 0.87254, 1.4983" \
-                  "0.24224, 0.27863, 0.32444, 0.42658, 0.52805, 0.85278, 1.4817" \
-                  "0.26666, 0.30131, 0.33569, 0.41491, 0.51372, 0.84097, 1.4722" \
-                  "0.30859, 0.34466, 0.38122, 0.45561, 0.53127, 0.82358, 1.4577" \
-                  "0.34543, 0.38205, 0.41867, 0.49288, 0.56887, 0.8304, 1.4486" \
-                  "0.49757, 0.53901, 0.57949, 0.65829, 0.73522, 0.9885, 1.5189");
+          index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
+          index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
+          values ("0.21247, 0.26164, 0.31039, 0.50097, 0.65719, 0.8125, 1.4302" \
+                  "0.17331, 0.21243, 0.25843, 0.4547, 0.61446, 0.77207, 1.3951" \
+                  "0.21576, 0.2468, 0.27768, 0.41013, 0.56512, 0.72495, 1.3566" \
+                  "0.25229, 0.28632, 0.32001, 0.45565, 0.57049, 0.70109, 1.3316" \
+                  "0.28279, 0.31904, 0.3544, 0.49412, 0.61288, 0.73392, 1.3147" \
+                  "0.34889, 0.38934, 0.4285, 0.57775, 0.69898, 0.82152, 1.3354" \
+                  "0.41042, 0.45348, 0.49528, 0.65368, 0.77947, 0.90332, 1.4125");
         }
         fall_transition (grid_7x7) {
-          index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
-          index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.74596, 0.86876, 0.9883, 1.221, 1.4486, 2.1922, 3.6667" \
-                  "0.6918, 0.82141, 0.94716, 1.1931, 1.4308, 2.1895, 3.6671" \
-                  "0.65067, 0.78403, 0.9115, 1.1571, 1.3957, 2.1709, 3.6667" \
-                  "0.61991, 0.75834, 0.88824, 1.1361, 1.3756, 2.149, 3.6629" \
-                  "0.56375, 0.71123, 0.85112, 1.1062, 1.3479, 2.1215, 3.6307" \
-                  "0.65801, 0.73391, 0.82922, 1.0921, 1.3372, 2.1097, 3.6131" \
-                  "1.1762, 1.236, 1.2999, 1.4384, 1.5885, 2.1837, 3.6357");
+          index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
+          index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
+          values ("0.50205, 0.61986, 0.73609, 1.1921, 1.5659, 1.9372, 3.4166" \
+                  "0.40519, 0.5363, 0.66217, 1.1505, 1.543, 1.9252, 3.4156" \
+                  "0.29244, 0.40881, 0.54656, 1.0578, 1.4628, 1.8579, 3.4001" \
+                  "0.39701, 0.45211, 0.50953, 0.99651, 1.412, 1.8131, 3.3543" \
+                  "0.50016, 0.5552, 0.61401, 0.96124, 1.381, 1.7874, 3.3304" \
+                  "0.76628, 0.8165, 0.87096, 1.1256, 1.3766, 1.77, 3.3132" \
+                  "1.0421, 1.0889, 1.1389, 1.3737, 1.6059, 1.8607, 3.3372");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_7x7) {
-          index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
-          index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("-0.012732, -0.026063, -0.039391, -0.066041, -0.092685, -0.18148, -0.35902" \
-                  "-0.012786, -0.026114, -0.039438, -0.06608, -0.092718, -0.1815, -0.35904" \
-                  "-0.012798, -0.026127, -0.039453, -0.066099, -0.09274, -0.18152, -0.35905" \
-                  "-0.012781, -0.026116, -0.039446, -0.066097, -0.092741, -0.18153, -0.35906" \
-                  "-0.012684, -0.026031, -0.039372, -0.066039, -0.092695, -0.18151, -0.35905" \
-                  "-0.012549, -0.025909, -0.039261, -0.065947, -0.092617, -0.18146, -0.35903" \
-                  "-0.0116, -0.025011, -0.038412, -0.065188, -0.091935, -0.18096, -0.35871");
+          index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
+          index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
+          values ("-0.010214, -0.02352, -0.036829, -0.090074, -0.13445, -0.17883, -0.35634" \
+                  "-0.010288, -0.023584, -0.036889, -0.090122, -0.13449, -0.17886, -0.35636" \
+                  "-0.010281, -0.023597, -0.036913, -0.090166, -0.13454, -0.17891, -0.35639" \
+                  "-0.010166, -0.023504, -0.036837, -0.090132, -0.13452, -0.1789, -0.3564" \
+                  "-0.010011, -0.023366, -0.036715, -0.090055, -0.13447, -0.17886, -0.35637" \
+                  "-0.0095091, -0.022902, -0.036286, -0.089741, -0.13421, -0.17865, -0.35625" \
+                  "-0.0089617, -0.022378, -0.035785, -0.089327, -0.13386, -0.17835, -0.35606");
         }
         fall_power (energy_7x7) {
-          index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
-          index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("-0.0037032, -0.016971, -0.030249, -0.056826, -0.083421, -0.17212, -0.34959" \
-                  "-0.0037289, -0.016992, -0.030264, -0.056842, -0.083436, -0.17213, -0.3496" \
-                  "-0.0036973, -0.016974, -0.030259, -0.056847, -0.083445, -0.17215, -0.3496" \
-                  "-0.0036492, -0.016941, -0.030236, -0.056833, -0.083435, -0.17214, -0.34961" \
-                  "-0.0034877, -0.016808, -0.030124, -0.05675, -0.083373, -0.17212, -0.3496" \
-                  "-0.0032989, -0.016643, -0.02998, -0.056636, -0.08328, -0.17206, -0.34957" \
-                  "-0.0021563, -0.015576, -0.028983, -0.055768, -0.082517, -0.17152, -0.34924");
+          index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
+          index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
+          values ("-0.0061238, -0.01943, -0.032739, -0.085986, -0.13036, -0.17474, -0.35226" \
+                  "-0.0061994, -0.019495, -0.032799, -0.086034, -0.13041, -0.17478, -0.35228" \
+                  "-0.006196, -0.019511, -0.032825, -0.086079, -0.13045, -0.17482, -0.35231" \
+                  "-0.0060838, -0.01942, -0.032751, -0.086045, -0.13043, -0.17482, -0.35231" \
+                  "-0.0059294, -0.019284, -0.032631, -0.085969, -0.13038, -0.17477, -0.35229" \
+                  "-0.0054295, -0.018821, -0.032203, -0.085655, -0.13013, -0.17456, -0.35217" \
+                  "-0.0048822, -0.018297, -0.031703, -0.085242, -0.12978, -0.17426, -0.35198");
         }
       }
     }
@@ -152,48 +152,48 @@ library (dustack_slow_3p00V_125C) {
         related_pin : "A";
         timing_sense : negative_unate;
         cell_rise (grid_7x7) {
-          index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
-          index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.15429, 0.18771, 0.22116, 0.28813, 0.35522, 0.57956, 1.0309" \
-                  "0.13569, 0.16747, 0.19972, 0.26532, 0.3317, 0.55515, 1.0058" \
-                  "0.12595, 0.15939, 0.1931, 0.25892, 0.32365, 0.54488, 0.99404" \
-                  "0.12503, 0.15814, 0.19062, 0.25621, 0.32307, 0.54159, 0.98883" \
-                  "0.12247, 0.15822, 0.19231, 0.25765, 0.32181, 0.54077, 0.98321" \
-                  "0.11398, 0.15293, 0.18984, 0.25932, 0.32524, 0.54018, 0.98139" \
-                  "0.023053, 0.073848, 0.1223, 0.21309, 0.29729, 0.54699, 0.98729");
+          index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
+          index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
+          values ("0.17183, 0.20585, 0.23993, 0.37645, 0.49022, 0.604, 1.0594" \
+                  "0.15051, 0.18324, 0.21645, 0.35154, 0.46495, 0.57844, 1.0328" \
+                  "0.13637, 0.16994, 0.20331, 0.34005, 0.45083, 0.56289, 1.0133" \
+                  "0.13648, 0.17186, 0.20594, 0.33768, 0.44899, 0.56226, 1.0078" \
+                  "0.13255, 0.17053, 0.20688, 0.34241, 0.45128, 0.56121, 1.0069" \
+                  "0.10515, 0.14921, 0.19125, 0.34456, 0.46067, 0.57136, 1.0066" \
+                  "0.06222, 0.11092, 0.15756, 0.32771, 0.45513, 0.57412, 1.0143");
         }
         rise_transition (grid_7x7) {
-          index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
-          index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.23409, 0.29111, 0.34852, 0.46426, 0.58096, 0.97504, 1.7753" \
-                  "0.2511, 0.30198, 0.35562, 0.4671, 0.58084, 0.97414, 1.7742" \
-                  "0.28721, 0.32793, 0.37494, 0.47885, 0.58959, 0.97583, 1.773" \
-                  "0.32397, 0.36048, 0.40052, 0.4954, 0.60061, 0.97981, 1.7715" \
-                  "0.40281, 0.42962, 0.46446, 0.54972, 0.64161, 0.9952, 1.7754" \
-                  "0.486, 0.50816, 0.53629, 0.60761, 0.69367, 1.024, 1.7809" \
-                  "0.94526, 0.95611, 0.97156, 1.0122, 1.0628, 1.2885, 1.9174");
+          index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
+          index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
+          values ("0.27438, 0.33442, 0.39452, 0.63514, 0.83592, 1.037, 1.8438" \
+                  "0.29363, 0.3482, 0.40481, 0.63714, 0.83633, 1.0367, 1.8415" \
+                  "0.376, 0.41222, 0.45564, 0.66241, 0.8507, 1.0446, 1.8368" \
+                  "0.45956, 0.48869, 0.52634, 0.70767, 0.87944, 1.0619, 1.8392" \
+                  "0.54578, 0.5681, 0.59774, 0.76304, 0.92211, 1.0926, 1.8433" \
+                  "0.76604, 0.78335, 0.80455, 0.92281, 1.0546, 1.206, 1.8883" \
+                  "0.99907, 1.0116, 1.028, 1.1218, 1.2271, 1.3532, 1.9805");
         }
         cell_fall (grid_7x7) {
-          index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
-          index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.18342, 0.23203, 0.27984, 0.37312, 0.46465, 0.76689, 1.373" \
-                  "0.15588, 0.19192, 0.23626, 0.33263, 0.42788, 0.73582, 1.3459" \
-                  "0.17959, 0.20934, 0.23767, 0.31039, 0.40345, 0.716, 1.3297" \
-                  "0.19626, 0.22846, 0.26065, 0.32526, 0.39493, 0.70354, 1.3199" \
-                  "0.22872, 0.26369, 0.29813, 0.36721, 0.43738, 0.68692, 1.304" \
-                  "0.25549, 0.29292, 0.32923, 0.4004, 0.47166, 0.71718, 1.2938" \
-                  "0.36423, 0.40898, 0.45235, 0.53568, 0.6156, 0.86962, 1.3836");
+          index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
+          index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
+          values ("0.2138, 0.26251, 0.31094, 0.50085, 0.65678, 0.81186, 1.429" \
+                  "0.1752, 0.2143, 0.25999, 0.45515, 0.61443, 0.77173, 1.3941" \
+                  "0.2172, 0.24814, 0.27895, 0.41156, 0.56605, 0.72535, 1.3559" \
+                  "0.2538, 0.2877, 0.32127, 0.45671, 0.57152, 0.70214, 1.3314" \
+                  "0.28433, 0.32043, 0.35568, 0.4951, 0.61374, 0.73475, 1.3148" \
+                  "0.35035, 0.39068, 0.42975, 0.57869, 0.69974, 0.82217, 1.3358" \
+                  "0.4118, 0.45476, 0.49646, 0.6546, 0.78022, 0.90394, 1.4129");
         }
         fall_transition (grid_7x7) {
-          index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
-          index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.39916, 0.50269, 0.60623, 0.81527, 1.0272, 1.7498, 3.2268" \
-                  "0.3217, 0.43735, 0.54842, 0.7694, 0.99426, 1.7424, 3.2266" \
-                  "0.26183, 0.38696, 0.50459, 0.72997, 0.95436, 1.7129, 3.2251" \
-                  "0.27077, 0.35509, 0.47418, 0.70444, 0.93039, 1.6895, 3.2168" \
-                  "0.3718, 0.42678, 0.48533, 0.66833, 0.89674, 1.6574, 3.1792" \
-                  "0.46821, 0.52119, 0.57899, 0.70554, 0.88523, 1.6434, 3.16" \
-                  "0.99393, 1.0371, 1.0835, 1.1874, 1.3063, 1.7883, 3.187");
+          index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
+          index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
+          values ("0.49725, 0.61499, 0.7311, 1.1868, 1.5606, 1.9319, 3.412" \
+                  "0.40226, 0.53272, 0.65815, 1.1456, 1.5378, 1.9199, 3.411" \
+                  "0.29443, 0.40987, 0.5456, 1.0541, 1.4584, 1.8533, 3.3956" \
+                  "0.39778, 0.45295, 0.51077, 0.99419, 1.4084, 1.8091, 3.3503" \
+                  "0.5006, 0.55565, 0.61451, 0.96075, 1.3783, 1.784, 3.3267" \
+                  "0.76637, 0.81655, 0.87097, 1.1257, 1.3768, 1.7686, 3.3103" \
+                  "1.0422, 1.0889, 1.1389, 1.3736, 1.6058, 1.8608, 3.3351");
         }
       }
     }

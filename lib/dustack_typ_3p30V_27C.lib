@@ -56,15 +56,15 @@ library (dustack_typ_3p30V_27C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0053997;
-      rise_capacitance : 0.0053993;
-      fall_capacitance : 0.0054001;
+      capacitance : 0.005251;
+      rise_capacitance : 0.0052505;
+      fall_capacitance : 0.0052515;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0056314;
-      rise_capacitance : 0.0056297;
-      fall_capacitance : 0.0056331;
+      capacitance : 0.0052207;
+      rise_capacitance : 0.0052202;
+      fall_capacitance : 0.0052212;
     }
     pin (Y) {
       direction : output;
@@ -76,46 +76,46 @@ library (dustack_typ_3p30V_27C) {
         cell_rise (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.17904, 0.20924, 0.23949, 0.29992, 0.36021, 0.56008, 0.95668" \
-                  "0.15843, 0.18724, 0.21669, 0.27641, 0.33639, 0.53577, 0.93167" \
-                  "0.15321, 0.18268, 0.21262, 0.27054, 0.32929, 0.52722, 0.92173" \
-                  "0.15448, 0.18239, 0.21103, 0.26976, 0.32941, 0.52463, 0.91752" \
-                  "0.16236, 0.18974, 0.21703, 0.27235, 0.32906, 0.52373, 0.91291" \
-                  "0.16634, 0.19525, 0.22347, 0.27884, 0.334, 0.52311, 0.91098" \
-                  "0.13906, 0.17634, 0.21216, 0.28016, 0.34429, 0.54108, 0.91191");
+          values ("0.13912, 0.1684, 0.19778, 0.25664, 0.31549, 0.51143, 0.9028" \
+                  "0.11325, 0.14308, 0.17138, 0.229, 0.28728, 0.48237, 0.8722" \
+                  "0.099931, 0.12932, 0.15942, 0.22106, 0.27863, 0.47168, 0.85906" \
+                  "0.10158, 0.1294, 0.15745, 0.21543, 0.27519, 0.46945, 0.85428" \
+                  "0.10893, 0.13717, 0.16481, 0.21946, 0.27489, 0.46765, 0.85138" \
+                  "0.1115, 0.14159, 0.17063, 0.2267, 0.28148, 0.46724, 0.85216" \
+                  "0.070779, 0.11051, 0.14834, 0.21935, 0.28561, 0.4857, 0.8538");
         }
         rise_transition (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.32038, 0.37695, 0.43284, 0.54311, 0.65199, 1.0095, 1.7153" \
-                  "0.32765, 0.38172, 0.43607, 0.54417, 0.65134, 1.0085, 1.7139" \
-                  "0.34465, 0.39363, 0.44473, 0.54948, 0.65558, 1.0086, 1.7122" \
-                  "0.36528, 0.40937, 0.45703, 0.55711, 0.66011, 1.0098, 1.7106" \
-                  "0.40777, 0.44965, 0.49426, 0.58573, 0.68059, 1.0149, 1.7103" \
-                  "0.45807, 0.49404, 0.53352, 0.61944, 0.71102, 1.029, 1.7103" \
-                  "0.79689, 0.81478, 0.83567, 0.88505, 0.94329, 1.1869, 1.7845");
+          values ("0.22699, 0.27957, 0.33219, 0.43734, 0.54237, 0.89243, 1.5941" \
+                  "0.25624, 0.30161, 0.34956, 0.44902, 0.54991, 0.89213, 1.5911" \
+                  "0.30577, 0.33804, 0.37713, 0.46624, 0.56236, 0.89827, 1.5877" \
+                  "0.34652, 0.37664, 0.40752, 0.48633, 0.5761, 0.90263, 1.5875" \
+                  "0.40759, 0.4269, 0.45703, 0.53372, 0.61643, 0.91704, 1.5876" \
+                  "0.45545, 0.47615, 0.50322, 0.57142, 0.65116, 0.94187, 1.5887" \
+                  "0.77399, 0.78868, 0.80666, 0.84974, 0.90059, 1.1194, 1.6865");
         }
         cell_fall (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.22932, 0.27148, 0.31294, 0.39448, 0.47488, 0.73884, 1.2584" \
-                  "0.17544, 0.21574, 0.26002, 0.34747, 0.43154, 0.701, 1.2247" \
-                  "0.19321, 0.22044, 0.24618, 0.31927, 0.40493, 0.67975, 1.2076" \
-                  "0.20961, 0.23894, 0.26843, 0.32763, 0.39195, 0.66647, 1.1976" \
-                  "0.23991, 0.27013, 0.30087, 0.36368, 0.42754, 0.64693, 1.1808" \
-                  "0.26679, 0.29718, 0.32774, 0.39011, 0.45426, 0.67505, 1.1682" \
-                  "0.37864, 0.41267, 0.44594, 0.51092, 0.57463, 0.78655, 1.2356");
+          values ("0.15778, 0.19906, 0.24014, 0.32068, 0.39977, 0.65971, 1.1754" \
+                  "0.13337, 0.15553, 0.18572, 0.26289, 0.34513, 0.61183, 1.1342" \
+                  "0.15456, 0.17854, 0.20222, 0.24835, 0.31296, 0.57977, 1.1083" \
+                  "0.16782, 0.19417, 0.22034, 0.2725, 0.32437, 0.5593, 1.0916" \
+                  "0.19306, 0.22146, 0.24967, 0.30643, 0.36387, 0.55806, 1.062" \
+                  "0.21445, 0.24447, 0.27383, 0.332, 0.39072, 0.59273, 1.0415" \
+                  "0.30594, 0.34133, 0.37575, 0.44228, 0.50656, 0.71427, 1.144");
         }
         fall_transition (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.59816, 0.70131, 0.80139, 0.99554, 1.1848, 1.8018, 3.0234" \
-                  "0.53277, 0.64352, 0.74979, 0.95498, 1.1553, 1.7965, 3.0236" \
-                  "0.48023, 0.59998, 0.71086, 0.9205, 1.1218, 1.7685, 3.0224" \
-                  "0.42756, 0.56299, 0.68064, 0.89653, 1.1008, 1.7497, 3.0089" \
-                  "0.44802, 0.50934, 0.61025, 0.84925, 1.0631, 1.7222, 2.9794" \
-                  "0.52967, 0.59373, 0.65943, 0.80832, 1.0328, 1.7045, 2.9634" \
-                  "0.93093, 0.98127, 1.0354, 1.1535, 1.2815, 1.7501, 2.9527");
+          values ("0.38423, 0.48443, 0.58282, 0.77625, 0.96644, 1.5879, 2.8156" \
+                  "0.25833, 0.37848, 0.48921, 0.70082, 0.90654, 1.5688, 2.814" \
+                  "0.18998, 0.28591, 0.40709, 0.6328, 0.847, 1.5227, 2.8069" \
+                  "0.22984, 0.2701, 0.34946, 0.57996, 0.80247, 1.4926, 2.7818" \
+                  "0.31527, 0.36115, 0.40926, 0.51185, 0.71711, 1.4419, 2.7415" \
+                  "0.39585, 0.44155, 0.49077, 0.59668, 0.70957, 1.4015, 2.7184" \
+                  "0.82051, 0.8585, 0.89965, 0.99222, 1.0977, 1.5143, 2.6743");
         }
       }
       internal_power () {
@@ -123,24 +123,24 @@ library (dustack_typ_3p30V_27C) {
         rise_power (energy_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("-0.016122, -0.032459, -0.048795, -0.081465, -0.11413, -0.22302, -0.44079" \
-                  "-0.016129, -0.032465, -0.048799, -0.081468, -0.11413, -0.22302, -0.4408" \
-                  "-0.016132, -0.032467, -0.048802, -0.081469, -0.11414, -0.22302, -0.44079" \
-                  "-0.016135, -0.03247, -0.048804, -0.081471, -0.11414, -0.22303, -0.4408" \
-                  "-0.016135, -0.032469, -0.048803, -0.08147, -0.11414, -0.22303, -0.4408" \
-                  "-0.016136, -0.032469, -0.048802, -0.08147, -0.11414, -0.22303, -0.4408" \
-                  "-0.016131, -0.032464, -0.048798, -0.081465, -0.11413, -0.22302, -0.4408");
+          values ("-0.012815, -0.029146, -0.045478, -0.078144, -0.11081, -0.2197, -0.43746" \
+                  "-0.012823, -0.029152, -0.045483, -0.078148, -0.11081, -0.2197, -0.43747" \
+                  "-0.012826, -0.029155, -0.045486, -0.07815, -0.11082, -0.2197, -0.43746" \
+                  "-0.012827, -0.029156, -0.045487, -0.07815, -0.11082, -0.2197, -0.43747" \
+                  "-0.012825, -0.029154, -0.045485, -0.07815, -0.11082, -0.21971, -0.43747" \
+                  "-0.012823, -0.029153, -0.045484, -0.07815, -0.11082, -0.21971, -0.43747" \
+                  "-0.01281, -0.029142, -0.045476, -0.078143, -0.11081, -0.2197, -0.43747");
         }
         fall_power (energy_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("-0.0057138, -0.022034, -0.038359, -0.071016, -0.10368, -0.21256, -0.43032" \
-                  "-0.0057065, -0.022029, -0.038354, -0.071012, -0.10367, -0.21255, -0.43032" \
-                  "-0.0056987, -0.022022, -0.038349, -0.071008, -0.10367, -0.21255, -0.43031" \
-                  "-0.0056916, -0.022017, -0.038345, -0.071004, -0.10367, -0.21255, -0.43032" \
-                  "-0.0056747, -0.022002, -0.038332, -0.070995, -0.10366, -0.21255, -0.43032" \
-                  "-0.0056626, -0.021992, -0.038323, -0.070988, -0.10365, -0.21255, -0.43032" \
-                  "-0.0056267, -0.02196, -0.038294, -0.070963, -0.10363, -0.21253, -0.4303");
+          values ("-0.0089509, -0.025282, -0.041614, -0.07428, -0.10695, -0.21584, -0.4336" \
+                  "-0.0089583, -0.025288, -0.041619, -0.074284, -0.10695, -0.21584, -0.43361" \
+                  "-0.0089609, -0.02529, -0.041621, -0.074286, -0.10695, -0.21584, -0.4336" \
+                  "-0.008963, -0.025292, -0.041623, -0.074286, -0.10695, -0.21584, -0.43361" \
+                  "-0.0089604, -0.025289, -0.041621, -0.074286, -0.10695, -0.21584, -0.43361" \
+                  "-0.0089587, -0.025288, -0.04162, -0.074285, -0.10695, -0.21584, -0.43361" \
+                  "-0.0089456, -0.025277, -0.04161, -0.074278, -0.10695, -0.21584, -0.43361");
         }
       }
     }
@@ -154,46 +154,46 @@ library (dustack_typ_3p30V_27C) {
         cell_rise (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.12688, 0.15547, 0.18417, 0.2417, 0.29936, 0.49216, 0.87984" \
-                  "0.10355, 0.13339, 0.16052, 0.21623, 0.27302, 0.4647, 0.85145" \
-                  "0.095278, 0.12339, 0.152, 0.21042, 0.26659, 0.45557, 0.84048" \
-                  "0.097077, 0.12427, 0.15139, 0.20694, 0.26414, 0.45357, 0.83631" \
-                  "0.10047, 0.12906, 0.15667, 0.21053, 0.26453, 0.45177, 0.8326" \
-                  "0.097845, 0.12896, 0.15859, 0.21498, 0.26934, 0.45146, 0.83209" \
-                  "0.038335, 0.079991, 0.11948, 0.19308, 0.26118, 0.46428, 0.83249");
+          values ("0.14217, 0.1714, 0.20073, 0.2595, 0.31828, 0.51399, 0.90506" \
+                  "0.11664, 0.14576, 0.174, 0.2316, 0.28987, 0.48481, 0.87437" \
+                  "0.10291, 0.13225, 0.1623, 0.22366, 0.2809, 0.47392, 0.86112" \
+                  "0.10427, 0.13207, 0.16012, 0.21803, 0.27765, 0.47154, 0.85625" \
+                  "0.11133, 0.13954, 0.16716, 0.22181, 0.27728, 0.46981, 0.85318" \
+                  "0.11381, 0.14385, 0.17286, 0.2289, 0.28369, 0.46942, 0.85382" \
+                  "0.073086, 0.11275, 0.15051, 0.22143, 0.28761, 0.48759, 0.85568");
         }
         rise_transition (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.19391, 0.24358, 0.29362, 0.3945, 0.49617, 0.83928, 1.5357" \
-                  "0.21765, 0.25945, 0.30489, 0.40087, 0.49947, 0.83817, 1.5342" \
-                  "0.2599, 0.28848, 0.32555, 0.41249, 0.50747, 0.84216, 1.5325" \
-                  "0.28613, 0.31455, 0.34968, 0.42756, 0.51725, 0.8454, 1.5329" \
-                  "0.33725, 0.36054, 0.39118, 0.46629, 0.55166, 0.85701, 1.5353" \
-                  "0.39104, 0.41345, 0.44036, 0.50628, 0.58397, 0.87895, 1.5382" \
-                  "0.72895, 0.74184, 0.75859, 0.79967, 0.84858, 1.0611, 1.6309");
+          values ("0.23157, 0.28407, 0.33659, 0.44154, 0.5464, 0.89607, 1.5976" \
+                  "0.25884, 0.30452, 0.35265, 0.45225, 0.55315, 0.89562, 1.5945" \
+                  "0.30611, 0.33927, 0.37897, 0.46869, 0.56509, 0.90119, 1.5911" \
+                  "0.34616, 0.37645, 0.40816, 0.48802, 0.57826, 0.90528, 1.5905" \
+                  "0.40628, 0.42687, 0.45766, 0.53487, 0.61761, 0.91915, 1.5903" \
+                  "0.45497, 0.47638, 0.50393, 0.57267, 0.65258, 0.94342, 1.5911" \
+                  "0.77389, 0.78888, 0.80705, 0.85046, 0.90158, 1.1209, 1.688");
         }
         cell_fall (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.13271, 0.17335, 0.21387, 0.29244, 0.36904, 0.62106, 1.1265" \
-                  "0.1231, 0.14252, 0.17001, 0.24524, 0.3259, 0.58498, 1.0953" \
-                  "0.13928, 0.16453, 0.1897, 0.2386, 0.30168, 0.56351, 1.0784" \
-                  "0.15095, 0.17813, 0.20533, 0.25995, 0.31478, 0.54949, 1.0678" \
-                  "0.17417, 0.20325, 0.23202, 0.29001, 0.34911, 0.55076, 1.049" \
-                  "0.19321, 0.22418, 0.25426, 0.31352, 0.37326, 0.58011, 1.0353" \
-                  "0.26865, 0.30563, 0.34148, 0.41039, 0.4765, 0.68764, 1.121");
+          values ("0.15926, 0.20008, 0.24085, 0.32099, 0.39982, 0.65925, 1.1744" \
+                  "0.13442, 0.15686, 0.18724, 0.2641, 0.34587, 0.61174, 1.1334" \
+                  "0.15573, 0.17964, 0.2033, 0.24956, 0.31433, 0.58013, 1.1077" \
+                  "0.16907, 0.1953, 0.22142, 0.27351, 0.32538, 0.56003, 1.0911" \
+                  "0.19441, 0.22266, 0.25076, 0.30738, 0.36474, 0.55889, 1.0621" \
+                  "0.21581, 0.2457, 0.27495, 0.33295, 0.39155, 0.59337, 1.0419" \
+                  "0.3071, 0.34242, 0.37677, 0.44318, 0.50736, 0.71479, 1.1442");
         }
         fall_transition (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.29943, 0.3877, 0.47512, 0.65061, 0.82786, 1.4296, 2.6555" \
-                  "0.20033, 0.30815, 0.40547, 0.59325, 0.78107, 1.4161, 2.655" \
-                  "0.17728, 0.24708, 0.35258, 0.55027, 0.74165, 1.3797, 2.6512" \
-                  "0.21707, 0.26052, 0.3185, 0.51827, 0.71402, 1.3573, 2.631" \
-                  "0.29423, 0.33983, 0.38883, 0.49246, 0.66403, 1.3212, 2.5979" \
-                  "0.3688, 0.41266, 0.46098, 0.56737, 0.68278, 1.296, 2.5787" \
-                  "0.77678, 0.81136, 0.84917, 0.93539, 1.0359, 1.4472, 2.5584");
+          values ("0.3806, 0.48061, 0.57879, 0.77189, 0.96189, 1.5833, 2.8116" \
+                  "0.25833, 0.37674, 0.48669, 0.69737, 0.9026, 1.5643, 2.81" \
+                  "0.19229, 0.2879, 0.40694, 0.63057, 0.84381, 1.5187, 2.8029" \
+                  "0.23111, 0.27159, 0.35164, 0.57908, 0.80004, 1.4889, 2.7781" \
+                  "0.31594, 0.3619, 0.41009, 0.51316, 0.71703, 1.4388, 2.7383" \
+                  "0.3961, 0.44187, 0.49117, 0.5972, 0.71024, 1.3992, 2.7155" \
+                  "0.8203, 0.85824, 0.89934, 0.99189, 1.0974, 1.5141, 2.6731");
         }
       }
     }

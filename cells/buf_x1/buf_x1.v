@@ -7,9 +7,9 @@ module buf_x1 (A, A_N, Y, Y_N);
     assign Y = A;
     assign Y_N = ~A;
 
-    // Delays of the typ_3p30V_27C Liberty tables at input slew 1 ns and load 1 fF, written by char/characterise.py
+    // Delays of the typ_3p30V_27C Liberty tables at input slew 0.7 ns and load 1 fF, written by char/characterise.py
     specify
-        (A => Y) = (0.166, 0.267);
-        (A => Y_N) = (0.098, 0.193);
+        (A => Y) = (0.109, 0.193);
+        (A => Y_N) = (0.111, 0.194);
     endspecify
 endmodule
