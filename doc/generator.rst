@@ -75,6 +75,8 @@ so a cell that would go past it stops with an error and leaves no view. A rebuil
    the width has no placement left does z3 search each of them itself.
 3. Wire. Queries that may only drop nodes of the routing found, until one is unsatisfiable, so that no node is
    left that the routing can do without.
+4. Balance. The cell's differential pairs (every port X with a port X_N) are evened out at the width found, as
+   described under "Differential balance" below.
 
 The exact query states connectivity with an integer label per node: every node of a net but its root has a
 neighbour of the same net with a smaller label. Any routing has such labels (each node's distance from the root

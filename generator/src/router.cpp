@@ -20,10 +20,9 @@ struct Group {
 
 class Router {
 public:
-    Router(const Problem& p, const Grid& g, const Placement& placement, double beside_cost)
-        : p_(p), g_(g), placement_(placement), beside_cost_(beside_cost) {
-        paired_.assign(g.nets, 0);
-        for (auto [a, b] : p.pairs) paired_[a] = paired_[b] = 1;
+    Router(const Problem& p, const Grid& g, const Placement& placement, const Weights& weights)
+        : p_(p), g_(g), placement_(placement), weights_(weights) {
+
         const int N = 2 * g.width * g.tracks;
         users_.assign(N, 0);
         history_.assign(N, 0.0);
@@ -103,8 +102,7 @@ private:
     const Problem& p_;
     const Grid& g_;
     Placement placement_;
-    double beside_cost_;
-    std::vector<char> paired_;                   // nets of a differential pair
+    Weights weights_;
     std::vector<int> users_;                     // nets on each node, fixed ones included
     std::vector<double> history_;
     std::vector<std::set<int>> nodes_;           // free nodes each net holds now
@@ -204,7 +202,7 @@ double Router::cost(int n, int k, double pressure) const {
         }
     }
     double base = 1.0;
-    if (paired_[k] && g_.layer_of(n) == kMetal1 && beside_bias(p_, g_.track_of(n))) base += beside_cost_;
+    if (g_.layer_of(n) == kMetal1) base += weights_.of(p_, k, g_.track_of(n));
     return (base + history_[n]) * (1.0 + pressure * others);
 }
 
@@ -471,8 +469,8 @@ Solution Router::solution() const {
 }  // namespace
 
 RouterResult route_by_negotiation(const Problem& p, const Grid& grid, const Placement& placement, int max_rounds,
-                                  double beside_cost) {
-    Router router(p, grid, placement, beside_cost);
+                                  const Weights& weights) {
+    Router router(p, grid, placement, weights);
     return router.run(max_rounds);
 }
 

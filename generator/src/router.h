@@ -18,8 +18,8 @@ struct RouterResult {
     std::string left;                  // what was still in conflict, where no routing was found
 };
 
-// beside_cost: what a Metal1 node beside a bias line adds for a net of a differential pair
+// weights: what a Metal1 node of a differential pair's net adds beside a bias or rail line, none where not given
 RouterResult route_by_negotiation(const Problem& p, const Grid& grid, const Placement& placement, int max_rounds,
-                                  double beside_cost = 0.0);
+                                  const Weights& weights = Weights{0, 0});
 
 }  // namespace dustack

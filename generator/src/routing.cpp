@@ -368,15 +368,37 @@ bool beside_bias(const Problem& p, int track) {
     return std::any_of(p.bias_tracks.begin(), p.bias_tracks.end(), [&](int bias) { return std::abs(track - bias) == 1; });
 }
 
+int beside_rail(const Problem& p, int track) {
+    std::map<int, int> rail;   // track and rail net
+    for (const auto& line : p.lines)
+        if (std::find(p.bias_tracks.begin(), p.bias_tracks.end(), line.track) == p.bias_tracks.end()) rail[line.track] = line.net;
+    for (const auto& r : p.reserved) rail[r.track] = r.net;
+    if (rail.count(track)) return -1;
+    for (int dt : {-1, 1})
+        if (rail.count(track + dt)) return rail[track + dt];
+    return -1;
+}
+
+int Weights::of(const Problem& p, int net, int track) const {
+    if (std::any_of(p.lines.begin(), p.lines.end(), [&](const FixedLine& line) { return line.net == net; })) return 0;
+    if (beside_bias(p, track)) return bias;
+    const bool paired = std::any_of(p.pairs.begin(), p.pairs.end(), [&](auto pair) { return pair.first == net || pair.second == net; });
+    return paired && beside_rail(p, track) >= 0 ? rail : 0;
+}
+
 Balance balance_of(const Problem& p, const Grid& g, const Solution& s) {
     Balance out;
     out.wire.assign(g.nets, 0);
     out.beside.assign(g.nets, 0);
+    out.rails.assign(g.nets, {});
     for (int n = 0; n < 2 * g.width * g.tracks; ++n) {
         const int k = s.grid[g.layer_of(n)][g.column_of(n)][g.track_of(n)];
         if (k < 0 || g.fixed[n] != -2) continue;
         ++out.wire[k];
-        if (g.layer_of(n) == kMetal1 && beside_bias(p, g.track_of(n))) ++out.beside[k];
+        if (g.layer_of(n) != kMetal1) continue;
+        if (beside_bias(p, g.track_of(n))) ++out.beside[k];
+        const int rail = beside_rail(p, g.track_of(n));
+        if (rail >= 0) ++out.rails[k][rail];
     }
     return out;
 }
@@ -387,9 +409,26 @@ int Balance::beside_total(const Problem& p) const {
     return total;
 }
 
-int Balance::cost(const Problem& p, int weight) const {
-    int total = weight * beside_total(p);
-    for (int w : wire) total += w;
+int Balance::rail_imbalance(const Problem& p) const {
+    int total = 0;
+    for (auto [a, b] : p.pairs) {
+        std::map<int, int> gap = rails[a];
+        for (auto [rail, count] : rails[b]) gap[rail] -= count;
+        for (auto [rail, count] : gap) total += std::abs(count);
+    }
+    return total;
+}
+
+int Balance::cost(const Problem& p, const Weights& weights) const {
+    int total = 0;
+    for (int k = 0; k < static_cast<int>(wire.size()); ++k) {
+        total += wire[k];
+        if (std::none_of(p.lines.begin(), p.lines.end(), [&](const FixedLine& line) { return line.net == k; }))
+            total += weights.bias * beside[k];
+    }
+    for (auto [a, b] : p.pairs)
+        for (int k : {a, b})
+            for (auto [rail, count] : rails[k]) total += weights.rail * count;
     return total;
 }
 
@@ -577,16 +616,14 @@ void RouteModel::build() {
         if (variable[n]) counted_.push_back(occ_[n]);
 }
 
-void RouteModel::bound_cost(int cost, int weight) {
+void RouteModel::bound_cost(int cost, const Weights& weights) {
     const int N = 2 * g_.width * g_.tracks, K = g_.nets;
-    std::vector<char> paired(K, 0);
-    for (auto [a, b] : p_.pairs) paired[a] = paired[b] = 1;
     z3::expr_vector terms(ctx_);
     for (int n = 0; n < N; ++n)
         for (int k = 0; k < K; ++k) {
             if (!variable_[static_cast<std::size_t>(n) * K + k]) continue;
-            const bool beside = paired[k] && g_.layer_of(n) == kMetal1 && beside_bias(p_, g_.track_of(n));
-            terms.push_back(z3::ite(occ(n, k), ctx_.int_val(beside ? 1 + weight : 1), ctx_.int_val(0)));
+            const int extra = g_.layer_of(n) == kMetal1 ? weights.of(p_, k, g_.track_of(n)) : 0;
+            terms.push_back(z3::ite(occ(n, k), ctx_.int_val(1 + extra), ctx_.int_val(0)));
         }
     if (!terms.empty()) solver_.add(z3::sum(terms) <= cost);
 }

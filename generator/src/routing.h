@@ -1,6 +1,7 @@
 // Stage 2: routing of one placement on the grid of site columns and tracks, in Metal1 and Metal2.
 #pragma once
 
+#include <map>
 #include <optional>
 #include <set>
 #include <utility>
@@ -53,14 +54,18 @@ std::vector<int> distances(const Grid& grid, const Solution& routing);
 // Whether a routing keeps every rule of the grid model, with the first rule it breaks
 std::optional<std::string> check_routing(const Problem& p, const Grid& grid, const Solution& routing);
 
-// Per net of a routing: the free nodes it takes, and its Metal1 nodes on a track beside a bias line
+// Per net of a routing: the free nodes it takes, its Metal1 nodes on a track beside a bias line, and those beside
+// each rail line (the rails, the ring and the tracks reserved for a rail)
 struct Balance {
     std::vector<int> wire, beside;
-    int beside_total(const Problem& p) const;   // over the nets of every differential pair
-    int difference(const Problem& p) const;     // the largest wire difference within a pair
-    int cost(const Problem& p, int weight) const;   // all wire, and each pair node beside a bias line weight more
+    std::vector<std::map<int, int>> rails;          // per net: rail net and nodes beside it
+    int beside_total(const Problem& p) const;       // over the nets of every differential pair
+    int rail_imbalance(const Problem& p) const;     // over pairs and rails, the difference of nodes beside the rail
+    int difference(const Problem& p) const;         // the largest wire difference within a pair
+    int cost(const Problem& p, const Weights& weights) const;   // all wire, and the pairs' nodes beside a line more
 };
 bool beside_bias(const Problem& p, int track);
+int beside_rail(const Problem& p, int track);       // the rail net on a neighbouring track, or -1
 Balance balance_of(const Problem& p, const Grid& grid, const Solution& routing);
 
 // The exact routing query of one placement in z3. Connectivity: every node of a net but its root has a
@@ -70,7 +75,7 @@ public:
     RouteModel(const Problem& p, const Grid& grid, const Placement& placement, std::optional<int> wire_bound,
                const Solution* within, Budget& budget);
     void assume(const Solution& routing);  // decide this routing: its nodes, contacts and pins are assumed
-    void bound_cost(int cost, int weight);   // a bound on Balance::cost
+    void bound_cost(int cost, const Weights& weights);   // a bound on Balance::cost
 
     // A routing near this one: z3 routes the given nets afresh with the others held where they are, and after
     // each unsatisfiable answer frees the nets of the unsatisfiable core too, until it answers sat or unknown

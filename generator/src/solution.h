@@ -3,6 +3,7 @@
 
 #include <cstdint>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include <nlohmann/json_fwd.hpp>
@@ -41,14 +42,23 @@ struct Excluded {
     std::string by;            // routing: the whole placement; nmos: every placement with its NMOS columns
 };
 
+// What a Metal1 node adds to the cost: beside a bias line for every signal net, beside a rail line for the nets
+// of a differential pair
+struct Weights {
+    int bias = 4;
+    int rail = 2;
+    int of(const Problem& p, int net, int track) const;
+};
+
 struct BalanceRecord {
     struct Pair {
         int net = -1, complement = -1;
         int wire = 0, complement_wire = 0;
         int beside = 0, complement_beside = 0;
     };
-    int weight = 0;                              // what a pair's node beside a bias line adds to the cost
-    int cost_before = 0, cost = 0;               // all wire, and the weighted nodes beside a bias line
+    std::pair<int, int> weights;                 // what a pair's node beside a bias or a rail line adds to the cost
+    int cost_before = 0, cost = 0;               // all wire, and the weighted nodes beside a line
+    int rail_before = 0, rail = 0;               // difference of nodes beside each rail within a pair, summed
     int beside_before = 0, beside = 0;           // Metal1 nodes of the pairs beside a bias line
     int difference_before = 0, difference = 0;   // the largest wire difference within a pair
     int gap_before = 0, gap = 0;                 // the largest difference of column spans within a pair

@@ -251,7 +251,7 @@ Solution solve(const Problem& problem, const SolveOptions& options) {
         while (routing.wire > 0) {
             const Solution within = routing;
             RouteModel route(problem, on, at, routing.wire - 1, &within, spend);
-            if (cost) route.bound_cost(*cost, options.beside_weight);
+            if (cost) route.bound_cost(*cost, options.weights);
             log.push_back(route.check(width, "routing", "trim", routing.wire - 1, 0));
             if (route.result() == z3::unknown) throw fail("no answer from z3 while trimming the routing");
             if (route.result() == z3::unsat) break;
@@ -265,22 +265,24 @@ Solution solve(const Problem& problem, const SolveOptions& options) {
     best.wire_trimmed = true;
 
     // BALANCE OF THE DIFFERENTIAL PAIRS
-    // A Metal1 node of a pair's net beside a bias line costs beside_weight nodes more than other wire. The router
-    // routes the kept placement again at that cost, and then placements of the same width whose pairs' column
-    // spans differ less. z3 decides each routing, which is trimmed within its cost, and the routing kept is the
-    // one with the fewest pair nodes beside a bias line, then the least wire difference within a pair, then the
-    // least cost. The width stays. These queries are limited by their count and each by a sixteenth of the
+    // A Metal1 node of a pair's net beside a bias line, or else beside a rail line, costs more than other wire
+    // (options.weights). The router routes the kept placement again at that cost, and then placements of the same
+    // width whose pairs' column spans differ less. z3 decides each routing, which is trimmed within its cost, and
+    // the routing kept is the one with the fewest pair nodes beside a bias line, then the least difference of
+    // nodes beside each rail within a pair, then the least wire difference within a pair, then the least cost. The width stays. These queries are limited by their count and each by a sixteenth of the
     // per-query limit, outside the cell's total, and nothing here is proven least.
     BalanceRecord record;
     if (!problem.pairs.empty()) {
-        const int weight = options.beside_weight;
+        const Weights& weight = options.weights;
         auto key = [&](const Solution& routing, const Grid& on) {
             const Balance b = balance_of(problem, on, routing);
-            return std::tuple{b.beside_total(problem), b.difference(problem), b.cost(problem, weight)};
+            return std::tuple{b.beside_total(problem), b.rail_imbalance(problem), b.difference(problem),
+                              b.cost(problem, weight)};
         };
         const Balance start = balance_of(problem, grid, best);
-        record.weight = weight;
+        record.weights = {weight.bias, weight.rail};
         record.beside_before = start.beside_total(problem);
+        record.rail_before = start.rail_imbalance(problem);
         record.difference_before = start.difference(problem);
         record.cost_before = start.cost(problem, weight);
         record.gap_before = pair_gap(problem, placement);
@@ -327,6 +329,7 @@ Solution solve(const Problem& problem, const SolveOptions& options) {
         record.gap = pair_gap(problem, placement);
         record.cost = end.cost(problem, weight);
         record.beside = end.beside_total(problem);
+        record.rail = end.rail_imbalance(problem);
         record.difference = end.difference(problem);
         for (auto [a, b] : problem.pairs)
             record.pairs.push_back({a, b, end.wire[a], end.wire[b], end.beside[a], end.beside[b]});
@@ -371,7 +374,9 @@ nlohmann::json Solution::to_json(const Problem& p) const {
         pairs_json.push_back({{"nets", {p.nets[pair.net], p.nets[pair.complement]}},
                               {"wire", {pair.wire, pair.complement_wire}},
                               {"beside", {pair.beside, pair.complement_beside}}});
-    doc["balance"] = {{"weight", balance.weight}, {"routed", balance.routed}, {"gap_before", balance.gap_before},
+    doc["balance"] = {{"weights", {{"bias", balance.weights.first}, {"rail", balance.weights.second}}},
+                      {"rail_before", balance.rail_before}, {"rail", balance.rail},
+                      {"routed", balance.routed}, {"gap_before", balance.gap_before},
                       {"gap", balance.gap}, {"cost_before", balance.cost_before},
                       {"cost", balance.cost}, {"beside_before", balance.beside_before}, {"beside", balance.beside},
                       {"difference_before", balance.difference_before}, {"difference", balance.difference},

@@ -186,3 +186,98 @@ TEST(Nmos, PartOfARoutedPlacementRoutesAndIsExcludedWhole) {
         EXPECT_TRUE(differs);
     }
 }
+
+// BALANCE
+
+// On the template, VBN runs on track 6 and VBP on 14, the rails on 0 and 23 with tracks 1 and 22 reserved for
+// them, and the ring (VSS) on 12. Track 13 lies beside both VBP and the ring and weighs as beside a bias line.
+TEST(Balance, LinesBesideATrack) {
+    const Problem p = cell_problem("buf_x1");
+    const int vdd = p.net_index("VDD"), vss = p.net_index("VSS");
+    EXPECT_TRUE(beside_bias(p, 5));
+    EXPECT_TRUE(beside_bias(p, 15));
+    EXPECT_FALSE(beside_bias(p, 9));
+    EXPECT_EQ(beside_rail(p, 21), vdd);
+    EXPECT_EQ(beside_rail(p, 11), vss);
+    EXPECT_EQ(beside_rail(p, 2), vss);
+    EXPECT_EQ(beside_rail(p, 9), -1);
+    EXPECT_EQ(beside_rail(p, 22), -1);   // reserved for VDD itself
+    const Weights weights;
+    const int y = p.net_index("Y"), tail = p.net_index("S1");
+    EXPECT_EQ(weights.of(p, y, 13), weights.bias);
+    EXPECT_EQ(weights.of(p, y, 21), weights.rail);
+    EXPECT_EQ(weights.of(p, y, 9), 0);
+    EXPECT_EQ(weights.of(p, tail, 7), weights.bias);   // every signal net beside a bias line
+    EXPECT_EQ(weights.of(p, tail, 21), 0);             // a rail weighs only for a pair
+    EXPECT_EQ(weights.of(p, vdd, 21), 0);              // a line's own net weighs nothing
+}
+
+// A hand routing on buf_x1's grid: Y takes four Metal1 nodes on track 15 (beside VBP) and two on track 21
+// (beside the VDD rail), Y_N three on track 9 and one Metal2 node. Counts, worked out: wire Y 6, Y_N 4;
+// beside a bias line 4; rail imbalance 2 (VDD) ; wire difference 2; cost with weights 4 and 2:
+// 10 nodes + 4 * 4 + 2 * 2 = 30.
+TEST(Balance, FiguresOfAHandRouting) {
+    const Problem p = cell_problem("buf_x1");
+    Placement placement;
+    for (std::size_t i = 0; i < p.fingers.size(); ++i) {
+        placement.x.push_back(1);
+        placement.flip.push_back(false);
+    }
+    Grid g;
+    g.width = 12;
+    g.tracks = p.tracks + 1;
+    g.nets = static_cast<int>(p.nets.size());
+    g.fixed.assign(2 * g.width * g.tracks, -2);
+    Solution s;
+    s.grid.assign(2, std::vector<std::vector<int>>(g.width, std::vector<int>(g.tracks, -1)));
+    const int y = p.net_index("Y"), y_n = p.net_index("Y_N");
+    for (int c = 0; c < 4; ++c) s.grid[kMetal1][c][15] = y;
+    for (int c = 4; c < 6; ++c) s.grid[kMetal1][c][21] = y;
+    for (int c = 6; c < 9; ++c) s.grid[kMetal1][c][9] = y_n;
+    s.grid[kMetal2][9][9] = y_n;
+    const Balance b = balance_of(p, g, s);
+    EXPECT_EQ(b.wire[y], 6);
+    EXPECT_EQ(b.wire[y_n], 4);
+    EXPECT_EQ(b.beside_total(p), 4);
+    EXPECT_EQ(b.rail_imbalance(p), 2);
+    EXPECT_EQ(b.difference(p), 2);
+    EXPECT_EQ(b.cost(p, Weights{}), 30);
+
+    // The same with the nets swapped gives the same figures
+    Solution swapped = s;
+    for (auto& layer : swapped.grid)
+        for (auto& column : layer)
+            for (int& net : column) net = net == y ? y_n : net == y_n ? y : net;
+    const Balance c = balance_of(p, g, swapped);
+    EXPECT_EQ(c.beside_total(p), 4);
+    EXPECT_EQ(c.rail_imbalance(p), 2);
+    EXPECT_EQ(c.difference(p), 2);
+    EXPECT_EQ(c.cost(p, Weights{}), 30);
+}
+
+// buf_x1's placement before the balance stage, fingers in schematic order (XPS1, XPS2, XPL1, XPL2, XNA twice,
+// XNAN twice, XNT). Y's terminals lie at columns 1, 11 and 15 (span 14), Y_N's at 7 and 9 (span 2); A's gates at
+// columns 6 and 8 (span 2), A_N's at 10 and 14 (span 4). The gap is 12, whichever net of a pair comes first.
+TEST(Balance, PairGapInBothOrders) {
+    const Problem p = cell_problem("buf_x1");
+    const Placement placement{{12, 9, 1, 4, 5, 7, 9, 13, 1}, {false, true, false, true, false, true, false, false, false}};
+    const std::vector<int> spans = net_spans(p, placement);
+    EXPECT_EQ(spans[p.net_index("Y")], 14);
+    EXPECT_EQ(spans[p.net_index("Y_N")], 2);
+    EXPECT_EQ(spans[p.net_index("A")], 2);
+    EXPECT_EQ(spans[p.net_index("A_N")], 4);
+    EXPECT_EQ(pair_gap(p, placement), 12);
+    Problem swapped = p;
+    for (auto& pair : swapped.pairs) std::swap(pair.first, pair.second);
+    EXPECT_EQ(pair_gap(swapped, placement), 12);
+}
+
+// buf_x1 keeps its least width through the balance stage, with no pair node beside a bias line and its pairs'
+// nodes beside each rail even
+TEST(Balance, BufferKeepsItsWidthAndEvensItsPairs) {
+    const Routed r = routed_buf_x1();
+    EXPECT_EQ(r.solution.width, 17);
+    EXPECT_EQ(r.solution.balance.beside, 0);
+    EXPECT_EQ(r.solution.balance.rail, 0);
+    EXPECT_LE(r.solution.balance.difference, r.solution.balance.difference_before);
+}
