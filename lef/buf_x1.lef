@@ -40,8 +40,6 @@ MACRO buf_x1
     PORT
       LAYER Metal1 ;
         RECT 7.335 6.72 7.545 6.965 ;
-        RECT 2.975 3.675 3.265 3.885 ;
-        RECT 3.12 3.675 3.6 3.885 ;
         RECT 3.455 0.735 3.745 0.945 ;
         RECT 3.495 0.84 3.705 1.26 ;
         RECT 3.455 1.155 3.745 1.365 ;
@@ -50,6 +48,7 @@ MACRO buf_x1
         RECT 3.495 1.68 3.705 2.1 ;
         RECT 3.455 1.995 3.745 2.205 ;
         RECT 3.455 3.675 3.745 3.885 ;
+        RECT 3.6 3.675 4.08 3.885 ;
         RECT 3.455 6.615 3.745 6.825 ;
         RECT 3.495 6.72 3.705 7.14 ;
         RECT 3.455 7.035 3.745 7.245 ;
@@ -59,34 +58,24 @@ MACRO buf_x1
         RECT 3.455 7.875 3.745 8.085 ;
         RECT 3.495 7.98 3.705 8.4 ;
         RECT 3.455 8.295 3.745 8.505 ;
-        RECT 3.495 8.4 3.705 8.82 ;
-        RECT 3.455 8.715 3.745 8.925 ;
-        RECT 3.6 8.715 4.08 8.925 ;
-        RECT 3.935 8.715 4.225 8.925 ;
-        RECT 4.08 8.715 4.56 8.925 ;
-        RECT 4.415 8.715 4.705 8.925 ;
-        RECT 4.56 8.715 5.04 8.925 ;
-        RECT 4.895 8.715 5.185 8.925 ;
-        RECT 5.04 8.715 5.52 8.925 ;
-        RECT 5.375 8.715 5.665 8.925 ;
-        RECT 5.52 8.715 6 8.925 ;
-        RECT 5.855 8.715 6.145 8.925 ;
-        RECT 6 8.715 6.48 8.925 ;
-        RECT 6.335 8.715 6.625 8.925 ;
-        RECT 6.48 8.715 6.96 8.925 ;
-        RECT 6.815 8.715 7.105 8.925 ;
-        RECT 6.96 8.715 7.44 8.925 ;
+        RECT 3.935 3.675 4.225 3.885 ;
+        RECT 4.08 3.675 4.56 3.885 ;
+        RECT 4.415 3.675 4.705 3.885 ;
+        RECT 4.56 3.675 5.04 3.885 ;
+        RECT 4.895 3.675 5.185 3.885 ;
+        RECT 4.935 3.78 5.145 4.2 ;
+        RECT 4.895 4.095 5.185 4.305 ;
+        RECT 5.04 4.095 5.52 4.305 ;
+        RECT 5.375 4.095 5.665 4.305 ;
+        RECT 5.52 4.095 6 4.305 ;
+        RECT 5.855 4.095 6.145 4.305 ;
+        RECT 6 4.095 6.48 4.305 ;
+        RECT 6.335 4.095 6.625 4.305 ;
+        RECT 6.48 4.095 6.96 4.305 ;
+        RECT 6.815 4.095 7.105 4.305 ;
+        RECT 6.96 4.095 7.44 4.305 ;
+        RECT 7.295 4.095 7.585 4.305 ;
         RECT 7.295 6.615 7.585 6.825 ;
-        RECT 7.335 6.72 7.545 7.14 ;
-        RECT 7.295 7.035 7.585 7.245 ;
-        RECT 7.335 7.14 7.545 7.56 ;
-        RECT 7.295 7.455 7.585 7.665 ;
-        RECT 7.335 7.56 7.545 7.98 ;
-        RECT 7.295 7.875 7.585 8.085 ;
-        RECT 7.335 7.98 7.545 8.4 ;
-        RECT 7.295 8.295 7.585 8.505 ;
-        RECT 7.335 8.4 7.545 8.82 ;
-        RECT 7.295 8.715 7.585 8.925 ;
     END
   END Y
   PIN Y_N
@@ -97,6 +86,8 @@ MACRO buf_x1
         RECT 4.455 6.72 4.665 6.965 ;
         RECT 0.575 3.675 0.865 3.885 ;
         RECT 0.72 3.675 1.2 3.885 ;
+        RECT 0.615 3.78 0.825 4.2 ;
+        RECT 0.575 4.095 0.865 4.305 ;
         RECT 0.575 6.615 0.865 6.825 ;
         RECT 0.615 6.72 0.825 7.14 ;
         RECT 0.575 7.035 0.865 7.245 ;
@@ -116,22 +107,20 @@ MACRO buf_x1
         RECT 1.575 1.68 1.785 2.1 ;
         RECT 1.535 1.995 1.825 2.205 ;
         RECT 1.535 3.675 1.825 3.885 ;
-        RECT 1.575 3.78 1.785 4.2 ;
-        RECT 1.535 4.095 1.825 4.305 ;
-        RECT 1.575 4.2 1.785 4.62 ;
-        RECT 1.535 4.515 1.825 4.725 ;
-        RECT 1.68 4.515 2.16 4.725 ;
-        RECT 2.015 4.515 2.305 4.725 ;
-        RECT 2.16 4.515 2.64 4.725 ;
-        RECT 2.495 4.515 2.785 4.725 ;
-        RECT 2.64 4.515 3.12 4.725 ;
-        RECT 2.975 4.515 3.265 4.725 ;
-        RECT 3.12 4.515 3.6 4.725 ;
-        RECT 3.455 4.515 3.745 4.725 ;
-        RECT 3.6 4.515 4.08 4.725 ;
-        RECT 3.935 4.515 4.225 4.725 ;
-        RECT 4.08 4.515 4.56 4.725 ;
-        RECT 4.415 4.515 4.705 4.725 ;
+        RECT 1.68 3.675 2.16 3.885 ;
+        RECT 2.015 3.675 2.305 3.885 ;
+        RECT 2.16 3.675 2.64 3.885 ;
+        RECT 2.495 3.675 2.785 3.885 ;
+        RECT 2.64 3.675 3.12 3.885 ;
+        RECT 2.975 3.675 3.265 3.885 ;
+        RECT 3.015 3.78 3.225 4.2 ;
+        RECT 2.975 4.095 3.265 4.305 ;
+        RECT 3.12 4.095 3.6 4.305 ;
+        RECT 3.455 4.095 3.745 4.305 ;
+        RECT 3.6 4.095 4.08 4.305 ;
+        RECT 3.935 4.095 4.225 4.305 ;
+        RECT 4.08 4.095 4.56 4.305 ;
+        RECT 4.415 4.095 4.705 4.305 ;
         RECT 4.415 6.615 4.705 6.825 ;
     END
   END Y_N
@@ -208,6 +197,15 @@ MACRO buf_x1
   END VBP
   OBS
     LAYER Metal1 ;
+      RECT 0.095 3.255 0.385 3.465 ;
+      RECT 0.24 3.255 0.72 3.465 ;
+      RECT 0.135 3.36 0.345 3.78 ;
+      RECT 0.095 3.675 0.385 3.885 ;
+      RECT 0.135 3.78 0.345 4.2 ;
+      RECT 0.095 4.095 0.385 4.305 ;
+      RECT 0.135 4.2 0.345 4.62 ;
+      RECT 0.095 4.515 0.385 4.725 ;
+      RECT 0.24 4.515 0.72 4.725 ;
       RECT 0.575 0.735 0.865 0.945 ;
       RECT 0.615 0.84 0.825 1.26 ;
       RECT 0.575 1.155 0.865 1.365 ;
@@ -215,14 +213,15 @@ MACRO buf_x1
       RECT 0.575 1.575 0.865 1.785 ;
       RECT 0.615 1.68 0.825 2.1 ;
       RECT 0.575 1.995 0.865 2.205 ;
-      RECT 0.575 2.835 0.865 3.045 ;
-      RECT 0.72 2.835 1.2 3.045 ;
-      RECT 1.055 2.835 1.345 3.045 ;
-      RECT 1.2 2.835 1.68 3.045 ;
-      RECT 1.535 2.835 1.825 3.045 ;
-      RECT 1.68 2.835 2.16 3.045 ;
-      RECT 2.015 2.835 2.305 3.045 ;
-      RECT 2.16 2.835 2.64 3.045 ;
+      RECT 0.575 3.255 0.865 3.465 ;
+      RECT 0.575 4.515 0.865 4.725 ;
+      RECT 0.72 4.515 1.2 4.725 ;
+      RECT 1.055 4.515 1.345 4.725 ;
+      RECT 1.2 4.515 1.68 4.725 ;
+      RECT 1.535 4.515 1.825 4.725 ;
+      RECT 1.68 4.515 2.16 4.725 ;
+      RECT 2.015 4.515 2.305 4.725 ;
+      RECT 2.16 4.515 2.64 4.725 ;
       RECT 2.495 0.735 2.785 0.945 ;
       RECT 2.535 0.84 2.745 1.26 ;
       RECT 2.495 1.155 2.785 1.365 ;
@@ -230,14 +229,14 @@ MACRO buf_x1
       RECT 2.495 1.575 2.785 1.785 ;
       RECT 2.535 1.68 2.745 2.1 ;
       RECT 2.495 1.995 2.785 2.205 ;
-      RECT 2.495 2.835 2.785 3.045 ;
-      RECT 2.64 2.835 3.12 3.045 ;
-      RECT 2.975 2.835 3.265 3.045 ;
-      RECT 3.12 2.835 3.6 3.045 ;
-      RECT 3.455 2.835 3.745 3.045 ;
-      RECT 3.6 2.835 4.08 3.045 ;
-      RECT 3.935 2.835 4.225 3.045 ;
-      RECT 4.08 2.835 4.56 3.045 ;
+      RECT 2.495 4.515 2.785 4.725 ;
+      RECT 2.64 4.515 3.12 4.725 ;
+      RECT 2.975 4.515 3.265 4.725 ;
+      RECT 3.12 4.515 3.6 4.725 ;
+      RECT 3.455 4.515 3.745 4.725 ;
+      RECT 3.6 4.515 4.08 4.725 ;
+      RECT 3.935 4.515 4.225 4.725 ;
+      RECT 4.08 4.515 4.56 4.725 ;
       RECT 4.415 0.735 4.705 0.945 ;
       RECT 4.455 0.84 4.665 1.26 ;
       RECT 4.415 1.155 4.705 1.365 ;
@@ -245,18 +244,21 @@ MACRO buf_x1
       RECT 4.415 1.575 4.705 1.785 ;
       RECT 4.455 1.68 4.665 2.1 ;
       RECT 4.415 1.995 4.705 2.205 ;
-      RECT 4.415 2.835 4.705 3.045 ;
-      RECT 4.56 2.835 5.04 3.045 ;
-      RECT 4.895 2.835 5.185 3.045 ;
-      RECT 5.04 2.835 5.52 3.045 ;
-      RECT 5.375 2.835 5.665 3.045 ;
-      RECT 5.52 2.835 6 3.045 ;
-      RECT 5.855 2.835 6.145 3.045 ;
-      RECT 6 2.835 6.48 3.045 ;
-      RECT 6.335 2.835 6.625 3.045 ;
-      RECT 6.48 2.835 6.96 3.045 ;
-      RECT 6.815 2.835 7.105 3.045 ;
-      RECT 6.96 2.835 7.44 3.045 ;
+      RECT 4.415 3.255 4.705 3.465 ;
+      RECT 4.56 3.255 5.04 3.465 ;
+      RECT 4.415 4.515 4.705 4.725 ;
+      RECT 4.56 4.515 5.04 4.725 ;
+      RECT 4.895 3.255 5.185 3.465 ;
+      RECT 5.04 3.255 5.52 3.465 ;
+      RECT 4.895 4.515 5.185 4.725 ;
+      RECT 5.375 3.255 5.665 3.465 ;
+      RECT 5.52 3.255 6 3.465 ;
+      RECT 5.855 3.255 6.145 3.465 ;
+      RECT 6 3.255 6.48 3.465 ;
+      RECT 6.335 3.255 6.625 3.465 ;
+      RECT 6.48 3.255 6.96 3.465 ;
+      RECT 6.815 3.255 7.105 3.465 ;
+      RECT 6.96 3.255 7.44 3.465 ;
       RECT 7.295 0.735 7.585 0.945 ;
       RECT 7.335 0.84 7.545 1.26 ;
       RECT 7.295 1.155 7.585 1.365 ;
@@ -264,17 +266,19 @@ MACRO buf_x1
       RECT 7.295 1.575 7.585 1.785 ;
       RECT 7.335 1.68 7.545 2.1 ;
       RECT 7.295 1.995 7.585 2.205 ;
-      RECT 7.295 2.835 7.585 3.045 ;
+      RECT 7.295 3.255 7.585 3.465 ;
     LAYER Metal2 ;
-      RECT 0.62 1.955 0.82 3.085 ;
-      RECT 0.62 3.635 0.82 6.865 ;
+      RECT 0.62 1.955 0.82 3.505 ;
+      RECT 0.62 4.055 0.82 6.865 ;
       RECT 1.58 1.955 1.78 3.925 ;
-      RECT 2.54 1.955 2.74 3.085 ;
+      RECT 2.54 1.955 2.74 4.765 ;
       RECT 3.5 1.955 3.7 6.865 ;
-      RECT 4.46 1.955 4.66 3.085 ;
-      RECT 4.46 4.475 4.66 6.865 ;
+      RECT 4.46 1.955 4.66 3.505 ;
+      RECT 4.46 4.055 4.66 6.865 ;
+      RECT 4.94 3.215 5.14 4.765 ;
       RECT 5.9 5.315 6.1 6.865 ;
-      RECT 7.34 1.955 7.54 3.085 ;
+      RECT 7.34 1.955 7.54 3.505 ;
+      RECT 7.34 4.055 7.54 6.865 ;
   END
 END buf_x1
 

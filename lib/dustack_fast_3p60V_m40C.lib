@@ -56,15 +56,15 @@ library (dustack_fast_3p60V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0051325;
-      rise_capacitance : 0.0051329;
-      fall_capacitance : 0.0051322;
+      capacitance : 0.0051408;
+      rise_capacitance : 0.005141;
+      fall_capacitance : 0.0051405;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0051062;
-      rise_capacitance : 0.0051065;
-      fall_capacitance : 0.0051059;
+      capacitance : 0.0049837;
+      rise_capacitance : 0.0049839;
+      fall_capacitance : 0.0049835;
     }
     pin (Y) {
       direction : output;
@@ -76,46 +76,46 @@ library (dustack_fast_3p60V_m40C) {
         cell_rise (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.11814, 0.14347, 0.16895, 0.22007, 0.27123, 0.44153, 0.78163" \
-                  "0.10081, 0.12518, 0.15, 0.20051, 0.2514, 0.42127, 0.76047" \
-                  "0.084818, 0.11442, 0.14051, 0.1901, 0.24057, 0.40985, 0.74805" \
-                  "0.075565, 0.10053, 0.12638, 0.17979, 0.23367, 0.40066, 0.73599" \
-                  "0.079649, 0.10282, 0.1265, 0.17619, 0.22794, 0.39979, 0.73243" \
-                  "0.095463, 0.12005, 0.14389, 0.19036, 0.23652, 0.3964, 0.7307" \
-                  "0.067179, 0.10073, 0.13249, 0.1918, 0.24695, 0.41418, 0.72927");
+          values ("0.12522, 0.15026, 0.17556, 0.2265, 0.27761, 0.44805, 0.78875" \
+                  "0.1055, 0.12942, 0.15384, 0.20383, 0.25453, 0.42452, 0.76472" \
+                  "0.08753, 0.11601, 0.14111, 0.18994, 0.24003, 0.40942, 0.74903" \
+                  "0.076097, 0.10096, 0.12621, 0.17759, 0.22954, 0.39541, 0.73289" \
+                  "0.08176, 0.10451, 0.12761, 0.17565, 0.22548, 0.39313, 0.728" \
+                  "0.10152, 0.12512, 0.14816, 0.19336, 0.23838, 0.39474, 0.72507" \
+                  "0.073887, 0.10682, 0.13802, 0.19637, 0.25075, 0.4162, 0.72921");
         }
         rise_transition (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.19403, 0.23966, 0.28538, 0.37674, 0.46797, 0.77199, 1.3818" \
-                  "0.21393, 0.25536, 0.29789, 0.38385, 0.47025, 0.7718, 1.3799" \
-                  "0.23247, 0.26912, 0.30882, 0.39304, 0.47979, 0.77164, 1.3781" \
-                  "0.29386, 0.31482, 0.34243, 0.41271, 0.49291, 0.78065, 1.3741" \
-                  "0.33286, 0.34984, 0.37497, 0.43347, 0.50706, 0.78472, 1.3758" \
-                  "0.38053, 0.4014, 0.42711, 0.48921, 0.56011, 0.81959, 1.3748" \
-                  "0.6147, 0.62947, 0.64717, 0.68883, 0.73735, 0.94058, 1.4471");
+          values ("0.20581, 0.25141, 0.29732, 0.38923, 0.48103, 0.78641, 1.3969" \
+                  "0.22129, 0.26261, 0.30525, 0.39228, 0.48058, 0.78577, 1.3959" \
+                  "0.23735, 0.2739, 0.3138, 0.39876, 0.4867, 0.78456, 1.3949" \
+                  "0.29983, 0.3204, 0.34704, 0.41596, 0.49655, 0.78965, 1.3921" \
+                  "0.34942, 0.36256, 0.38224, 0.43563, 0.50881, 0.79218, 1.393" \
+                  "0.39515, 0.41325, 0.43632, 0.49419, 0.56236, 0.8212, 1.3934" \
+                  "0.62408, 0.63899, 0.6568, 0.69858, 0.74705, 0.9502, 1.4606");
         }
         cell_fall (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.12711, 0.16339, 0.19966, 0.27033, 0.33932, 0.56539, 1.0133" \
-                  "0.10517, 0.12901, 0.16021, 0.23193, 0.30343, 0.53373, 0.98569" \
-                  "0.11454, 0.13017, 0.14859, 0.2063, 0.27736, 0.51093, 0.96673" \
-                  "0.12957, 0.15075, 0.17161, 0.21272, 0.25403, 0.47678, 0.9394" \
-                  "0.13981, 0.16289, 0.18584, 0.23162, 0.27701, 0.45595, 0.92136" \
-                  "0.17594, 0.2016, 0.22683, 0.27725, 0.32851, 0.50514, 0.87135" \
-                  "0.24951, 0.27962, 0.30888, 0.3655, 0.42036, 0.59942, 0.97612");
+          values ("0.14396, 0.18279, 0.22075, 0.29323, 0.36308, 0.58982, 1.037" \
+                  "0.11304, 0.13819, 0.17132, 0.24753, 0.32213, 0.55593, 1.0077" \
+                  "0.12027, 0.13461, 0.15343, 0.21301, 0.28859, 0.52976, 0.98641" \
+                  "0.135, 0.15562, 0.17586, 0.21585, 0.25671, 0.49053, 0.9573" \
+                  "0.14633, 0.1693, 0.19204, 0.23719, 0.28216, 0.46691, 0.9405" \
+                  "0.18992, 0.21553, 0.24086, 0.29176, 0.34356, 0.52158, 0.8915" \
+                  "0.26943, 0.2996, 0.32879, 0.3852, 0.43997, 0.61985, 0.999");
         }
         fall_transition (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.31503, 0.40372, 0.49035, 0.65981, 0.82565, 1.3642, 2.4246" \
-                  "0.23452, 0.33587, 0.43057, 0.61358, 0.79209, 1.3553, 2.4239" \
-                  "0.16441, 0.27804, 0.3802, 0.57044, 0.75291, 1.3363, 2.4224" \
-                  "0.15899, 0.19629, 0.28656, 0.49313, 0.68746, 1.2871, 2.4083" \
-                  "0.19421, 0.23058, 0.26635, 0.43186, 0.63502, 1.2561, 2.3793" \
-                  "0.3263, 0.36715, 0.41104, 0.50497, 0.60478, 1.1411, 2.3185" \
-                  "0.66114, 0.6949, 0.73184, 0.81557, 0.91113, 1.2848, 2.2244");
+          values ("0.37767, 0.46423, 0.54943, 0.71688, 0.88139, 1.4177, 2.4767" \
+                  "0.29676, 0.39785, 0.49176, 0.6733, 0.84938, 1.4094, 2.4765" \
+                  "0.19623, 0.3324, 0.43863, 0.62913, 0.80965, 1.3888, 2.4755" \
+                  "0.16044, 0.20325, 0.32344, 0.55214, 0.7468, 1.3379, 2.4585" \
+                  "0.20019, 0.23758, 0.27568, 0.48616, 0.69881, 1.3077, 2.4272" \
+                  "0.34322, 0.38662, 0.43263, 0.53008, 0.63234, 1.2011, 2.3585" \
+                  "0.66762, 0.70494, 0.74518, 0.83453, 0.9343, 1.3135, 2.2581");
         }
       }
       internal_power () {
@@ -123,24 +123,24 @@ library (dustack_fast_3p60V_m40C) {
         rise_power (energy_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("-0.014828, -0.034271, -0.053715, -0.092603, -0.13149, -0.26112, -0.52038" \
-                  "-0.014829, -0.034272, -0.053716, -0.092605, -0.13149, -0.26112, -0.52039" \
-                  "-0.01483, -0.034272, -0.053716, -0.092604, -0.13149, -0.26112, -0.52038" \
-                  "-0.01483, -0.034272, -0.053716, -0.092604, -0.13149, -0.26112, -0.52038" \
-                  "-0.01483, -0.034273, -0.053716, -0.092604, -0.13149, -0.26112, -0.52039" \
-                  "-0.014834, -0.034276, -0.05372, -0.092608, -0.1315, -0.26113, -0.52039" \
-                  "-0.014858, -0.0343, -0.053743, -0.092629, -0.13152, -0.26114, -0.5204");
+          values ("-0.01311, -0.032553, -0.051998, -0.090886, -0.12978, -0.25941, -0.51866" \
+                  "-0.013111, -0.032555, -0.051999, -0.090888, -0.12978, -0.25941, -0.51867" \
+                  "-0.01311, -0.032554, -0.051998, -0.090887, -0.12978, -0.25941, -0.51866" \
+                  "-0.013109, -0.032553, -0.051997, -0.090886, -0.12978, -0.25941, -0.51866" \
+                  "-0.01311, -0.032554, -0.051998, -0.090886, -0.12978, -0.25941, -0.51867" \
+                  "-0.013115, -0.032558, -0.052002, -0.090891, -0.12978, -0.25941, -0.51867" \
+                  "-0.01314, -0.032582, -0.052025, -0.090912, -0.1298, -0.25943, -0.51868");
         }
         fall_power (energy_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("-0.011136, -0.030579, -0.050023, -0.088911, -0.1278, -0.25743, -0.51669" \
-                  "-0.011136, -0.03058, -0.050024, -0.088912, -0.1278, -0.25743, -0.5167" \
-                  "-0.011136, -0.030579, -0.050023, -0.088911, -0.1278, -0.25743, -0.51669" \
-                  "-0.011136, -0.030579, -0.050023, -0.088911, -0.1278, -0.25743, -0.51669" \
-                  "-0.011138, -0.03058, -0.050024, -0.088911, -0.1278, -0.25743, -0.5167" \
-                  "-0.011142, -0.030584, -0.050027, -0.088915, -0.1278, -0.25744, -0.5167" \
-                  "-0.011166, -0.030607, -0.05005, -0.088936, -0.12782, -0.25745, -0.51671");
+          values ("-0.012853, -0.032296, -0.05174, -0.090629, -0.12952, -0.25915, -0.5184" \
+                  "-0.012854, -0.032297, -0.051741, -0.09063, -0.12952, -0.25915, -0.51841" \
+                  "-0.012853, -0.032297, -0.05174, -0.090629, -0.12952, -0.25915, -0.51841" \
+                  "-0.012852, -0.032295, -0.051739, -0.090628, -0.12952, -0.25915, -0.5184" \
+                  "-0.012852, -0.032296, -0.05174, -0.090628, -0.12952, -0.25915, -0.51841" \
+                  "-0.012856, -0.032299, -0.051743, -0.090632, -0.12952, -0.25916, -0.51841" \
+                  "-0.01288, -0.032322, -0.051765, -0.090652, -0.12954, -0.25917, -0.51842");
         }
       }
     }
@@ -154,46 +154,46 @@ library (dustack_fast_3p60V_m40C) {
         cell_rise (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.12078, 0.14606, 0.1715, 0.22255, 0.27364, 0.44373, 0.78355" \
-                  "0.10326, 0.12757, 0.15239, 0.20286, 0.25369, 0.4234, 0.76233" \
-                  "0.088015, 0.11725, 0.1427, 0.19229, 0.24274, 0.4119, 0.74985" \
-                  "0.078145, 0.10309, 0.12895, 0.18213, 0.23555, 0.4025, 0.73768" \
-                  "0.081927, 0.10509, 0.12885, 0.17855, 0.23018, 0.40148, 0.73404" \
-                  "0.097395, 0.12195, 0.14577, 0.19226, 0.23844, 0.39836, 0.73223" \
-                  "0.069185, 0.10266, 0.13436, 0.19357, 0.24867, 0.41583, 0.73098");
+          values ("0.13311, 0.15819, 0.18354, 0.23455, 0.28568, 0.45609, 0.7966" \
+                  "0.113, 0.13671, 0.16117, 0.21133, 0.26217, 0.43231, 0.77242" \
+                  "0.097563, 0.12423, 0.14771, 0.19658, 0.24691, 0.41676, 0.7565" \
+                  "0.084456, 0.10916, 0.13414, 0.18461, 0.23498, 0.40158, 0.73974" \
+                  "0.088719, 0.11154, 0.13476, 0.18286, 0.23231, 0.39835, 0.73431" \
+                  "0.10607, 0.12991, 0.15316, 0.19877, 0.2442, 0.40126, 0.73044" \
+                  "0.077266, 0.11033, 0.14166, 0.20026, 0.25487, 0.42101, 0.73515");
         }
         rise_transition (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.19791, 0.24349, 0.28913, 0.38033, 0.47139, 0.77507, 1.3847" \
-                  "0.21652, 0.25807, 0.30064, 0.38665, 0.47316, 0.77481, 1.3828" \
-                  "0.23404, 0.27107, 0.31097, 0.39547, 0.48226, 0.77449, 1.381" \
-                  "0.29297, 0.31446, 0.3428, 0.41409, 0.4948, 0.78283, 1.3769" \
-                  "0.33128, 0.34862, 0.37398, 0.434, 0.50837, 0.78665, 1.3782" \
-                  "0.38006, 0.40169, 0.42776, 0.4902, 0.56121, 0.82052, 1.3765" \
-                  "0.61485, 0.62985, 0.64773, 0.68962, 0.73839, 0.94203, 1.4484");
+          values ("0.21806, 0.2643, 0.31051, 0.40266, 0.49448, 0.79964, 1.4099" \
+                  "0.2282, 0.27049, 0.31389, 0.4024, 0.49218, 0.79876, 1.4088" \
+                  "0.24034, 0.27858, 0.31987, 0.40666, 0.49565, 0.7965, 1.4078" \
+                  "0.29398, 0.31585, 0.34517, 0.41896, 0.5022, 0.79842, 1.4041" \
+                  "0.34033, 0.3529, 0.37399, 0.43464, 0.51173, 0.79963, 1.4032" \
+                  "0.38719, 0.40858, 0.43397, 0.49452, 0.56381, 0.823, 1.4002" \
+                  "0.62386, 0.63911, 0.65727, 0.6997, 0.74891, 0.95378, 1.4641");
         }
         cell_fall (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.12861, 0.16443, 0.20039, 0.27067, 0.33942, 0.56502, 1.0124" \
-                  "0.10635, 0.13035, 0.16164, 0.23283, 0.30393, 0.53357, 0.98492" \
-                  "0.11546, 0.13101, 0.14974, 0.20767, 0.27829, 0.51101, 0.96606" \
-                  "0.13063, 0.15171, 0.17251, 0.21365, 0.25514, 0.47735, 0.93897" \
-                  "0.14091, 0.16387, 0.18679, 0.23248, 0.27788, 0.4569, 0.92114" \
-                  "0.17713, 0.20267, 0.2278, 0.27806, 0.3292, 0.50566, 0.87195" \
-                  "0.25054, 0.28058, 0.30978, 0.36629, 0.42105, 0.59985, 0.97625");
+          values ("0.14179, 0.17822, 0.21485, 0.28623, 0.35565, 0.58177, 1.0285" \
+                  "0.1141, 0.13838, 0.16979, 0.24304, 0.31633, 0.54867, 0.99952" \
+                  "0.12078, 0.13518, 0.15393, 0.21173, 0.28503, 0.52354, 0.9787" \
+                  "0.13494, 0.15542, 0.1757, 0.21606, 0.25711, 0.48692, 0.95079" \
+                  "0.14619, 0.16882, 0.19138, 0.23655, 0.28185, 0.46563, 0.93508" \
+                  "0.18962, 0.2149, 0.23992, 0.29026, 0.34171, 0.51966, 0.89097" \
+                  "0.26899, 0.29895, 0.32798, 0.3841, 0.43859, 0.61759, 0.99593");
         }
         fall_transition (grid_7x7) {
           index_1 ("0.05, 0.1, 0.15, 0.275, 0.4, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.31223, 0.40066, 0.48704, 0.65611, 0.82172, 1.3602, 2.4211" \
-                  "0.23379, 0.33403, 0.42817, 0.61048, 0.78855, 1.3513, 2.4204" \
-                  "0.16707, 0.27805, 0.37894, 0.5679, 0.74973, 1.3325, 2.4188" \
-                  "0.16034, 0.19864, 0.28859, 0.49227, 0.68524, 1.2837, 2.4049" \
-                  "0.19533, 0.23183, 0.26774, 0.43287, 0.63391, 1.2531, 2.3762" \
-                  "0.32653, 0.36744, 0.41139, 0.50544, 0.60539, 1.1399, 2.3162" \
-                  "0.66086, 0.6946, 0.73151, 0.8152, 0.91075, 1.2846, 2.2243");
+          values ("0.34777, 0.43591, 0.52193, 0.69023, 0.85518, 1.3926, 2.4528" \
+                  "0.26669, 0.37075, 0.46572, 0.64798, 0.82419, 1.3843, 2.4526" \
+                  "0.17682, 0.30789, 0.41492, 0.6057, 0.78603, 1.3646, 2.4515" \
+                  "0.16092, 0.20258, 0.31031, 0.53371, 0.72696, 1.3163, 2.4353" \
+                  "0.19899, 0.23722, 0.27564, 0.47368, 0.68237, 1.288, 2.4057" \
+                  "0.33807, 0.38168, 0.42819, 0.52692, 0.63064, 1.1897, 2.3422" \
+                  "0.66384, 0.70056, 0.7403, 0.82902, 0.92863, 1.3093, 2.2532");
         }
       }
     }

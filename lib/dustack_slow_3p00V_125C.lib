@@ -56,15 +56,15 @@ library (dustack_slow_3p00V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0054587;
-      rise_capacitance : 0.0054556;
-      fall_capacitance : 0.0054617;
+      capacitance : 0.0054905;
+      rise_capacitance : 0.0054873;
+      fall_capacitance : 0.0054938;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.005423;
-      rise_capacitance : 0.0054199;
-      fall_capacitance : 0.005426;
+      capacitance : 0.0052876;
+      rise_capacitance : 0.0052844;
+      fall_capacitance : 0.0052908;
     }
     pin (Y) {
       direction : output;
@@ -76,46 +76,46 @@ library (dustack_slow_3p00V_125C) {
         cell_rise (grid_7x7) {
           index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
-          values ("0.16827, 0.20235, 0.23649, 0.37317, 0.48706, 0.60094, 1.0567" \
-                  "0.14724, 0.18002, 0.21327, 0.34844, 0.46191, 0.5755, 1.0301" \
-                  "0.13315, 0.16683, 0.20024, 0.33742, 0.44823, 0.56027, 1.0108" \
-                  "0.13348, 0.16896, 0.20311, 0.33493, 0.44634, 0.5598, 1.0055" \
-                  "0.12963, 0.1677, 0.20413, 0.33983, 0.44873, 0.55871, 1.0048" \
-                  "0.10231, 0.14645, 0.18856, 0.34209, 0.4583, 0.56904, 1.0044" \
-                  "0.059402, 0.10817, 0.15488, 0.32524, 0.45278, 0.57185, 1.0121");
+          values ("0.17754, 0.21145, 0.24548, 0.38206, 0.49602, 0.61003, 1.0664" \
+                  "0.15295, 0.18552, 0.21845, 0.35304, 0.46652, 0.58027, 1.0359" \
+                  "0.13824, 0.17164, 0.20457, 0.33821, 0.44789, 0.5598, 1.0119" \
+                  "0.141, 0.17578, 0.20934, 0.33879, 0.44792, 0.55916, 1.0051" \
+                  "0.13878, 0.17588, 0.21154, 0.34498, 0.4522, 0.56048, 1.0034" \
+                  "0.11244, 0.15566, 0.19699, 0.34836, 0.46335, 0.57309, 1.0054" \
+                  "0.069422, 0.11747, 0.16353, 0.33199, 0.45847, 0.57675, 1.0149");
         }
         rise_transition (grid_7x7) {
           index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
-          values ("0.26897, 0.32907, 0.38927, 0.63027, 0.8313, 1.0326, 1.8395" \
-                  "0.28978, 0.34406, 0.40057, 0.63278, 0.83187, 1.0324, 1.8373" \
-                  "0.37549, 0.41064, 0.45347, 0.65915, 0.84717, 1.041, 1.8328" \
-                  "0.45956, 0.48771, 0.52489, 0.70545, 0.87668, 1.0589, 1.8357" \
-                  "0.54615, 0.56764, 0.59673, 0.76119, 0.92006, 1.0901, 1.84" \
-                  "0.76638, 0.78331, 0.80419, 0.92149, 1.0528, 1.2042, 1.8857" \
-                  "0.99964, 1.0117, 1.0279, 1.1209, 1.2257, 1.3515, 1.9786");
+          values ("0.28533, 0.34547, 0.40583, 0.64772, 0.8494, 1.0512, 1.8588" \
+                  "0.30188, 0.35603, 0.41262, 0.64704, 0.84819, 1.0501, 1.8575" \
+                  "0.3897, 0.4221, 0.46314, 0.66801, 0.85799, 1.0542, 1.854" \
+                  "0.48135, 0.50396, 0.53689, 0.71129, 0.88471, 1.0699, 1.8556" \
+                  "0.56527, 0.58313, 0.60943, 0.7667, 0.92536, 1.099, 1.8603" \
+                  "0.77884, 0.79513, 0.81538, 0.93047, 1.0606, 1.2116, 1.9052" \
+                  "1.0116, 1.0236, 1.0396, 1.1319, 1.2363, 1.362, 1.9935");
         }
         cell_fall (grid_7x7) {
           index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
-          values ("0.21247, 0.26164, 0.31039, 0.50097, 0.65719, 0.8125, 1.4302" \
-                  "0.17331, 0.21243, 0.25843, 0.4547, 0.61446, 0.77207, 1.3951" \
-                  "0.21576, 0.2468, 0.27768, 0.41013, 0.56512, 0.72495, 1.3566" \
-                  "0.25229, 0.28632, 0.32001, 0.45565, 0.57049, 0.70109, 1.3316" \
-                  "0.28279, 0.31904, 0.3544, 0.49412, 0.61288, 0.73392, 1.3147" \
-                  "0.34889, 0.38934, 0.4285, 0.57775, 0.69898, 0.82152, 1.3354" \
-                  "0.41042, 0.45348, 0.49528, 0.65368, 0.77947, 0.90332, 1.4125");
+          values ("0.24353, 0.29425, 0.34392, 0.53585, 0.69224, 0.84743, 1.4642" \
+                  "0.18817, 0.22977, 0.27847, 0.48247, 0.64484, 0.80348, 1.4265" \
+                  "0.22819, 0.25883, 0.28916, 0.42383, 0.58618, 0.75091, 1.386" \
+                  "0.26816, 0.30226, 0.33597, 0.47144, 0.58578, 0.72271, 1.3629" \
+                  "0.30215, 0.33834, 0.3737, 0.51388, 0.63302, 0.75437, 1.3471" \
+                  "0.37371, 0.41417, 0.45327, 0.60237, 0.724, 0.8472, 1.3625" \
+                  "0.43687, 0.48032, 0.52228, 0.68056, 0.80625, 0.93029, 1.4413");
         }
         fall_transition (grid_7x7) {
           index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
-          values ("0.50205, 0.61986, 0.73609, 1.1921, 1.5659, 1.9372, 3.4166" \
-                  "0.40519, 0.5363, 0.66217, 1.1505, 1.543, 1.9252, 3.4156" \
-                  "0.29244, 0.40881, 0.54656, 1.0578, 1.4628, 1.8579, 3.4001" \
-                  "0.39701, 0.45211, 0.50953, 0.99651, 1.412, 1.8131, 3.3543" \
-                  "0.50016, 0.5552, 0.61401, 0.96124, 1.381, 1.7874, 3.3304" \
-                  "0.76628, 0.8165, 0.87096, 1.1256, 1.3766, 1.77, 3.3132" \
-                  "1.0421, 1.0889, 1.1389, 1.3737, 1.6059, 1.8607, 3.3372");
+          values ("0.58091, 0.69721, 0.81235, 1.2658, 1.6386, 2.0094, 3.4883" \
+                  "0.4839, 0.6146, 0.73991, 1.2257, 1.6163, 1.998, 3.4881" \
+                  "0.31418, 0.46587, 0.61887, 1.1352, 1.5361, 1.9285, 3.4712" \
+                  "0.41368, 0.4713, 0.54076, 1.0777, 1.4885, 1.8841, 3.4214" \
+                  "0.51864, 0.57717, 0.63899, 1.0365, 1.459, 1.8586, 3.3942" \
+                  "0.77872, 0.8334, 0.89191, 1.1584, 1.4323, 1.8379, 3.3692" \
+                  "1.0466, 1.0974, 1.1513, 1.3988, 1.6376, 1.8957, 3.3862");
         }
       }
       internal_power () {
@@ -123,24 +123,24 @@ library (dustack_slow_3p00V_125C) {
         rise_power (energy_7x7) {
           index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
-          values ("-0.010214, -0.02352, -0.036829, -0.090074, -0.13445, -0.17883, -0.35634" \
-                  "-0.010288, -0.023584, -0.036889, -0.090122, -0.13449, -0.17886, -0.35636" \
-                  "-0.010281, -0.023597, -0.036913, -0.090166, -0.13454, -0.17891, -0.35639" \
-                  "-0.010166, -0.023504, -0.036837, -0.090132, -0.13452, -0.1789, -0.3564" \
-                  "-0.010011, -0.023366, -0.036715, -0.090055, -0.13447, -0.17886, -0.35637" \
-                  "-0.0095091, -0.022902, -0.036286, -0.089741, -0.13421, -0.17865, -0.35625" \
-                  "-0.0089617, -0.022378, -0.035785, -0.089327, -0.13386, -0.17835, -0.35606");
+          values ("-0.0082294, -0.021536, -0.034847, -0.088095, -0.13247, -0.17685, -0.35436" \
+                  "-0.0082977, -0.021596, -0.034901, -0.088138, -0.13251, -0.17688, -0.35439" \
+                  "-0.008281, -0.021597, -0.034912, -0.088167, -0.13254, -0.17692, -0.35442" \
+                  "-0.0081521, -0.02149, -0.034822, -0.088117, -0.13251, -0.1769, -0.35441" \
+                  "-0.0079891, -0.021346, -0.034694, -0.088033, -0.13245, -0.17685, -0.35439" \
+                  "-0.0074876, -0.020881, -0.034264, -0.087714, -0.13219, -0.17663, -0.35426" \
+                  "-0.0069471, -0.020364, -0.03377, -0.087306, -0.13184, -0.17633, -0.35407");
         }
         fall_power (energy_7x7) {
           index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
-          values ("-0.0061238, -0.01943, -0.032739, -0.085986, -0.13036, -0.17474, -0.35226" \
-                  "-0.0061994, -0.019495, -0.032799, -0.086034, -0.13041, -0.17478, -0.35228" \
-                  "-0.006196, -0.019511, -0.032825, -0.086079, -0.13045, -0.17482, -0.35231" \
-                  "-0.0060838, -0.01942, -0.032751, -0.086045, -0.13043, -0.17482, -0.35231" \
-                  "-0.0059294, -0.019284, -0.032631, -0.085969, -0.13038, -0.17477, -0.35229" \
-                  "-0.0054295, -0.018821, -0.032203, -0.085655, -0.13013, -0.17456, -0.35217" \
-                  "-0.0048822, -0.018297, -0.031703, -0.085242, -0.12978, -0.17426, -0.35198");
+          values ("-0.0079205, -0.021226, -0.034534, -0.087781, -0.13216, -0.17653, -0.35404" \
+                  "-0.0079973, -0.021295, -0.034598, -0.087829, -0.1322, -0.17657, -0.35407" \
+                  "-0.0080044, -0.021314, -0.034625, -0.087869, -0.13224, -0.17661, -0.35411" \
+                  "-0.00789, -0.021221, -0.034548, -0.08783, -0.13222, -0.1766, -0.35411" \
+                  "-0.0077369, -0.021087, -0.03443, -0.087754, -0.13216, -0.17656, -0.35409" \
+                  "-0.0072482, -0.020637, -0.034015, -0.087451, -0.13192, -0.17635, -0.35397" \
+                  "-0.0067136, -0.020127, -0.03353, -0.087054, -0.13158, -0.17606, -0.35378");
         }
       }
     }
@@ -154,46 +154,46 @@ library (dustack_slow_3p00V_125C) {
         cell_rise (grid_7x7) {
           index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
-          values ("0.17183, 0.20585, 0.23993, 0.37645, 0.49022, 0.604, 1.0594" \
-                  "0.15051, 0.18324, 0.21645, 0.35154, 0.46495, 0.57844, 1.0328" \
-                  "0.13637, 0.16994, 0.20331, 0.34005, 0.45083, 0.56289, 1.0133" \
-                  "0.13648, 0.17186, 0.20594, 0.33768, 0.44899, 0.56226, 1.0078" \
-                  "0.13255, 0.17053, 0.20688, 0.34241, 0.45128, 0.56121, 1.0069" \
-                  "0.10515, 0.14921, 0.19125, 0.34456, 0.46067, 0.57136, 1.0066" \
-                  "0.06222, 0.11092, 0.15756, 0.32771, 0.45513, 0.57412, 1.0143");
+          values ("0.18807, 0.22198, 0.25603, 0.3927, 0.50668, 0.62066, 1.0768" \
+                  "0.16267, 0.19504, 0.22798, 0.36294, 0.47663, 0.59045, 1.0461" \
+                  "0.14749, 0.18064, 0.21342, 0.34569, 0.45572, 0.56813, 1.0211" \
+                  "0.14867, 0.18343, 0.21699, 0.34664, 0.45565, 0.56635, 1.0131" \
+                  "0.14552, 0.18272, 0.21846, 0.35219, 0.45966, 0.568, 1.0103" \
+                  "0.11796, 0.16137, 0.20285, 0.3546, 0.46981, 0.57977, 1.0125" \
+                  "0.07433, 0.12257, 0.1688, 0.3377, 0.4644, 0.58285, 1.0217");
         }
         rise_transition (grid_7x7) {
           index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
-          values ("0.27438, 0.33442, 0.39452, 0.63514, 0.83592, 1.037, 1.8438" \
-                  "0.29363, 0.3482, 0.40481, 0.63714, 0.83633, 1.0367, 1.8415" \
-                  "0.376, 0.41222, 0.45564, 0.66241, 0.8507, 1.0446, 1.8368" \
-                  "0.45956, 0.48869, 0.52634, 0.70767, 0.87944, 1.0619, 1.8392" \
-                  "0.54578, 0.5681, 0.59774, 0.76304, 0.92211, 1.0926, 1.8433" \
-                  "0.76604, 0.78335, 0.80455, 0.92281, 1.0546, 1.206, 1.8883" \
-                  "0.99907, 1.0116, 1.028, 1.1218, 1.2271, 1.3532, 1.9805");
+          values ("0.30249, 0.36313, 0.42376, 0.66588, 0.86746, 1.0691, 1.8763" \
+                  "0.31244, 0.36832, 0.42608, 0.663, 0.86543, 1.0676, 1.875" \
+                  "0.38753, 0.42331, 0.4673, 0.67851, 0.87054, 1.0679, 1.8705" \
+                  "0.47585, 0.50212, 0.53726, 0.71691, 0.89369, 1.0807, 1.8697" \
+                  "0.55914, 0.5802, 0.60888, 0.77003, 0.93094, 1.1071, 1.8728" \
+                  "0.77479, 0.79241, 0.81382, 0.93268, 1.0646, 1.2162, 1.9142" \
+                  "1.0087, 1.0214, 1.0381, 1.1328, 1.239, 1.366, 1.9987");
         }
         cell_fall (grid_7x7) {
           index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
-          values ("0.2138, 0.26251, 0.31094, 0.50085, 0.65678, 0.81186, 1.429" \
-                  "0.1752, 0.2143, 0.25999, 0.45515, 0.61443, 0.77173, 1.3941" \
-                  "0.2172, 0.24814, 0.27895, 0.41156, 0.56605, 0.72535, 1.3559" \
-                  "0.2538, 0.2877, 0.32127, 0.45671, 0.57152, 0.70214, 1.3314" \
-                  "0.28433, 0.32043, 0.35568, 0.4951, 0.61374, 0.73475, 1.3148" \
-                  "0.35035, 0.39068, 0.42975, 0.57869, 0.69974, 0.82217, 1.3358" \
-                  "0.4118, 0.45476, 0.49646, 0.6546, 0.78022, 0.90394, 1.4129");
+          values ("0.23571, 0.2846, 0.33328, 0.52405, 0.68018, 0.83522, 1.4516" \
+                  "0.18809, 0.22763, 0.27379, 0.47305, 0.63436, 0.79248, 1.4145" \
+                  "0.22768, 0.25809, 0.28838, 0.42184, 0.58078, 0.74363, 1.3759" \
+                  "0.26757, 0.30123, 0.33458, 0.46966, 0.58461, 0.71972, 1.3548" \
+                  "0.30152, 0.33732, 0.37235, 0.51163, 0.63066, 0.75231, 1.341" \
+                  "0.37309, 0.41323, 0.45206, 0.6003, 0.72138, 0.84422, 1.36" \
+                  "0.43647, 0.47955, 0.52123, 0.67872, 0.80392, 0.92753, 1.4377");
         }
         fall_transition (grid_7x7) {
           index_1 ("0.05, 0.15, 0.4, 0.7, 1, 1.75, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.01, 0.015, 0.02, 0.04");
-          values ("0.49725, 0.61499, 0.7311, 1.1868, 1.5606, 1.9319, 3.412" \
-                  "0.40226, 0.53272, 0.65815, 1.1456, 1.5378, 1.9199, 3.411" \
-                  "0.29443, 0.40987, 0.5456, 1.0541, 1.4584, 1.8533, 3.3956" \
-                  "0.39778, 0.45295, 0.51077, 0.99419, 1.4084, 1.8091, 3.3503" \
-                  "0.5006, 0.55565, 0.61451, 0.96075, 1.3783, 1.784, 3.3267" \
-                  "0.76637, 0.81655, 0.87097, 1.1257, 1.3768, 1.7686, 3.3103" \
-                  "1.0422, 1.0889, 1.1389, 1.3736, 1.6058, 1.8608, 3.3351");
+          values ("0.53963, 0.65779, 0.7741, 1.2298, 1.6036, 1.975, 3.4555" \
+                  "0.44323, 0.57704, 0.7037, 1.1909, 1.5818, 1.9637, 3.4551" \
+                  "0.30612, 0.44101, 0.59074, 1.1056, 1.5058, 1.8977, 3.4388" \
+                  "0.40901, 0.46712, 0.53357, 1.0538, 1.4622, 1.8567, 3.392" \
+                  "0.51331, 0.57184, 0.63397, 1.0196, 1.437, 1.8344, 3.367" \
+                  "0.77453, 0.82855, 0.88662, 1.1532, 1.4241, 1.8228, 3.3466" \
+                  "1.0438, 1.0939, 1.1471, 1.3934, 1.6325, 1.8917, 3.3681");
         }
       }
     }

@@ -56,15 +56,15 @@ library (dustack_typ_3p30V_27C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.005251;
-      rise_capacitance : 0.0052505;
-      fall_capacitance : 0.0052515;
+      capacitance : 0.0052694;
+      rise_capacitance : 0.0052688;
+      fall_capacitance : 0.0052701;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0052207;
-      rise_capacitance : 0.0052202;
-      fall_capacitance : 0.0052212;
+      capacitance : 0.0050926;
+      rise_capacitance : 0.0050919;
+      fall_capacitance : 0.0050933;
     }
     pin (Y) {
       direction : output;
@@ -76,46 +76,46 @@ library (dustack_typ_3p30V_27C) {
         cell_rise (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.13912, 0.1684, 0.19778, 0.25664, 0.31549, 0.51143, 0.9028" \
-                  "0.11325, 0.14308, 0.17138, 0.229, 0.28728, 0.48237, 0.8722" \
-                  "0.099931, 0.12932, 0.15942, 0.22106, 0.27863, 0.47168, 0.85906" \
-                  "0.10158, 0.1294, 0.15745, 0.21543, 0.27519, 0.46945, 0.85428" \
-                  "0.10893, 0.13717, 0.16481, 0.21946, 0.27489, 0.46765, 0.85138" \
-                  "0.1115, 0.14159, 0.17063, 0.2267, 0.28148, 0.46724, 0.85216" \
-                  "0.070779, 0.11051, 0.14834, 0.21935, 0.28561, 0.4857, 0.8538");
+          values ("0.14725, 0.17629, 0.20551, 0.26421, 0.32303, 0.51912, 0.91108" \
+                  "0.11751, 0.14622, 0.17411, 0.2311, 0.28915, 0.48437, 0.87545" \
+                  "0.10236, 0.13149, 0.16085, 0.22022, 0.27666, 0.46926, 0.85852" \
+                  "0.10497, 0.13245, 0.15991, 0.21621, 0.274, 0.46539, 0.85231" \
+                  "0.11529, 0.14259, 0.16948, 0.22278, 0.27683, 0.465, 0.84783" \
+                  "0.11914, 0.14815, 0.17635, 0.23108, 0.28475, 0.46692, 0.84778" \
+                  "0.078971, 0.11803, 0.15525, 0.22523, 0.29065, 0.4889, 0.85493");
         }
         rise_transition (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.22699, 0.27957, 0.33219, 0.43734, 0.54237, 0.89243, 1.5941" \
-                  "0.25624, 0.30161, 0.34956, 0.44902, 0.54991, 0.89213, 1.5911" \
-                  "0.30577, 0.33804, 0.37713, 0.46624, 0.56236, 0.89827, 1.5877" \
-                  "0.34652, 0.37664, 0.40752, 0.48633, 0.5761, 0.90263, 1.5875" \
-                  "0.40759, 0.4269, 0.45703, 0.53372, 0.61643, 0.91704, 1.5876" \
-                  "0.45545, 0.47615, 0.50322, 0.57142, 0.65116, 0.94187, 1.5887" \
-                  "0.77399, 0.78868, 0.80666, 0.84974, 0.90059, 1.1194, 1.6865");
+          values ("0.24097, 0.29358, 0.34638, 0.45204, 0.55759, 0.90889, 1.6112" \
+                  "0.26472, 0.30983, 0.35789, 0.45809, 0.56029, 0.90753, 1.6096" \
+                  "0.31496, 0.34578, 0.38377, 0.47233, 0.56919, 0.91034, 1.6074" \
+                  "0.36341, 0.3872, 0.41479, 0.49105, 0.58113, 0.91307, 1.6068" \
+                  "0.43273, 0.44327, 0.46778, 0.53766, 0.61784, 0.92529, 1.607" \
+                  "0.47207, 0.48936, 0.51371, 0.57764, 0.6546, 0.94736, 1.6089" \
+                  "0.78429, 0.79913, 0.81718, 0.8603, 0.91107, 1.1298, 1.7013");
         }
         cell_fall (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.15778, 0.19906, 0.24014, 0.32068, 0.39977, 0.65971, 1.1754" \
-                  "0.13337, 0.15553, 0.18572, 0.26289, 0.34513, 0.61183, 1.1342" \
-                  "0.15456, 0.17854, 0.20222, 0.24835, 0.31296, 0.57977, 1.1083" \
-                  "0.16782, 0.19417, 0.22034, 0.2725, 0.32437, 0.5593, 1.0916" \
-                  "0.19306, 0.22146, 0.24967, 0.30643, 0.36387, 0.55806, 1.062" \
-                  "0.21445, 0.24447, 0.27383, 0.332, 0.39072, 0.59273, 1.0415" \
-                  "0.30594, 0.34133, 0.37575, 0.44228, 0.50656, 0.71427, 1.144");
+          values ("0.17931, 0.22278, 0.26526, 0.34736, 0.42719, 0.6877, 1.2028" \
+                  "0.14064, 0.16393, 0.19516, 0.27647, 0.36286, 0.63529, 1.1581" \
+                  "0.16223, 0.18548, 0.20842, 0.25369, 0.32048, 0.59894, 1.1304" \
+                  "0.17648, 0.20258, 0.2284, 0.27976, 0.33098, 0.57622, 1.1142" \
+                  "0.20547, 0.23396, 0.26227, 0.31919, 0.37669, 0.57118, 1.0876" \
+                  "0.23045, 0.26035, 0.28975, 0.34826, 0.40741, 0.61056, 1.0675" \
+                  "0.32879, 0.36433, 0.39872, 0.46504, 0.52915, 0.73728, 1.1692");
         }
         fall_transition (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.38423, 0.48443, 0.58282, 0.77625, 0.96644, 1.5879, 2.8156" \
-                  "0.25833, 0.37848, 0.48921, 0.70082, 0.90654, 1.5688, 2.814" \
-                  "0.18998, 0.28591, 0.40709, 0.6328, 0.847, 1.5227, 2.8069" \
-                  "0.22984, 0.2701, 0.34946, 0.57996, 0.80247, 1.4926, 2.7818" \
-                  "0.31527, 0.36115, 0.40926, 0.51185, 0.71711, 1.4419, 2.7415" \
-                  "0.39585, 0.44155, 0.49077, 0.59668, 0.70957, 1.4015, 2.7184" \
-                  "0.82051, 0.8585, 0.89965, 0.99222, 1.0977, 1.5143, 2.6743");
+          values ("0.45422, 0.55248, 0.64953, 0.84107, 1.03, 1.6494, 2.8758" \
+                  "0.32016, 0.44522, 0.55673, 0.76727, 0.9712, 1.6302, 2.8751" \
+                  "0.19815, 0.32678, 0.46742, 0.70033, 0.91309, 1.5821, 2.8672" \
+                  "0.23712, 0.28136, 0.38873, 0.64832, 0.87231, 1.552, 2.8392" \
+                  "0.33074, 0.37847, 0.42844, 0.5475, 0.7883, 1.5034, 2.795" \
+                  "0.41382, 0.46242, 0.51408, 0.62394, 0.74027, 1.4654, 2.7684" \
+                  "0.8266, 0.86829, 0.91292, 1.0116, 1.122, 1.5457, 2.7127");
         }
       }
       internal_power () {
@@ -123,24 +123,24 @@ library (dustack_typ_3p30V_27C) {
         rise_power (energy_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("-0.012815, -0.029146, -0.045478, -0.078144, -0.11081, -0.2197, -0.43746" \
-                  "-0.012823, -0.029152, -0.045483, -0.078148, -0.11081, -0.2197, -0.43747" \
-                  "-0.012826, -0.029155, -0.045486, -0.07815, -0.11082, -0.2197, -0.43746" \
-                  "-0.012827, -0.029156, -0.045487, -0.07815, -0.11082, -0.2197, -0.43747" \
-                  "-0.012825, -0.029154, -0.045485, -0.07815, -0.11082, -0.21971, -0.43747" \
-                  "-0.012823, -0.029153, -0.045484, -0.07815, -0.11082, -0.21971, -0.43747" \
-                  "-0.01281, -0.029142, -0.045476, -0.078143, -0.11081, -0.2197, -0.43747");
+          values ("-0.011008, -0.02734, -0.043673, -0.076339, -0.10901, -0.21789, -0.43566" \
+                  "-0.011014, -0.027345, -0.043677, -0.076343, -0.10901, -0.21789, -0.43566" \
+                  "-0.011015, -0.027347, -0.043679, -0.076344, -0.10901, -0.21789, -0.43566" \
+                  "-0.011016, -0.027347, -0.043679, -0.076344, -0.10901, -0.2179, -0.43567" \
+                  "-0.011012, -0.027344, -0.043677, -0.076343, -0.10901, -0.2179, -0.43567" \
+                  "-0.011011, -0.027343, -0.043676, -0.076342, -0.10901, -0.2179, -0.43567" \
+                  "-0.011, -0.027334, -0.043668, -0.076336, -0.109, -0.21789, -0.43567");
         }
         fall_power (energy_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("-0.0089509, -0.025282, -0.041614, -0.07428, -0.10695, -0.21584, -0.4336" \
-                  "-0.0089583, -0.025288, -0.041619, -0.074284, -0.10695, -0.21584, -0.43361" \
-                  "-0.0089609, -0.02529, -0.041621, -0.074286, -0.10695, -0.21584, -0.4336" \
-                  "-0.008963, -0.025292, -0.041623, -0.074286, -0.10695, -0.21584, -0.43361" \
-                  "-0.0089604, -0.025289, -0.041621, -0.074286, -0.10695, -0.21584, -0.43361" \
-                  "-0.0089587, -0.025288, -0.04162, -0.074285, -0.10695, -0.21584, -0.43361" \
-                  "-0.0089456, -0.025277, -0.04161, -0.074278, -0.10695, -0.21584, -0.43361");
+          values ("-0.010748, -0.02708, -0.043412, -0.076078, -0.10874, -0.21763, -0.4354" \
+                  "-0.010754, -0.027085, -0.043417, -0.076082, -0.10875, -0.21763, -0.4354" \
+                  "-0.010756, -0.027086, -0.043418, -0.076083, -0.10875, -0.21763, -0.4354" \
+                  "-0.010756, -0.027087, -0.043419, -0.076083, -0.10875, -0.21763, -0.43541" \
+                  "-0.010753, -0.027084, -0.043417, -0.076083, -0.10875, -0.21764, -0.43541" \
+                  "-0.010751, -0.027083, -0.043416, -0.076082, -0.10875, -0.21764, -0.43541" \
+                  "-0.01074, -0.027073, -0.043407, -0.076076, -0.10874, -0.21763, -0.43541");
         }
       }
     }
@@ -154,46 +154,46 @@ library (dustack_typ_3p30V_27C) {
         cell_rise (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.14217, 0.1714, 0.20073, 0.2595, 0.31828, 0.51399, 0.90506" \
-                  "0.11664, 0.14576, 0.174, 0.2316, 0.28987, 0.48481, 0.87437" \
-                  "0.10291, 0.13225, 0.1623, 0.22366, 0.2809, 0.47392, 0.86112" \
-                  "0.10427, 0.13207, 0.16012, 0.21803, 0.27765, 0.47154, 0.85625" \
-                  "0.11133, 0.13954, 0.16716, 0.22181, 0.27728, 0.46981, 0.85318" \
-                  "0.11381, 0.14385, 0.17286, 0.2289, 0.28369, 0.46942, 0.85382" \
-                  "0.073086, 0.11275, 0.15051, 0.22143, 0.28761, 0.48759, 0.85568");
+          values ("0.15637, 0.18542, 0.21468, 0.27343, 0.33228, 0.52832, 0.92008" \
+                  "0.12709, 0.1542, 0.182, 0.23917, 0.29744, 0.493, 0.88414" \
+                  "0.11164, 0.14044, 0.16939, 0.22757, 0.28336, 0.47686, 0.86664" \
+                  "0.11291, 0.14031, 0.16782, 0.22399, 0.28123, 0.47199, 0.8599" \
+                  "0.12151, 0.14898, 0.17602, 0.22965, 0.28395, 0.4717, 0.85427" \
+                  "0.1245, 0.15373, 0.18211, 0.23718, 0.29113, 0.47389, 0.85326" \
+                  "0.082882, 0.12211, 0.15948, 0.22973, 0.29538, 0.49424, 0.86123");
         }
         rise_transition (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.23157, 0.28407, 0.33659, 0.44154, 0.5464, 0.89607, 1.5976" \
-                  "0.25884, 0.30452, 0.35265, 0.45225, 0.55315, 0.89562, 1.5945" \
-                  "0.30611, 0.33927, 0.37897, 0.46869, 0.56509, 0.90119, 1.5911" \
-                  "0.34616, 0.37645, 0.40816, 0.48802, 0.57826, 0.90528, 1.5905" \
-                  "0.40628, 0.42687, 0.45766, 0.53487, 0.61761, 0.91915, 1.5903" \
-                  "0.45497, 0.47638, 0.50393, 0.57267, 0.65258, 0.94342, 1.5911" \
-                  "0.77389, 0.78888, 0.80705, 0.85046, 0.90158, 1.1209, 1.688");
+          values ("0.25557, 0.30871, 0.36179, 0.46763, 0.57319, 0.92423, 1.6262" \
+                  "0.27122, 0.31815, 0.3675, 0.46923, 0.57243, 0.92224, 1.6245" \
+                  "0.31262, 0.34651, 0.38721, 0.47937, 0.5783, 0.92203, 1.6221" \
+                  "0.35697, 0.38188, 0.41313, 0.49469, 0.5877, 0.92335, 1.6198" \
+                  "0.42015, 0.43738, 0.46531, 0.53793, 0.61937, 0.93274, 1.6178" \
+                  "0.46443, 0.48525, 0.51207, 0.57871, 0.65681, 0.95213, 1.6183" \
+                  "0.78321, 0.79849, 0.81701, 0.8609, 0.91259, 1.1335, 1.7053");
         }
         cell_fall (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.15926, 0.20008, 0.24085, 0.32099, 0.39982, 0.65925, 1.1744" \
-                  "0.13442, 0.15686, 0.18724, 0.2641, 0.34587, 0.61174, 1.1334" \
-                  "0.15573, 0.17964, 0.2033, 0.24956, 0.31433, 0.58013, 1.1077" \
-                  "0.16907, 0.1953, 0.22142, 0.27351, 0.32538, 0.56003, 1.0911" \
-                  "0.19441, 0.22266, 0.25076, 0.30738, 0.36474, 0.55889, 1.0621" \
-                  "0.21581, 0.2457, 0.27495, 0.33295, 0.39155, 0.59337, 1.0419" \
-                  "0.3071, 0.34242, 0.37677, 0.44318, 0.50736, 0.71479, 1.1442");
+          values ("0.17538, 0.2166, 0.25785, 0.33888, 0.41827, 0.67818, 1.1928" \
+                  "0.14139, 0.1643, 0.19457, 0.27257, 0.35706, 0.62726, 1.1488" \
+                  "0.16214, 0.18531, 0.20835, 0.25378, 0.31924, 0.59313, 1.1221" \
+                  "0.17628, 0.20206, 0.22772, 0.27919, 0.33082, 0.5725, 1.1069" \
+                  "0.20529, 0.23332, 0.26126, 0.31772, 0.3751, 0.57051, 1.0826" \
+                  "0.23017, 0.25972, 0.28879, 0.34673, 0.4055, 0.60861, 1.0647" \
+                  "0.3284, 0.36369, 0.39788, 0.46388, 0.52769, 0.73492, 1.166");
         }
         fall_transition (grid_7x7) {
           index_1 ("0.05, 0.15, 0.275, 0.4, 0.7, 1, 2.5");
           index_2 ("0.001, 0.0025, 0.004, 0.007, 0.01, 0.02, 0.04");
-          values ("0.3806, 0.48061, 0.57879, 0.77189, 0.96189, 1.5833, 2.8116" \
-                  "0.25833, 0.37674, 0.48669, 0.69737, 0.9026, 1.5643, 2.81" \
-                  "0.19229, 0.2879, 0.40694, 0.63057, 0.84381, 1.5187, 2.8029" \
-                  "0.23111, 0.27159, 0.35164, 0.57908, 0.80004, 1.4889, 2.7781" \
-                  "0.31594, 0.3619, 0.41009, 0.51316, 0.71703, 1.4388, 2.7383" \
-                  "0.3961, 0.44187, 0.49117, 0.5972, 0.71024, 1.3992, 2.7155" \
-                  "0.8203, 0.85824, 0.89934, 0.99189, 1.0974, 1.5141, 2.6731");
+          values ("0.41915, 0.51922, 0.6173, 0.80995, 0.99955, 1.6203, 2.8483" \
+                  "0.28666, 0.41457, 0.5274, 0.73867, 0.94266, 1.6015, 2.8474" \
+                  "0.19595, 0.30764, 0.44379, 0.67567, 0.88787, 1.5557, 2.8397" \
+                  "0.23564, 0.27954, 0.37631, 0.62766, 0.84984, 1.5276, 2.8132" \
+                  "0.3264, 0.37477, 0.42549, 0.54258, 0.77362, 1.4825, 2.772" \
+                  "0.40845, 0.45722, 0.5093, 0.62045, 0.73755, 1.4481, 2.7475" \
+                  "0.82284, 0.86389, 0.90803, 1.006, 1.1162, 1.5414, 2.7016");
         }
       }
     }

@@ -1,7 +1,7 @@
 buf_x1
 ======
 
-Figures of ``buf_x1`` after extraction, from the sign-off run of 2026-12-20 on commit e851622
+Figures of ``buf_x1`` after extraction, from the sign-off run of 2026-12-20 on commit c46604b
 (``signoff run signoff/dustack.toml``: the restore and toggle benches) and from ``make char`` on the
 same netlists (the Liberty tables and the DC states). Written by ``char/datasheet.py``.
 
@@ -19,23 +19,23 @@ same netlists (the Liberty tables and the DC states). Written by ``char/datashee
      - 568 / 640 / 751
      - 20.0 / 20.0 / 20.1
      - 45.4
-     - 215
-     - 570
-     - 772 / 767 / 752
+     - 223
+     - 577
+     - 728 / 724 / 706
    * - slow_3p00V_125C
      - 579 / 650 / 751
      - 19.9 / 20.0 / 20.0
      - 43.7
-     - 290
-     - 744
-     - 771 / 762 / 738
+     - 301
+     - 756
+     - 727 / 719 / 693
    * - fast_3p60V_m40C
      - 557 / 627 / 738
      - 20.1 / 20.1 / 20.1
      - 46.3
-     - 171
-     - 466
-     - 770 / 767 / 754
+     - 175
+     - 471
+     - 726 / 724 / 709
 
 The tail current is what the cell's supply gives and neither load takes, the mean of its input
 states. The static current is the cell's own VDD current, the larger of its input states; the bias
