@@ -125,10 +125,11 @@ it found no routing.
 Results
 -------
 
-Each cell was built alone with ``dustack-gen`` held to two cores by ``taskset -c 0,1`` on 2026-12-20, with the
-limits of the Makefile (200 million units a query, 300 million in all). The study cells are
-``template/study/and2_x1.cdl`` (buf_x1's output section over the pair A on the pair B on the unit tail, every
-pair two fingers of 1.6 um) and ``template/study/and3_x1.cdl`` (three levels).
+Each cell was built alone with ``dustack-gen`` held to two cores by ``taskset -c 4,5`` on 2026-12-20 at commit
+c46604b, with the limits of the Makefile (200 million units a query, 300 million in all), while other runs used
+other cores. The study cells are ``template/study/and2_x1.cdl`` (buf_x1's output section over the pair A on the
+pair B on the unit tail, every pair two fingers of 1.6 um) and ``template/study/and3_x1.cdl`` (three levels).
+Units and wire include the balance stage.
 
 .. list-table::
    :header-rows: 1
@@ -144,11 +145,11 @@ pair two fingers of 1.6 um) and ``template/study/and3_x1.cdl`` (three levels).
    * - buf_x1
      - 17
      - cut
-     - 789,745
-     - 704,643
-     - 10
-     - 97
-     - 1.9
+     - 984,116
+     - 3,080,960
+     - 20
+     - 120
+     - 4.0
    * - tap
      - 8
      - span
@@ -156,7 +157,7 @@ pair two fingers of 1.6 um) and ``template/study/and3_x1.cdl`` (three levels).
      - 152,701
      - 4
      - 6
-     - 0.3
+     - 0.2
    * - fill_2
      - 2
      - fixed
@@ -176,33 +177,142 @@ pair two fingers of 1.6 um) and ``template/study/and3_x1.cdl`` (three levels).
    * - and2_x1 (study)
      - 23
      - span
-     - 16,255,844
-     - 1,032,262
-     - 9
-     - 130
-     - 32
+     - 23,262,379
+     - 6,708,079
+     - 24
+     - 148
+     - 30
    * - and3_x1 (study)
      - 31
      - span
-     - 70,090,054
-     - 1,799,346
-     - 10
-     - 219
-     - 77
+     - 82,600,423
+     - 3,693,025
+     - 14
+     - 263
+     - 65
 
 Both study cells route at the finger-span bound, so their widths are least by construction. The placement stage
 takes nearly all the units. For and3_x1 the first placement query alone takes 17.8 million units (17 s), because
 at the span bound every NMOS finger must share its diffusion in one chain, and the steps towards a lower load
 and spread end unknown at a sixteenth of the limit more often than not. The router found and3_x1's routing on the
 second placement that it tried, after the least-spread one failed: a compact placement crowds the middle
-channel, which Y, Y_N and the VDD stripes' way to the rail share. The total of 300 million units is about four
-times and3_x1's 72 million (1.8 million of them in stage 2), so a cell can spend one routing query at the full
-per-query limit before it stops.
+channel, which Y, Y_N and the VDD stripes' way to the rail share. The total of 300 million units is about three
+and a half times and3_x1's 86 million (3.7 million of them in stage 2), so a cell can spend one routing query at
+the full per-query limit before it stops.
 
 buf_x1 is least by the cut: at 15 and 16 sites no placement passes it. The first generator proved 16 sites too
 narrow by excluding placements with routing queries, at 30 queries in all; the cut now does it in the placement
-query. Its layout changed with the model (97 wire nodes where it had 103), and the views and the Liberty files
-followed.
+query. Its layout changed with the model (97 wire nodes where it had 103) and again with the balance stage (120),
+and the views and the Liberty files followed each time.
+
+Differential balance
+--------------------
+
+An FSCL stage draws a flat supply current only while both nets of each pair carry the same load to VDD, the
+rails and the bias lines, because an edge charges one net as it discharges the other. Coupling to VBN or VBP
+also kicks the bias line of every cell that shares it. The first buf_x1 ran Y along track 15 beside VBP for 15
+columns (1.51 fF to VBP), and Y carried 3.99 fF of wiring against 1.84 fF on Y_N.
+
+The generator evens the pairs at the least width, after the wire stage. Every port X with a port X_N forms a
+pair. Two measures are used:
+
+* A cost. A Metal1 node of any signal net on a track beside a bias line (tracks 5, 7, 13 and 15) costs 4 nodes
+  more than other wire, and a node of a pair's net beside a rail line (track 21 under the VDD rail, tracks 2 and
+  11 beside the VSS rail and the ring) costs 2 more. The router routes with these costs, z3 decides its routing,
+  and the wire stage trims it within the same cost. The tail node S1 carries the bias weight too, because its
+  run along VBN gave the largest VBN kick of the balanced layouts (table below).
+* A placement. The pair gap is the largest difference of terminal column spans within a pair, taken as in
+  the spread. Placements of the same width with a smaller gap (a z3 placement query with the bound, up to 8)
+  are routed the same way.
+
+Of the routings found, the one kept has the fewest pair nodes beside a bias line, then the least difference of
+nodes beside each rail within a pair, then the least wire difference within a pair, then the least cost. These
+queries run under a sixteenth of the per-query limit each, outside the cell's total, and are limited by their
+count. Nothing of the balance is proven least. ``balance`` in ``CELL.z3.json`` records the figures before and
+after, the weights, the placements routed and each pair's wire and nodes beside a bias line.
+
+We chose routings that the router finds over bounds in z3, because fresh z3 routing queries of buf_x1 with a
+bound on the nodes beside a bias line or on the wire difference ended unknown at 50 million units (44 s and
+99 s), and with the supply nets held they took 10 to 50 s for each step of one node. The placement measure is
+needed because buf_x1's PMOS devices share their diffusion in two pairs, loads (Y, VSS, Y_N) and sources (Y_N,
+VDD, Y). In the least-spread order one output lies at both ends of the band and the other in its middle. The
+interleaved order gives both outputs the same span at the same spread. A mirrored placement of the two halves
+needs a diffusion break in each band, which is two sites more.
+
+Wiring capacitance of each pair, from ``make check-wiring`` (``checks/wiring/pair_caps.py`` on the extracted
+netlists; total wiring capacitance of the net, and the part of it to each bias line) on 2026-12-20, commit
+c46604b. The aim is a ratio of 1.20 at most and 0.3 fF at most to each bias line.
+
+======  ====  ========  =========  =========  ==========  ===
+Cell    Net   Total fF  To VBN fF  To VBP fF  Pair ratio  Aim
+======  ====  ========  =========  =========  ==========  ===
+buf_x1  A     1.162     0.144      0.003      1.02        met
+buf_x1  A_N   1.142     0.150      0.003
+buf_x1  Y     2.594     0.082      0.145      1.18        met
+buf_x1  Y_N   3.057     0.100      0.149
+tap     none
+fill_2  none
+fill_4  none
+======  ====  ========  =========  =========  ==========  ===
+
+The same measure on earlier buf_x1 layouts, for comparison:
+
+=====================================  ============  ===========  ==========  ==========
+Layout                                 Y / Y_N fF    Ratio        Y to VBP    A / A_N fF
+=====================================  ============  ===========  ==========  ==========
+Before balancing (commit 38c7c19)      3.99 / 1.84   2.17         1.51        1.34 / 1.66
+Pairs balanced, S1 not weighted (*)    2.14 / 2.53   1.18         0.15        1.29 / 1.30
+=====================================  ============  ===========  ==========  ==========
+
+(*) The working tree between commits 3837b1e and c46604b, not committed, measured the same day.
+
+The study cells are not extracted. Their balance records from the runs in the table of results above:
+
+=================  ==================  ====================  =================  ============================
+Cell               Beside a bias line  Rail imbalance        Largest wire diff  Wire of Y / Y_N (nodes)
+=================  ==================  ====================  =================  ============================
+and2_x1 (study)    9 to 2              11 to 0               13 to 12           32 / 20
+and3_x1 (study)    27 to 25            24 to 4               26 to 20           40 / 20
+=================  ==================  ====================  =================  ============================
+
+Both are misses. and2_x1 keeps B's wire at 11 nodes against 3 on B_N and Y's at 32 against 20. No placement of
+a smaller gap routed better among the five routed. and3_x1's pair-gap placement query ended unknown at a
+sixteenth of the limit, so only its first placement was routed again, and its pairs keep 25 nodes beside a bias
+line. At commit e851622, before S1 and the rails were weighted, it kept 8, so S1 and the pairs now compete for
+the free tracks. They will be taken up when these schematics become cells.
+
+Chain figures
+~~~~~~~~~~~~~
+
+``benches/studies/chain.py`` measures buf_x1 in a chain at the typical corner and 27 C with the bias fixture:
+eight stages driven by a ninth, the stage delay from the midpoint crossings of stages 3 and 7 at fanout 1 and 3,
+and the VDD current of stage 5 on its own source. The current is taken peak to peak within -0.5 to 1.5 ns of
+stage 5's output crossing, at the larger of its two edges, once with the fixture and once with ideal sources at
+the fixture's operating voltages. The kick is the peak-to-peak movement of VBN and VBP over the run with three
+cells (driver, device, load) on one fixture. The input edges are tanh steps of 50 ps time constant, not PULSE
+corners, which give the PSP models a current step of a few ps that is no part of the cell.
+
+Run on 2026-12-20 with ``.venv/bin/python benches/studies/chain.py --netlists before=... balanced=...``, the
+``before`` netlist extracted from buf_x1 built at commit 38c7c19 and ``balanced`` from buf_x1 built at commit
+c46604b:
+
+=========  ============  ============  ============  ==========  =============  ===========  ===========
+Netlist    Delay fo1 ps  Rise-fall ps  Delay fo3 ps  VDD p-p uA  Ideal bias uA  VBP kick mV  VBN kick mV
+=========  ============  ============  ============  ==========  =============  ===========  ===========
+schematic  199           1             456           1.18        1.20           3.3          4.1
+before     247           4             519           2.50        1.33           46.7         8.2
+balanced   230           1             464           1.35        1.36           3.1          4.7
+=========  ============  ============  ============  ==========  =============  ===========  ===========
+
+The review's own bench gave 199 ps, 452 ps and 3 and 4 mV on the schematic, where ours gives 199 ps, 456 ps and
+3.3 and 4.1 mV, and 256 ps and 495 ps on the layout before balancing, where ours gives 247 ps and 519 ps. Its
+VDD current was 0.72 uA on the schematic, against 1.18 uA here, so its window or edge differs from ours, and
+its 1.64 uA after extraction is not comparable with ours. On our bench the supply spike of the balanced layout
+is 1.35 uA against 2.50 uA before, and the part that came back through the bias lines (the gap between the
+fixture and ideal sources, 1.17 uA before) is gone. A run of the same day on the layout with the pairs balanced
+and S1 not weighted (working tree between commits 3837b1e and c46604b, not committed) gave 220 ps and 454 ps,
+1.50 uA, and kicks of 5.1 and 9.6 mV, so weighting S1 off VBN costs 10 ps of delay at fanout 1 and halves the
+VBN kick.
 
 Solver check
 ------------
