@@ -24,9 +24,9 @@ struct Routed {
     Placement placement;
 };
 
-Routed routed_buf_x1() {
+Routed routed_buf_x1(const SolveOptions& options = SolveOptions{}) {
     Routed out{cell_problem("buf_x1"), {}, {}};
-    out.solution = solve(out.problem, SolveOptions{});
+    out.solution = solve(out.problem, options);
     for (const auto& f : out.solution.place) {
         out.placement.x.push_back(f.x);
         out.placement.flip.push_back(f.flip);
@@ -77,7 +77,11 @@ TEST(Cut, RejectedPlacementDoesNotRoute) {
 // ring can be nearer the root than its neighbours all round. The exact encoding answers unsatisfiable, and
 // the same routing without the ring satisfiable.
 TEST(Exact, DetachedRingIsUnsatisfiable) {
-    const Routed routed = routed_buf_x1();
+    // The routing before the balance stage, because the balanced one leaves no free 2 x 2 block
+    SolveOptions unbalanced;
+    unbalanced.weights = Weights{0, 0};
+    unbalanced.balance_placements = 0;
+    const Routed routed = routed_buf_x1(unbalanced);
     const Problem& p = routed.problem;
     const Solution& solved = routed.solution;
     const Placement& placement = routed.placement;
