@@ -9,7 +9,7 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -50,9 +50,31 @@ class Cell:
     ports: list
     area: float
     physical: bool = False
-    pairs: list = field(default_factory=list)     # [(true, complement)]
+    pairs: list = field(default_factory=list)     # [(true, complement)], or [(true,)] for a CMOS input
     outputs: list = field(default_factory=list)   # [(pin, function)]
-    levels: dict = field(default_factory=dict)    # input pin: (low, high)
+    levels: dict = field(default_factory=dict)    # input pin: (low, high), in V or as "vdd" or "vdd - 0.3"
+
+    def at(self, corner):
+        """This cell with its input levels in volts at a corner's supply."""
+        return replace(self, levels={pin: tuple(level_value(v, corner.vdd) for v in pair)
+                                     for pin, pair in self.levels.items()})
+
+
+def level_value(value, vdd):
+    if isinstance(value, (int, float)):
+        return float(value)
+    match = re.fullmatch(r"\s*vdd\s*(?:([-+])\s*(\d+(?:\.\d*)?))?\s*", str(value))
+    if not match:
+        raise CharError(f"level {value!r} is neither a number nor vdd with an offset")
+    offset = float(match.group(2) or 0)
+    return vdd - offset if match.group(1) == "-" else vdd + offset
+
+
+def set_pair(state, pair, value):
+    """A pair's pins in a state: the true pin at value, its complement, where it has one, at the other."""
+    state[pair[0]] = value
+    if len(pair) > 1:
+        state[pair[1]] = not value
 
 
 # CONFIGURATION
@@ -124,6 +146,7 @@ def cell_list(names, netlists):
             for pin in [p for pair in cell.pairs for p in pair] + [o for o, _ in cell.outputs]:
                 if pin not in ports:
                     raise CharError(f"{name}: pin {pin} is not a port of the netlist")
+            for pin in [p for pair in cell.pairs for p in pair]:
                 if pin not in levels.get(name, {}):
                     raise CharError(f"{name}: signoff/dustack.toml gives no levels for {pin}")
             cell.levels = {pin: tuple(levels[name][pin]) for pin in levels[name]}
@@ -147,8 +170,8 @@ def states(cell):
     """Every input state, each pair in complement."""
     for values in itertools.product((False, True), repeat=len(cell.pairs)):
         state = {}
-        for (true, complement), value in zip(cell.pairs, values):
-            state[true], state[complement] = value, not value
+        for pair, value in zip(cell.pairs, values):
+            set_pair(state, pair, value)
         yield state
 
 
@@ -306,8 +329,8 @@ def measure_point(cell, point, data, names, out_levels, corner):
     for pin, function in cell.outputs:
         state_before = dict(point.start)
         state_after = dict(point.start)
-        state_before[true], state_before[point.pair[1]] = not point.rising, point.rising
-        state_after[true], state_after[point.pair[1]] = point.rising, not point.rising
+        set_pair(state_before, point.pair, not point.rising)
+        set_pair(state_after, point.pair, point.rising)
         before, after = evaluate(function, state_before), evaluate(function, state_after)
         if before == after:
             continue
@@ -351,6 +374,7 @@ def run_cell(job):
     try:
         if cell.physical:
             return cell.name, corner.name, {"physical": True}
+        cell = cell.at(corner)
         # The grid and every midpoint run in one process; a midpoint where the table bends joins the index
         results = characterise(cell, corner, netlists, folder, with_midpoints(SLEWS_NS), with_midpoints(LOADS_PF))
         extra_slews, extra_loads = bends(cell, results, list(SLEWS_NS), list(LOADS_PF))
@@ -505,7 +529,9 @@ def liberty_cell(cell, corner, results):
                   f"      max_capacitance : {fmt(loads[-1])};"]
         for pair in cell.pairs:
             true = pair[0]
-            positive = evaluate(function, {true: True, pair[1]: False, **side_state(cell, pair)})
+            sensitised = side_state(cell, pair)
+            set_pair(sensitised, pair, True)
+            positive = evaluate(function, sensitised)
             lines += ["      timing () {", f'        related_pin : "{true}";',
                       f"        timing_sense : {'positive_unate' if positive else 'negative_unate'};"]
             for group, rising_out, key in (("cell_rise", True, "delay"), ("rise_transition", True, "slew"),
@@ -539,7 +565,7 @@ def side_state(cell, pair):
     side = {}
     for other in cell.pairs:
         if other != pair:
-            side[other[0]], side[other[1]] = True, False
+            set_pair(side, other, True)
     return side
 
 
@@ -661,7 +687,7 @@ def main(argv=None):
         typical = next((c.name for c in all_corners if c.process == "tt"), None)
         if typical is None:
             raise CharError("no typical corner to take the specify delays from")
-        libraries = {c.name: liberty(c, cells, results[c.name]) for c in all_corners}
+        libraries = {c.name: liberty(c, [cell.at(c) for cell in cells], results[c.name]) for c in all_corners}
         models = {cell.name: (verilog(cell, specify(cell, {c: results[c][cell.name] for c in results}, typical))
                               if not cell.physical else plain_verilog(cell)) for cell in cells}
     except CharError as error:
@@ -669,8 +695,10 @@ def main(argv=None):
         return 1
 
     # Written only once every cell at every corner is done
-    figures = {corner: {name: summary(cell_by_name[name], result) for name, result in by_cell.items()
-                        if not cell_by_name[name].physical} for corner, by_cell in results.items()}
+    corner_by_name = {corner.name: corner for corner in all_corners}
+    figures = {corner: {name: summary(cell_by_name[name].at(corner_by_name[corner]), result)
+                        for name, result in by_cell.items() if not cell_by_name[name].physical}
+               for corner, by_cell in results.items()}
     Path(args.work).mkdir(parents=True, exist_ok=True)
     (Path(args.work) / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
     for folder, files in ((Path(args.lib), {f"dustack_{name}.lib": text for name, text in libraries.items()}),

@@ -108,6 +108,32 @@ def test_functions_and_states():
         char.evaluate("A&C", {"A": True})
 
 
+def test_single_ended_input_states():
+    cell = char.Cell("cmos_in", ["A", "Y", "Y_N"], 1.0, pairs=[("A",)], outputs=[("Y", "A"), ("Y_N", "!A")])
+    assert list(char.states(cell)) == [{"A": False}, {"A": True}]
+    two = char.Cell("mixed", [], 1.0, pairs=[("A",), ("B", "B_N")])
+    assert char.side_state(two, ("B", "B_N")) == {"A": True}
+    assert char.side_state(two, ("A",)) == {"B": True, "B_N": False}
+
+
+@pytest.mark.parametrize("value, expected", [(1.65, 1.65), (0, 0.0), ("vdd", 3.3), ("vdd - 0.3", 3.0),
+                                             ("vdd+0.1", 3.4)])
+def test_levels_at_a_corner(value, expected):
+    assert char.level_value(value, 3.3) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("value", ["vd", "2 * vdd", "vdd - x", ""])
+def test_garbled_level_fails(value):
+    with pytest.raises(char.CharError, match="neither a number"):
+        char.level_value(value, 3.3)
+
+
+def test_cell_levels_follow_the_corner():
+    cell = char.Cell("cmos_in", ["A"], 1.0, pairs=[("A",)], levels={"A": [0, "vdd"]})
+    slow = next(c for c in char.corners() if c.vdd == 3.0)
+    assert cell.at(slow).levels == {"A": (0.0, 3.0)}
+
+
 def test_specify_point_inside_every_corner():
     # Typical delays grow with load; the slow table starts at 0.3 ns, so the first point inside it is the
     # second load, whichever order the corners come in
