@@ -1,4 +1,4 @@
-dc: supply current of buf_x1 in each input state, and the current of its VL-side load
+dc: supply current of buf_x1 and and2_x1 in each input state, and the currents of their loads
 
 * BIAS FIXTURE
 vbias_supply BIAS_VDD 0 {vdd}
@@ -33,6 +33,32 @@ bstate_a STATE_A 0 v='1.65 + 0.65*V(STATE)'
 bstate_a_n STATE_A_N 0 v='2.30 - 0.65*V(STATE)'
 xdriver STATE_A STATE_A_N A A_N VDD VSS VBN VBP buf_x1
 
+* AND2_X1 UNDER TEST
+* Cells are added after the buf_x1 groups, each with its own supply, drivers and state sources.
+vand2_supply VDD_AND2 0 {vdd}
+xand2 AND2_A AND2_A_N AND2_B AND2_B_N AND2_Y AND2_Y_N VDD_AND2 VSS VBN VBP and2_x1
+xand2_load AND2_Y AND2_Y_N AND2_LOAD_Y AND2_LOAD_Y_N VDD VSS VBN VBP buf_x1
+
+* AND2_X1 LOAD REPLICAS
+eand2_replica_y AND2_COPY_Y 0 AND2_Y 0 1
+vand2_replica_y AND2_COPY_Y AND2_SOURCE_Y 0
+xand2_replica_y VSS VSS AND2_SOURCE_Y VDD sg13_hv_pmos w=0.5u l=0.6u
+eand2_replica_y_n AND2_COPY_Y_N 0 AND2_Y_N 0 1
+vand2_replica_y_n AND2_COPY_Y_N AND2_SOURCE_Y_N 0
+xand2_replica_y_n VSS VSS AND2_SOURCE_Y_N VDD sg13_hv_pmos w=0.5u l=0.6u
+
+* AND2_X1 STIMULUS
+* A nested sweep of the two state sources gives the four input states. Its scale is one source only, so the
+* table carries both states as columns.
+vand2_state_a AND2_STATE_A 0 0
+vand2_state_b AND2_STATE_B 0 0
+band2_in_a AND2_IN_A 0 v='1.65 + 0.65*V(AND2_STATE_A)'
+band2_in_a_n AND2_IN_A_N 0 v='2.30 - 0.65*V(AND2_STATE_A)'
+band2_in_b AND2_IN_B 0 v='1.65 + 0.65*V(AND2_STATE_B)'
+band2_in_b_n AND2_IN_B_N 0 v='2.30 - 0.65*V(AND2_STATE_B)'
+xand2_driver_a AND2_IN_A AND2_IN_A_N AND2_A AND2_A_N VDD VSS VBN VBP buf_x1
+xand2_driver_b AND2_IN_B AND2_IN_B_N AND2_B AND2_B_N VDD VSS VBN VBP buf_x1
+
 .control
 dc vstate 0 1 1
 let supply_a = -i(vdut_supply)
@@ -43,6 +69,15 @@ let load_y_n_a = i(vreplica_y_n)
 set wr_singlescale
 set wr_vecnames
 wrdata dc.txt supply_a vy vy_n load_y_a load_y_n_a
+dc vand2_state_a 0 1 1 vand2_state_b 0 1 1
+let state_a = v(AND2_STATE_A)
+let state_b = v(AND2_STATE_B)
+let supply_a = -i(vand2_supply)
+let vy = v(AND2_Y)
+let vy_n = v(AND2_Y_N)
+let load_y_a = i(vand2_replica_y)
+let load_y_n_a = i(vand2_replica_y_n)
+wrdata dc_and2_x1.txt state_a state_b supply_a vy vy_n load_y_a load_y_n_a
 .endc
 
 .end

@@ -8,7 +8,8 @@ from measure import operating_swing, restoration  # noqa: E402
 from post import PostError, main, read_table  # noqa: E402
 
 
-def figures(folder: Path) -> dict[str, float]:
+def buffer(folder: Path) -> tuple[dict[str, float], np.ndarray, float]:
+    """buf_x1's figures, with the sweep and the reference's swing VH - VL that the other cells share."""
     table = read_table(folder / "restore.txt", ("v-sweep", "vout", "vh", "vl"))
     high, low = table["vh"], table["vl"]
     if np.ptp(high) > 1e-4 or np.ptp(low) > 1e-4:
@@ -19,7 +20,39 @@ def figures(folder: Path) -> dict[str, float]:
 
     swing = operating_swing(table["v-sweep"], table["vout"], drive)
     ratio, _ = restoration(table["v-sweep"], table["vout"], swing)
-    return {"buf_x1_A_ratio": ratio, "buf_x1_swing_mv": 1e3 * swing}
+    return {"buf_x1_A_ratio": ratio, "buf_x1_swing_mv": 1e3 * swing}, table["v-sweep"], drive
+
+
+def and2(folder: Path, sweep: np.ndarray, drive: float) -> dict[str, float]:
+    table = read_table(folder / "restore_and2_x1.txt", ("v-sweep", "a_vout", "b_vout", "off_vout"))
+    if not np.array_equal(table["v-sweep"], sweep):
+        raise PostError("restore_and2_x1.txt and restore.txt hold different sweeps")
+
+    # STEERING INPUTS
+    values, swings = {}, []
+    for pin in "AB":
+        vout = table[f"{pin.lower()}_vout"]
+        low, high = np.interp([-drive, drive], sweep, vout)
+        if not low < 0 < high:
+            raise PostError(f"and2_x1 from {pin} gives {low * 1e3:+.1f} mV and {high * 1e3:+.1f} mV at the input "
+                            "levels, not both output states")
+        swing = operating_swing(sweep, vout, drive)
+        values[f"and2_x1_{pin}_ratio"], _ = restoration(sweep, vout, swing)
+        swings.append(swing)
+
+    # B HELD LOW
+    blocked = np.interp([-drive, drive], sweep, table["off_vout"])
+    if not np.all(blocked < 0):
+        raise PostError(f"and2_x1 with B low gives {blocked[0] * 1e3:+.1f} mV at A low and {blocked[1] * 1e3:+.1f} mV "
+                        "at A high, where Y must be low")
+    swings.append(float(np.min(np.abs(blocked))))
+    values["and2_x1_swing_mv"] = 1e3 * min(swings)
+    return values
+
+
+def figures(folder: Path) -> dict[str, float]:
+    values, sweep, drive = buffer(folder)
+    return values | and2(folder, sweep, drive)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-restore: DC transfer of buf_x1 from its input pair A, A_N, with the operating swing
+restore: DC transfer of buf_x1 from A and of and2_x1 from A and from B, with the operating swings
 
 * BIAS FIXTURE
 vbias_supply BIAS_VDD 0 {vdd}
@@ -26,6 +26,17 @@ vid ID 0 0
 bdrive_a A 0 v='(V(VH) + V(VL))/2 + V(ID)/2'
 bdrive_a_n A_N 0 v='(V(VH) + V(VL))/2 - V(ID)/2'
 
+* AND2_X1 UNDER TEST
+* Each copy has one pair on the swept nets A, A_N and the other on the reference's levels. xand2_a and xand2_b
+* sweep A and B with the other input high, so that the swept pair steers, and xand2_off sweeps A with B low to
+* reach the state A = B = 0. Cells are added after the buf_x1 groups, so that those keep their mismatch draws.
+xand2_a A A_N VH VL AND2_A_Y AND2_A_Y_N VDD VSS VBN VBP and2_x1
+xand2_a_load AND2_A_Y AND2_A_Y_N AND2_A_LOAD AND2_A_LOAD_N VDD VSS VBN VBP buf_x1
+xand2_b VH VL A A_N AND2_B_Y AND2_B_Y_N VDD VSS VBN VBP and2_x1
+xand2_b_load AND2_B_Y AND2_B_Y_N AND2_B_LOAD AND2_B_LOAD_N VDD VSS VBN VBP buf_x1
+xand2_off A A_N VL VH AND2_OFF_Y AND2_OFF_Y_N VDD VSS VBN VBP and2_x1
+xand2_off_load AND2_OFF_Y AND2_OFF_Y_N AND2_OFF_LOAD AND2_OFF_LOAD_N VDD VSS VBN VBP buf_x1
+
 .control
 dc vid -1.2 1.2 1m
 let vout = v(Y) - v(Y_N)
@@ -34,6 +45,10 @@ let vl = v(VL)
 set wr_singlescale
 set wr_vecnames
 wrdata restore.txt vout vh vl
+let a_vout = v(AND2_A_Y) - v(AND2_A_Y_N)
+let b_vout = v(AND2_B_Y) - v(AND2_B_Y_N)
+let off_vout = v(AND2_OFF_Y) - v(AND2_OFF_Y_N)
+wrdata restore_and2_x1.txt a_vout b_vout off_vout
 .endc
 
 .end

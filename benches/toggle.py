@@ -29,7 +29,17 @@ def crossing(frequency, positive, negative) -> float:
 def figures(folder: Path) -> dict[str, float]:
     table = read_table(folder / "toggle.txt", ("frequency_hz", "positive_v", "negative_v"), closed=True)
     fmax = crossing(table["frequency_hz"], table["positive_v"], table["negative_v"])
-    return {"buf_x1_fmax_mhz": fmax / 1e6}
+    values = {"buf_x1_fmax_mhz": fmax / 1e6}
+
+    # AND2_X1
+    gate = read_table(folder / "toggle_and2_x1.txt", ("frequency_hz", "a_positive_v", "a_negative_v",
+                                                      "b_positive_v", "b_negative_v"), closed=True)
+    if not np.array_equal(gate["frequency_hz"], table["frequency_hz"]):
+        raise PostError("toggle_and2_x1.txt and toggle.txt hold different frequencies")
+    for pin in "AB":
+        fmax = crossing(gate["frequency_hz"], gate[f"{pin.lower()}_positive_v"], gate[f"{pin.lower()}_negative_v"])
+        values[f"and2_x1_{pin}_fmax_mhz"] = fmax / 1e6
+    return values
 
 
 if __name__ == "__main__":

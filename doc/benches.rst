@@ -1,15 +1,22 @@
 Benches
 =======
 
-Three benches measure the extracted buf_x1 for the specification rows. Each is a plain ngspice deck in
-``benches/`` that instantiates the cells by name (buf_x1 with ports A A_N Y Y_N VDD VSS VBN VBP) and feeds them
-from ``{vdd}``. signoff adds the models, the temperature, vdd and the extracted cells, then runs the bench's post
-script, which reads the table that the deck wrote in the run folder and prints the figures. A post script exits
-non-zero, with the reason, when that table is missing, cut short or holds a line that is not numbers.
+Three benches measure the extracted buf_x1 and and2_x1 for the specification rows. Each is a plain ngspice deck
+in ``benches/`` that instantiates the cells by name (buf_x1 with ports A A_N Y Y_N VDD VSS VBN VBP, and2_x1 with
+A A_N B B_N Y Y_N VDD VSS VBN VBP) and feeds them from ``{vdd}``. signoff adds the models, the temperature, vdd
+and the extracted cells, then runs the bench's post script, which reads the tables that the deck wrote in the
+run folder and prints the figures. A post script exits non-zero, with the reason, when a table is missing, cut
+short or holds a line that is not numbers.
 
 Every deck carries the bias fixture of ``signoff/dustack.toml`` line for line (bias_ref's topology with an ideal
-20 uA reference, on its own supply BIAS_VDD), and ``tests/python/test_benches.py`` holds the decks to it. The
-device under test always drives one buf_x1 (fanout 1).
+20 uA reference, on its own supply BIAS_VDD), and ``tests/python/test_benches.py`` holds the decks to it. Every
+device under test drives one buf_x1 (fanout 1).
+
+Each cell has its own groups in a deck, placed after those of buf_x1, and its own table (``restore.txt`` for
+buf_x1, ``restore_and2_x1.txt`` for and2_x1, and so on). A cell is added to a bench by appending its groups, one
+wrdata or echo line for its table, and a function in the post script. The groups of an added cell share the
+fixture, the supplies and the stimulus sources with buf_x1, but never a driver or a load, so the figures of the
+cells before it keep their circuits. A cell whose table is missing fails the whole bench.
 
 .. list-table::
    :header-rows: 1
@@ -22,14 +29,26 @@ device under test always drives one buf_x1 (fanout 1).
      - DC sweep of the differential input
      - ``buf_x1_A_ratio``, ``buf_x1_swing_mv``
      - restore_buf_x1_A, restore_buf_x1_A_mismatch, swing_buf_x1
+   * - restore
+     - the same sweep on A and on B of and2_x1
+     - ``and2_x1_A_ratio``, ``and2_x1_B_ratio``, ``and2_x1_swing_mv``
+     - restore_and2_x1_A, restore_and2_x1_B, swing_and2_x1
    * - dc
      - both input states at DC
      - ``buf_x1_spread_pct``, ``buf_x1_vl_error_ua``
      - static_buf_x1, mirror_buf_x1
+   * - dc
+     - the four input states of and2_x1 at DC
+     - ``and2_x1_spread_pct``
+     - static_and2_x1
    * - toggle
      - square waves at eleven frequencies
      - ``buf_x1_fmax_mhz``
      - toggle_buf_x1
+   * - toggle
+     - the same square waves on A and on B of and2_x1
+     - ``and2_x1_A_fmax_mhz``, ``and2_x1_B_fmax_mhz``
+     - none (datasheet only)
 
 Restoration and swing
 ---------------------
@@ -43,10 +62,43 @@ Restoration and swing
   ``benches/lib/measure.py``.
 
 The post script also fails when VH or VL moves by more than 0.1 mV along the sweep, when the curve falls
-anywhere, or when the sweep misses either input state. The mismatch row runs the same deck for 30 samples at the
-typical corner and 27 C. Note that a sample's mismatch draws are dealt to the devices in the order of the deck's
-lines, so a deck with its groups reordered draws other samples. On 2026-12-19 reordering the groups moved the
-least of the 30 ratios from 1.786 to 1.784.
+anywhere, or when the sweep misses either input state.
+
+and2_x1 has three copies on the same sweep, each with one pair on the swept nets A, A_N and the other on the
+reference's VH and VL, and each loaded by a buf_x1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Swept pin
+     - Held pin
+     - States at VID = -(VH - VL) and +(VH - VL)
+   * - xand2_a
+     - A
+     - B high
+     - (A, B) = (0, 1) and (1, 1)
+   * - xand2_b
+     - B
+     - A high
+     - (1, 0) and (1, 1)
+   * - xand2_off
+     - A
+     - B low
+     - (0, 0) and (1, 0)
+
+* ``and2_x1_A_ratio`` and ``and2_x1_B_ratio`` come from xand2_a and xand2_b as for buf_x1, with the held input at
+  the level that lets the swept pair steer.
+* ``and2_x1_swing_mv`` is the least magnitude of V(Y) - V(Y_N) over the six end points of the three copies,
+  which cover the four input states.
+* The post script fails when a steering copy does not give Y low at the low end and Y high at the high end, or
+  when xand2_off gives Y high at either end.
+
+The mismatch row runs the same deck for 30 samples at the typical corner and 27 C. Note that a sample's
+mismatch draws are dealt to the devices in the order of the deck's lines, so a deck with its groups reordered
+draws other samples. On 2026-12-19 reordering the groups moved the least of the 30 ratios from 1.786 to 1.784.
+The and2_x1 groups therefore follow every buf_x1 group. On 2026-12-20 the deck before and after they were added
+gave the same 30 buf_x1 ratios on the schematic (1.7728 to 1.9641, the least at sample 22).
 
 Static current and mirror error
 -------------------------------
@@ -70,7 +122,14 @@ extracted netlist differs between its sides only in diffusion areas and coupling
 current. The figure moves only for cells whose branches differ (and2_x1 onwards) or under mismatch, which the
 row does not sample.
 
-Two checks stand behind the figures:
+and2_x1 has its own supply (VDD_AND2), its own load replicas and a driver buf_x1 on each input. A nested DC
+sweep of two state sources takes it through its four input states, and its table carries both states as
+columns. The spread is taken over the four states, and ``and2_x1_tail_ua`` is taken as for buf_x1. The post
+script fails when a state is missing, when Y = A & B is wrong in a state, or when the output is within 100 mV
+of balance. On the schematic the spread stays under 0.003 %, because the supply current is that of the two
+sources, which moves only with the few millivolts by which the output levels differ between the states.
+
+Three checks stand behind the figures:
 
 * ``test_dc_replica_carries_the_load_current`` runs the deck on the schematic, flattened with an ammeter in each
   load's drain, at tt, 3.3 V, 27 C and at ff, 3.6 V, -40 C. The replicas must equal the loads within 0.1 %. A run
@@ -78,6 +137,8 @@ Two checks stand behind the figures:
   current, and the schematic's mirror error equal to the extracted one (0.274, 0.578 and 0.016 uA).
 * The same test holds the current of the device under test to 45 uA within 5 % (two sources of Iss2). The
   fixture, the driver or the load counted in it would add 40 uA or more.
+* ``test_dc_and2_replica_and_tail_against_ammeters`` does the same for and2_x1 in its four states, with an
+  ammeter in its tail, and holds its spread on the schematic under 0.1 %.
 
 Toggle rate
 -----------
@@ -93,6 +154,15 @@ Toggle rate
 The post script fails, and says which, when the lowest frequency already misses 400 mV or when no frequency
 misses it. It also fails when the table lacks the line that the deck writes after its last frequency.
 
+and2_x1 has two copies, each driven on one input by a driver buf_x1 of its own from the same square wave. A
+buf_x1 on the static levels 2.30 V and 1.65 V holds the other input high. The loop writes the peaks of both
+copies to ``toggle_and2_x1.txt``, and the post script gives ``and2_x1_A_fmax_mhz`` and ``and2_x1_B_fmax_mhz``
+in the same way as for buf_x1. It fails when that table holds other frequencies than ``toggle.txt``.
+
+The and2_x1 copies share the transient's time steps with buf_x1. On the schematic at tt and 27 C they moved
+``buf_x1_fmax_mhz`` from 858.97 MHz to 858.48 MHz, and the run took about 29 s where it took under 10 s. In the
+restore and dc benches the buf_x1 figures moved by less than 1e-8 of their value.
+
 The list is fine enough for the interpolation. At tt and 27 C, the deck with its list replaced by 500 to 780 MHz
 in 40 MHz steps, 20 periods and a step of a 400th of the period put the crossing at 653 MHz, against 653.3 MHz
 from the list (``signoff sim signoff/dustack.toml toggle --corner typ_3p30V_27C --at temp=27 -j 2`` on
@@ -101,7 +171,9 @@ from the list (``signoff sim signoff/dustack.toml toggle --corner typ_3p30V_27C 
 ``test_toggle_agrees_with_long_transients`` runs the deck on the schematic at tt and 27 C, then 24-period
 transients at 0.9 and 1.1 times the fmax found, at a step of a 400th of the period, and reads the peaks from the
 waveform. On 2026-12-19 the schematic gave 859 MHz, and the peaks were +-439 mV and +-364 mV. The extracted
-cells give 653 MHz at the same point, because of their wiring capacitance.
+cells give 653 MHz at the same point, because of their wiring capacitance. The test does the same for input B
+of and2_x1, the slower input. Each long transient keeps only the cell under test with its driver, load and held
+input, to keep the test short.
 
 Results
 -------
@@ -191,6 +263,118 @@ The figures below come from ``signoff run signoff/dustack.toml --only spec -j 2`
      - at least 200
 
 Over the 30 mismatch samples at the typical corner and 27 C the ratio lies between 1.784 and 2.009.
+
+and2_x1 has no extracted netlist yet. Its figures below come from the schematics, with
+``signoff sim signoff/dustack.toml BENCH --schematic -j 3`` for each of the three benches on 2026-12-20, on the
+uncommitted working tree that added the cell. Every and2_x1 row is met there. The buf_x1 figures of the same
+runs agree with ``sizing_buf_x1.rst`` to the digits given there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - Ratio A
+     - Ratio B
+     - Swing (mV)
+     - Spread (%)
+     - Tail (uA)
+     - fmax A (MHz)
+     - fmax B (MHz)
+   * - typ_3p30V_27C
+     - -40
+     - 2.337
+     - 2.387
+     - 567
+     - 0.0008
+     - 20.04
+     - 790
+     - 594
+   * - typ_3p30V_27C
+     - 27
+     - 2.109
+     - 2.145
+     - 639
+     - 0.0010
+     - 20.04
+     - 770
+     - 585
+   * - typ_3p30V_27C
+     - 125
+     - 1.911
+     - 1.937
+     - 750
+     - 0.0014
+     - 20.06
+     - 742
+     - 563
+   * - slow_3p00V_125C
+     - -40
+     - 2.340
+     - 2.387
+     - 578
+     - 0.0012
+     - 19.94
+     - 787
+     - 593
+   * - slow_3p00V_125C
+     - 27
+     - 2.107
+     - 2.141
+     - 649
+     - 0.0016
+     - 19.95
+     - 766
+     - 581
+   * - slow_3p00V_125C
+     - 125
+     - 1.881
+     - 1.902
+     - 749
+     - 0.0028
+     - 19.97
+     - 731
+     - 557
+   * - fast_3p60V_m40C
+     - -40
+     - 2.331
+     - 2.384
+     - 556
+     - 0.0006
+     - 20.13
+     - 788
+     - 591
+   * - fast_3p60V_m40C
+     - 27
+     - 2.103
+     - 2.141
+     - 626
+     - 0.0007
+     - 20.13
+     - 769
+     - 584
+   * - fast_3p60V_m40C
+     - 125
+     - 1.909
+     - 1.937
+     - 737
+     - 0.0009
+     - 20.14
+     - 743
+     - 564
+   * - limit
+     -
+     - at least 1.5
+     - at least 1.5
+     - at least 400
+     - at most 5
+     -
+     -
+     -
+
+Over the 30 mismatch samples at the typical corner and 27 C the and2_x1 ratios lie between 2.020 and 2.226 (A)
+and 2.073 and 2.290 (B), and the swing between 559 and 671 mV. The fmax of input B is about 25 % below that of
+A, because a switch of B must also move the level-2 node N2 before the current reaches the output.
 
 The spec check took 110 s on two cores (204 s of CPU): 39 restore runs of 2.4 s each on average, 9 dc runs of
 0.7 s and 9 toggle runs of 11.9 s. A whole ``signoff run signoff/dustack.toml -j 2`` at commit 0cf3a03 on the

@@ -34,9 +34,19 @@ def header(process: str, vdd: float, temp: float) -> str:
             f"VDD VDD 0 {vdd}\nVSS VSS 0 0\n")
 
 
-def bench(name: str, process: str, vdd: float, temp: float, cells: tuple[str, ...] = ("buf_x1",)) -> str:
-    """A deck of benches/ ready to run on the schematics, with the models, temperature and vdd that signoff adds."""
+def instantiated(deck: str) -> tuple[str, ...]:
+    """The library cells that a deck instantiates, in the order of their first instance."""
+    names = [line.split()[-1] for line in deck.splitlines() if line[:1] in ("x", "X") and len(line.split()) > 1]
+    return tuple(dict.fromkeys(name for name in names if (ROOT / "cells" / name / f"{name}.cdl").is_file()))
+
+
+def bench(name: str, process: str, vdd: float, temp: float, cells: tuple[str, ...] | None = None) -> str:
+    """A deck of benches/ ready to run on the schematics, with the models, temperature and vdd that signoff adds.
+
+    Without cells, every library cell that the deck instantiates is included.
+    """
     body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
+    cells = instantiated(body) if cells is None else cells
     return (f"{name} on the schematics\n.lib cornerMOShv.lib mos_{process}\n.temp {temp}\n.param vdd={vdd}\n"
             + "".join(subckt(cell) for cell in cells) + body)
 

@@ -27,6 +27,7 @@ def load(path: Path):
 
 restore, dc, toggle = (load(ROOT / "benches" / f"{name}.py") for name in BENCHES)
 sizing = load(ROOT / "benches" / "sizing" / "buf_x1.py")
+sizing_and2 = load(ROOT / "benches" / "sizing" / "and2_x1.py")
 
 
 def post(name: str, folder: Path) -> subprocess.CompletedProcess:
@@ -34,14 +35,35 @@ def post(name: str, folder: Path) -> subprocess.CompletedProcess:
                           capture_output=True, text=True)
 
 
-def write_transfer(folder: Path, positive: float, negative: float, scale: float, high=2.30, low=1.70) -> Path:
-    """A restore.txt of y = S tanh(x / a), with S taking its own value on either side of zero."""
-    x = np.round(np.arange(-1200, 1201) * 1e-3, 4)
-    y = np.where(x > 0, positive, negative) * np.tanh(x / scale)
-    rows = "".join(f"{a:.4f} {b:.10e} {high} {low}\n" for a, b in zip(x, y))
+SWEEP = np.round(np.arange(-1200, 1201) * 1e-3, 4)
+
+
+def transfer(positive: float, negative: float, scale: float, shift: float = 0.0) -> np.ndarray:
+    """y = S tanh((x - shift) / a), with S taking its own value on either side of the shift."""
+    return np.where(SWEEP > shift, positive, negative) * np.tanh((SWEEP - shift) / scale)
+
+
+def write_transfer(folder: Path, positive: float, negative: float, scale: float, high=2.30, low=1.70,
+                   gate: dict[str, np.ndarray] | None = None) -> Path:
+    """A restore.txt of the transfer above, and a restore_and2_x1.txt of the columns in gate.
+
+    Without gate, both steering copies of and2_x1 follow buf_x1 and the copy with B low sits at -0.65 V.
+    """
+    y = transfer(positive, negative, scale)
+    rows = "".join(f"{a:.4f} {b:.10e} {high} {low}\n" for a, b in zip(SWEEP, y))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "restore.txt").write_text(" v-sweep vout vh vl\n" + rows)
+    gate = {"a_vout": y, "b_vout": y, "off_vout": np.full_like(SWEEP, -0.65), **(gate or {})}
+    rows = "".join(f"{a:.4f} {b:.10e} {c:.10e} {d:.10e}\n"
+                   for a, b, c, d in zip(SWEEP, gate["a_vout"], gate["b_vout"], gate["off_vout"]))
+    (folder / "restore_and2_x1.txt").write_text(" v-sweep a_vout b_vout off_vout\n" + rows)
     return folder
+
+
+def tanh_ratio(size: float, scale: float, drive: float) -> tuple[float, float]:
+    """Swing and full-span ratio of S tanh(x / a) by hand: V_op = S tanh(d / a), span 2 a atanh(0.8 V_op / S)."""
+    swing = size * np.tanh(drive / scale)
+    return swing, swing / (2 * scale * np.arctanh(0.8 * swing / size))
 
 
 # FIXTURE
@@ -105,6 +127,74 @@ def test_restore_bad_table_fails(case, message):
     assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
 
 
+# RESTORE, AND2_X1
+
+def test_restore_and2_matches_hand_calculation(tmp_path):
+    # VH - VL = 0.2 V. A has a = 0.1 and B has a = 0.12, so B's swing of 558.6 mV is the least of the states
+    gate = {"a_vout": transfer(0.6, 0.6, 0.1), "b_vout": transfer(0.6, 0.6, 0.12)}
+    values = restore.figures(write_transfer(tmp_path, 0.6, 0.6, 0.1, high=1.90, low=1.70, gate=gate))
+    swing_a, ratio_a = tanh_ratio(0.6, 0.1, 0.2)
+    swing_b, ratio_b = tanh_ratio(0.6, 0.12, 0.2)
+    assert values["and2_x1_A_ratio"] == pytest.approx(ratio_a, rel=1e-3)
+    assert values["and2_x1_B_ratio"] == pytest.approx(ratio_b, rel=1e-3)
+    assert values["and2_x1_swing_mv"] == pytest.approx(1e3 * min(swing_a, swing_b), abs=0.01)
+    assert values["buf_x1_A_ratio"] == pytest.approx(ratio_a, rel=1e-3)
+
+
+@pytest.mark.parametrize("gate", [
+    {"a_vout": transfer(0.62, 0.55, 0.1)},
+    {"a_vout": transfer(0.55, 0.62, 0.1)},
+    {"b_vout": transfer(0.55, 0.62, 0.1)},
+    {"off_vout": np.where(SWEEP < 0, -0.55, -0.62)},
+    {"off_vout": np.where(SWEEP < 0, -0.62, -0.55)},
+], ids=["a_high", "a_low", "b_low", "off_a_low", "off_a_high"])
+def test_restore_and2_swing_takes_the_least_state(tmp_path, gate):
+    # Every other state reaches 620 mV or more, and the one state at 550 mV must bind wherever it is
+    values = restore.figures(write_transfer(tmp_path, 0.62, 0.62, 0.1, gate=gate))
+    assert values["and2_x1_swing_mv"] == pytest.approx(550, abs=0.1)
+
+
+@pytest.mark.parametrize("pin", "AB")
+def test_restore_and2_either_side_of_the_limits(tmp_path, pin):
+    scale = 0.6 / (1.5 * 2 * np.arctanh(0.8))
+    column = f"{pin.lower()}_vout"
+    shallow = restore.figures(write_transfer(tmp_path / "shallow", 0.6, 0.6, 0.1,
+                                             gate={column: transfer(0.6, 0.6, scale * 1.01)}))
+    steep = restore.figures(write_transfer(tmp_path / "steep", 0.6, 0.6, 0.1,
+                                           gate={column: transfer(0.6, 0.6, scale * 0.99)}))
+    assert shallow[f"and2_x1_{pin}_ratio"] < 1.5 < steep[f"and2_x1_{pin}_ratio"]
+
+
+def test_restore_and2_swing_either_side_of_400_mv(tmp_path):
+    under = restore.figures(write_transfer(tmp_path / "under", 0.6, 0.6, 0.1,
+                                           gate={"off_vout": np.full_like(SWEEP, -0.3999)}))
+    over = restore.figures(write_transfer(tmp_path / "over", 0.6, 0.6, 0.1,
+                                          gate={"off_vout": np.full_like(SWEEP, -0.4001)}))
+    assert under["and2_x1_swing_mv"] < 400 < over["and2_x1_swing_mv"]
+
+
+@pytest.mark.parametrize("gate, message", [
+    ({"off_vout": np.where(SWEEP < 0, -0.6, 0.6)}, "with B low gives -600.0 mV at A low and +600.0 mV"),
+    ({"b_vout": transfer(0.6, 0.6, 0.1, shift=-0.7)}, "from B gives"),
+    ({"a_vout": -transfer(0.6, 0.6, 0.1)}, "from A gives"),
+    ({"a_vout": np.full_like(SWEEP, np.nan)}, "line 2"),
+], ids=["blocked_input_steers", "b_off_centre", "a_inverted", "garbled"])
+def test_restore_and2_bad_table_fails(tmp_path, gate, message):
+    done = post("restore", write_transfer(tmp_path, 0.6, 0.6, 0.1, gate=gate))
+    assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
+
+
+def test_restore_and2_missing_or_other_sweep_fails(tmp_path):
+    folder = write_transfer(tmp_path, 0.6, 0.6, 0.1)
+    table = (folder / "restore_and2_x1.txt").read_text().splitlines()
+    (folder / "restore_and2_x1.txt").write_text("\n".join(table[:-1]) + "\n")
+    done = post("restore", folder)
+    assert done.returncode != 0 and "different sweeps" in done.stderr and " = " not in done.stdout
+    (folder / "restore_and2_x1.txt").unlink()
+    done = post("restore", folder)
+    assert done.returncode != 0 and "restore_and2_x1.txt is missing" in done.stderr and " = " not in done.stdout
+
+
 def test_missing_run_folder_fails(tmp_path):
     for name in BENCHES:
         done = post(name, tmp_path)
@@ -139,6 +229,34 @@ def test_dc_bad_table_fails(case, message):
     assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
 
 
+# DC, AND2_X1
+
+@pytest.mark.parametrize("case", ["dc_and2_hand", "dc_and2_hand_swapped"])
+def test_dc_and2_matches_hand_calculation_in_either_order(case):
+    # 44, 45, 45.5 and 46 uA spread by 2 / 45.125. Both loads take 25 uA in every state, so the tail takes
+    # 19, 20, 20.5 and 21 uA, 20.125 uA on average.
+    values = dc.figures(CASES / case)
+    assert values["and2_x1_spread_pct"] == pytest.approx(4.4321, abs=1e-4)
+    assert values["and2_x1_tail_ua"] == pytest.approx(20.125, abs=1e-9)
+    assert values["buf_x1_spread_pct"] == pytest.approx(4.4444, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, value", [("dc_and2_spread_over", 5.0990), ("dc_and2_spread_under", 4.8847)])
+def test_dc_and2_either_side_of_the_limit(case, value):
+    # 45, 46, 46 and 47.35 or 47.25 uA, over a mean of 46.0875 or 46.0625 uA
+    assert dc.figures(CASES / case)["and2_x1_spread_pct"] == pytest.approx(value, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("dc_and2_garbled", "line 4"), ("dc_and2_wrong_state", "wrong in the states (A, B) = (0, 1)"),
+    ("dc_and2_three_states", "not the four"), ("dc_and2_balance", "within 100 mV"),
+    ("dc_and2_missing", "dc_and2_x1.txt is missing"),
+])
+def test_dc_and2_bad_table_fails(case, message):
+    done = post("dc", CASES / case)
+    assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
+
+
 # TOGGLE
 
 @pytest.mark.parametrize("case", ["toggle_hand", "toggle_negative_binds"])
@@ -166,15 +284,64 @@ def test_toggle_bad_table_fails(case, message):
     assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
 
 
+# TOGGLE, AND2_X1
+
+def test_toggle_and2_matches_hand_calculation_in_either_order():
+    # The slow input reaches 0.48 V at 200 MHz and 0.34 V at 400 MHz on its lesser peak, so it crosses 0.4 V
+    # 4 / 7 of the way in log frequency. The fast input follows buf_x1.
+    slow = 200 * 2 ** (4 / 7)
+    first = toggle.figures(CASES / "toggle_hand")
+    second = toggle.figures(CASES / "toggle_negative_binds")
+    assert (first["and2_x1_A_fmax_mhz"], first["and2_x1_B_fmax_mhz"]) == pytest.approx((565.685, slow), abs=1e-3)
+    assert (second["and2_x1_A_fmax_mhz"], second["and2_x1_B_fmax_mhz"]) == pytest.approx((slow, 565.685), abs=1e-3)
+
+
+def test_toggle_and2_either_side_of_400_mv_at_the_lowest_frequency():
+    values = toggle.figures(CASES / "toggle_lowest_reaches")
+    assert values["and2_x1_B_fmax_mhz"] == pytest.approx(100.689, abs=1e-3)
+    assert toggle.figures(CASES / "toggle_one_peak_short")["and2_x1_B_fmax_mhz"] < 400
+
+
+@pytest.mark.parametrize("case, message", [
+    ("toggle_and2_unclosed", "toggle_and2_x1.txt has no closing line"),
+    ("toggle_and2_frequencies", "different frequencies"),
+    ("toggle_and2_lowest_misses", "lowest frequency, 100 MHz, already misses"),
+])
+def test_toggle_and2_bad_table_fails(case, message):
+    done = post("toggle", CASES / case)
+    assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
+
+
 # SECOND SIMULATIONS ON THE SCHEMATIC
 
-def test_restore_agrees_with_the_sizing_run():
+@pytest.fixture(scope="module")
+def restore_typical():
+    return restore.figures(spice.run_folder(spice.bench("restore", "tt", 3.3, 27)))
+
+
+def test_restore_agrees_with_the_sizing_run(restore_typical):
     # The sizing run drives the pair from ideal sources at the fixed-point levels, with no load and 0.5 mV steps
-    values = restore.figures(spice.run_folder(spice.bench("restore", "tt", 3.3, 27)))
     high, low, _ = sizing.levels("tt", 3.3, 27)
     swing, ratio, _ = sizing.transfer("tt", 3.3, 27, high, low)
-    assert values["buf_x1_swing_mv"] == pytest.approx(1e3 * swing, rel=0.005)
-    assert values["buf_x1_A_ratio"] == pytest.approx(ratio, rel=0.005)
+    assert restore_typical["buf_x1_swing_mv"] == pytest.approx(1e3 * swing, rel=0.005)
+    assert restore_typical["buf_x1_A_ratio"] == pytest.approx(ratio, rel=0.005)
+
+
+def test_restore_and2_agrees_with_the_sizing_run(restore_typical):
+    # The sizing run holds the other pair on ideal sources and takes the swing from the four states at DC
+    high, low, _ = sizing.levels("tt", 3.3, 27)
+    schematic = sizing_and2.SCHEMATIC
+    for pin in "AB":
+        ratio = sizing_and2.transfer(schematic, "tt", 3.3, 27, high, low, pin)
+        assert restore_typical[f"and2_x1_{pin}_ratio"] == pytest.approx(ratio, rel=0.005)
+    swing = sizing_and2.states(schematic, "tt", 3.3, 27, high, low)["swing"]
+    assert restore_typical["and2_x1_swing_mv"] == pytest.approx(1e3 * swing, rel=0.005)
+
+
+def after_the_sweep(deck: str, line: str, table: str) -> str:
+    """The deck with one more wrdata line right after the one that writes the table."""
+    written = next(text for text in deck.split("\n") if text.startswith(f"wrdata {table} "))
+    return deck.replace(written + "\n", written + "\n" + line + "\n")
 
 
 @pytest.mark.parametrize("process, vdd, temp", [("tt", 3.3, 27), ("ff", 3.6, -40)])
@@ -183,7 +350,7 @@ def test_dc_replica_carries_the_load_current(process, vdd, temp):
     dut = next(line for line in deck.split("\n") if line.startswith("xdut "))
     flat = spice.flat("buf_x1", "dut", {"A": "A", "A_N": "A_N", "Y": "Y", "Y_N": "Y_N", "VDD": "VDD_DUT"},
                       probe_loads=True)
-    deck = deck.replace(dut + "\n", flat).replace(".endc", "wrdata probe.txt i(VdutXPL1) i(VdutXPL2)\n.endc")
+    deck = after_the_sweep(deck.replace(dut + "\n", flat), "wrdata probe.txt i(VdutXPL1) i(VdutXPL2)", "dc.txt")
     folder = spice.run_folder(deck)
     table = np.loadtxt(folder / "dc.txt", skiprows=1)
     probe = np.loadtxt(folder / "probe.txt", skiprows=1)
@@ -203,16 +370,48 @@ def test_dc_replica_carries_the_load_current(process, vdd, temp):
     deck = spice.bench("dc", process, vdd, temp)
     flat = spice.flat("buf_x1", "dut", {"A": "A", "A_N": "A_N", "Y": "Y", "Y_N": "Y_N", "VDD": "VDD_DUT"},
                       probe_sources=("XNT",))
-    deck = deck.replace(dut + "\n", flat).replace(".endc", "wrdata tail.txt i(VdutXNT)\n.endc")
+    deck = after_the_sweep(deck.replace(dut + "\n", flat), "wrdata tail.txt i(VdutXNT)", "dc.txt")
     folder = spice.run_folder(deck)
     tail = np.loadtxt(folder / "tail.txt", skiprows=1)[:, 1]
     assert dc.figures(folder)["buf_x1_tail_ua"] == pytest.approx(1e6 * abs(tail).mean(), rel=1e-3)
 
 
-def test_toggle_agrees_with_long_transients():
-    # Each frequency runs 24 periods at a quarter of the bench's step, and the peaks come from the waveform
-    fmax = 1e6 * toggle.figures(spice.run_folder(spice.bench("toggle", "tt", 3.3, 27)))["buf_x1_fmax_mhz"]
-    deck = spice.bench("toggle", "tt", 3.3, 27)
+@pytest.mark.parametrize("process, vdd, temp", [("tt", 3.3, 27), ("ff", 3.6, -40)])
+def test_dc_and2_replica_and_tail_against_ammeters(process, vdd, temp):
+    deck = spice.bench("dc", process, vdd, temp)
+    gate = next(line for line in deck.split("\n") if line.startswith("xand2 "))
+    nets = {pin: f"AND2_{pin}" for pin in ("A", "A_N", "B", "B_N", "Y", "Y_N")}
+    flat = spice.flat("and2_x1", "and2", {**nets, "VDD": "VDD_AND2"}, probe_loads=True, probe_sources=("XNT",))
+    deck = after_the_sweep(deck.replace(gate + "\n", flat),
+                           "wrdata probe_and2.txt i(Vand2XPL1) i(Vand2XPL2) i(Vand2XNT)", "dc_and2_x1.txt")
+    folder = spice.run_folder(deck)
+    table = np.loadtxt(folder / "dc_and2_x1.txt", skiprows=1)
+    probe = np.loadtxt(folder / "probe_and2.txt", skiprows=1)
+    assert table[:, 6] == pytest.approx(probe[:, 1], rel=1e-3)
+    assert table[:, 7] == pytest.approx(probe[:, 2], rel=1e-3)
+
+    # Two sources of Iss2 in every state, and the tail current by its own ammeter
+    values = dc.figures(folder)
+    assert table[:, 3] == pytest.approx(45e-6, rel=0.05)
+    assert values["and2_x1_tail_ua"] == pytest.approx(1e6 * abs(probe[:, 3]).mean(), rel=1e-3)
+    assert values["and2_x1_spread_pct"] < 0.1
+
+
+def without(deck: str, instances: tuple[str, ...]) -> str:
+    return "\n".join(line for line in deck.split("\n") if (line.split() or [""])[0] not in instances)
+
+
+@pytest.mark.parametrize("figure, output, dropped", [
+    ("buf_x1_fmax_mhz", "v(Y)-v(Y_N)", ("xhold", "xand2_a_driver", "xand2_a", "xand2_a_load", "xand2_b_driver",
+                                        "xand2_b", "xand2_b_load")),
+    ("and2_x1_B_fmax_mhz", "v(AND2_B_Y)-v(AND2_B_Y_N)", ("xdut", "xload", "xdriver", "xand2_a_driver", "xand2_a",
+                                                         "xand2_a_load")),
+], ids=["buf_x1", "and2_x1_B"])
+def test_toggle_agrees_with_long_transients(toggle_typical, figure, output, dropped):
+    # Each frequency runs 24 periods at a quarter of the bench's step, and the peaks come from the waveform.
+    # Only the cell under test and its driver, load and held input stay in the deck, to keep the runs short.
+    fmax = 1e6 * toggle_typical[figure]
+    deck = without(spice.bench("toggle", "tt", 3.3, 27), dropped)
     control = deck[deck.index(".control"):deck.index(".endc")]
     reach = {}
     for factor in (0.9, 1.1):
@@ -220,9 +419,14 @@ def test_toggle_agrees_with_long_transients():
         edge = period / 20
         run = (f".control\nalter @vsquare[pulse] = [ -1 1 0 {edge:.6e} {edge:.6e} {period / 2 - edge:.6e} {period:.6e} ]\n"
                f"tran {period / 400:.6e} {24 * period:.6e} 0 {period / 400:.6e}\n"
-               "set wr_singlescale\nwrdata wave.txt v(Y)-v(Y_N)\n")
+               f"set wr_singlescale\nwrdata wave.txt {output}\n")
         folder = spice.run_folder(deck.replace(control, run))
         time, vout = np.loadtxt(folder / "wave.txt").T
         window = vout[time >= 22 * period]
         reach[factor] = min(window.max(), -window.min())
     assert reach[0.9] > 0.4 > reach[1.1]
+
+
+@pytest.fixture(scope="module")
+def toggle_typical():
+    return toggle.figures(spice.run_folder(spice.bench("toggle", "tt", 3.3, 27)))
