@@ -5,6 +5,7 @@ import datetime
 import json
 import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -88,24 +89,24 @@ def bilinear(xs, ys, grid, x, y):
             (1 - tx) * ty * grid[i][j + 1] + tx * ty * grid[i + 1][j + 1])
 
 
-def fanout_delay(cell, fanout, loads_of):
+def fanout_delay(cell, fanout, loads_of, pin=None, own_slew=True):
     """Stage delay of a chain of like cells, each output loaded by fanout inputs: the mean over the rising and
-    falling edges of every output. Each stage is driven by the slew that the same cell gives at that load,
-    found by iteration from 150 ps."""
+    falling edges of every output, of every input or of the one given. Each stage is driven by the slew that the
+    same cell gives at that load, found by iteration from 150 ps, or without own_slew by 150 ps."""
     slews, loads = cell["slews"], cell["loads"]
     delays = []
     for name, grid in cell["arcs"].items():
         arc, edge, key = name.split("/")
-        if key != "delay":
+        source, output = arc.split("-")
+        if key != "delay" or (pin is not None and source != pin):
             continue
-        output = arc.split("-")[1]
         load = fanout * loads_of[output]
         slew = 150e-12
-        for _ in range(20):
+        for _ in range(20 if own_slew else 0):
             slew = bilinear(slews, loads, cell["arcs"][f"{arc}/{edge}/slew"], slew, load)
         delays.append(bilinear(slews, loads, grid, slew, load))
     if not delays:
-        raise DatasheetError("the figures hold no delay table")
+        raise DatasheetError("the figures hold no delay table" + (f" of {pin}" if pin else ""))
     return float(np.mean(delays))
 
 
@@ -172,36 +173,108 @@ def run_name(report):
     return date, commit.stdout.strip() or "unknown"
 
 
+@dataclass
+class Sheet:
+    """What a cell's datasheet shows."""
+    inputs: tuple                 # inputs with delay arcs
+    swing: bool = True            # FSCL outputs: swing rows and the tail current of the dc bench
+    restore: tuple = ()           # inputs with a restoration row
+    toggle: dict = field(default_factory=dict)   # input: spec row, or bench figure as "bench.name"
+    chain: dict = None            # output: the same cell's input that it drives in a chain of like cells
+    drives: tuple = None          # or (cell, {output: input}) whose inputs load the outputs
+    load: float = 0.0             # or a fixed load on every output, in F
+    transfer: bool = False        # the restore bench's transfer curve
+
+
+SHEETS = {
+    "buf_x1": Sheet(("A",), restore=("A",), toggle={"A": "toggle_buf_x1"}, chain={"Y": "A", "Y_N": "A_N"},
+                    transfer=True),
+    "and2_x1": Sheet(("A", "B"), restore=("A", "B"),
+                     toggle={"A": "toggle.and2_x1_A_fmax_mhz", "B": "toggle.and2_x1_B_fmax_mhz"},
+                     chain={"Y": "A", "Y_N": "A_N"}),
+    "cmos2fscl": Sheet(("A",), drives=("buf_x1", {"Y": "A", "Y_N": "A_N"})),
+    "fscl2cmos": Sheet(("A",), swing=False, load=10e-15),
+}
+
+
+def per_temperature(values, spec_folder, entry, corner, digits):
+    """A figure at -40, 27 and 125 C: a spec row, or a bench figure written as "bench.name"."""
+    if "." in entry:
+        bench, name = entry.split(".", 1)
+        found = [bench_figure(spec_folder, bench, corner, t, name) for t in TEMPS]
+    else:
+        found = [spec_value(values, entry, corner, t) for t in TEMPS]
+    return " / ".join(f"{v:.{digits}f}" for v in found)
+
+
 def datasheet(cell, figures, values, spec_folder, transfer_name, run):
     date, commit = run
+    if cell not in SHEETS:
+        raise DatasheetError(f"no datasheet layout for {cell}")
+    sheet = SHEETS[cell]
     corners = list(figures)
+    if sheet.chain:
+        loads_text, load_note = ("fanout 1", "fanout 4"), ("A delay is the stage delay of a chain of like cells, "
+                                                          "each output loaded by that many input pins")
+    elif sheet.drives:
+        loads_text = (f"into 1 {sheet.drives[0]}", f"into 4 {sheet.drives[0]}")
+        load_note = (f"A delay is taken with each output loaded by the input pins of that many {sheet.drives[0]} "
+                     "and an input slew of 150 ps")
+    else:
+        loads_text = (f"at {sheet.load * 1e15:.0f} fF", f"at {4 * sheet.load * 1e15:.0f} fF")
+        load_note = "A delay is taken at that load on the output and an input slew of 150 ps"
+    heads = ["Corner"]
+    if sheet.swing:
+        heads += ["Operating swing (mV), -40 / 27 / 125 C", "Tail current (uA), -40 / 27 / 125 C"]
+    heads += [f"Restoration of {pin}, -40 / 27 / 125 C" for pin in sheet.restore]
+    heads.append("Static current (uA)")
+    for pin in sheet.inputs:
+        label = f" from {pin}" if len(sheet.inputs) > 1 else ""
+        heads += [f"Delay{label}, {loads_text[0]} (ps)", f"Delay{label}, {loads_text[1]} (ps)"]
+    heads += [f"Toggle rate of {pin} (MHz), -40 / 27 / 125 C" for pin in sheet.toggle]
     lines = [cell, "=" * len(cell), "",
              f"Figures of ``{cell}`` after extraction, from the sign-off run of {date} on commit {commit}",
-             "(``signoff run signoff/dustack.toml``: the restore and toggle benches) and from ``make char`` on the",
-             "same netlists (the Liberty tables and the DC states). Written by ``char/datasheet.py``.", "",
-             ".. list-table::", "   :header-rows: 1", "",
-             "   * - Corner", "     - Operating swing (mV), -40 / 27 / 125 C",
-             "     - Tail current (uA), -40 / 27 / 125 C", "     - Static current (uA)",
-             "     - Delay, fanout 1 (ps)", "     - Delay, fanout 4 (ps)",
-             "     - Toggle rate (MHz), -40 / 27 / 125 C"]
+             "(``signoff run signoff/dustack.toml``: the restore, dc and toggle benches) and from ``make char`` on",
+             "the same netlists (the Liberty tables and the DC states). Written by ``char/datasheet.py``.", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    lines += [("   * - " if index == 0 else "     - ") + head for index, head in enumerate(heads)]
     for corner in corners:
         data = figures[corner][cell]
-        loads_of = {"Y": data["capacitance"]["A"], "Y_N": data["capacitance"]["A_N"]}
-        swing = " / ".join(f"{spec_value(values, f'swing_{cell}', corner, t):.0f}" for t in TEMPS)
-        toggle = " / ".join(f"{spec_value(values, f'toggle_{cell}', corner, t):.0f}" for t in TEMPS)
-        tail = " / ".join(f"{bench_figure(spec_folder, 'dc', corner, t, f'{cell}_tail_ua'):.1f}" for t in TEMPS)
-        static = static_current(data["states"]) * 1e6
-        lines += [f"   * - {corner}", f"     - {swing}", f"     - {tail}", f"     - {static:.1f}",
-                  f"     - {fanout_delay(data, 1, loads_of) * 1e12:.0f}",
-                  f"     - {fanout_delay(data, 4, loads_of) * 1e12:.0f}", f"     - {toggle}"]
-    lines += ["", "The tail current is what the cell's supply gives and neither load takes, the mean of its input",
-              "states. The static current is the cell's own VDD current, the larger of its input states; the bias",
-              "reference's current is not in it. A delay is the stage delay of a chain of like cells, each output",
-              "loaded by that many input pins: the mean of the rising and falling edges of Y and Y_N in the",
-              "Liberty tables, each driven by the slew that the cell gives itself at that load. The toggle rate",
-              "is the highest input frequency at which the output still swings 400 mV each way.", "",
-              f".. figure:: {transfer_name}", "", "   DC transfer from A, A_N to Y, Y_N at typ_3p30V_27C and 27 C, about",
-              "   the common mode of the cell's own levels.", ""]
+        if sheet.chain:
+            loads_of = {out: data["capacitance"][pin] for out, pin in sheet.chain.items()}
+        elif sheet.drives:
+            driven = figures[corner].get(sheet.drives[0])
+            if driven is None:
+                raise DatasheetError(f"the figures hold no {sheet.drives[0]}, whose inputs load {cell}")
+            loads_of = {out: driven["capacitance"][pin] for out, pin in sheet.drives[1].items()}
+        else:
+            loads_of = {out: sheet.load for out in data["levels"]}
+        row = [corner]
+        if sheet.swing:
+            row += [per_temperature(values, spec_folder, f"swing_{cell}", corner, 0),
+                    per_temperature(values, spec_folder, f"dc.{cell}_tail_ua", corner, 1)]
+        row += [per_temperature(values, spec_folder, f"restore_{cell}_{pin}", corner, 2) for pin in sheet.restore]
+        row.append(f"{static_current(data['states']) * 1e6:.1f}")
+        for pin in sheet.inputs:
+            row += [f"{fanout_delay(data, fanout, loads_of, pin, own_slew=bool(sheet.chain)) * 1e12:.0f}"
+                    for fanout in (1, 4)]
+        row += [per_temperature(values, spec_folder, entry, corner, 0) for entry in sheet.toggle.values()]
+        lines += [("   * - " if index == 0 else "     - ") + text for index, text in enumerate(row)]
+    notes = []
+    if sheet.swing:
+        notes.append("The tail current is what the cell's supply gives and neither load takes, the mean of its "
+                     "input states.")
+    notes.append("The static current is the cell's own VDD current, the larger of its input states, without the "
+                 "bias reference's current.")
+    notes.append(load_note + ": the mean of the rising and falling edges of every output in the Liberty tables" +
+                 (", each driven by the slew that the cell gives itself at that load." if sheet.chain else "."))
+    if sheet.toggle:
+        notes.append("The toggle rate is the highest input frequency at which the output still swings 400 mV "
+                     "each way.")
+    lines += ["", *notes, ""]
+    if sheet.transfer:
+        lines += [f".. figure:: {transfer_name}", "", "   DC transfer from A, A_N to Y, Y_N at typ_3p30V_27C and 27 C,"
+                  " about", "   the common mode of the cell's own levels.", ""]
     return "\n".join(lines)
 
 
@@ -219,18 +292,21 @@ def main(argv=None):
         if not figures or missing:
             raise DatasheetError(f"{args.figures} holds no figures of {args.cell}")
         values = read_values(run_folder / "spec" / "values.csv")
-        x, y = read_transfer(run_folder / "spec" / "restore" / "typ_3p30V_27C_temp_27" / "restore.txt")
         run = run_name(run_folder / "report.json")
         transfer_name = f"{args.cell}_transfer.svg"
         text = datasheet(args.cell, figures, values, run_folder / "spec", transfer_name, run)
-        svg = transfer_svg(x, y, f"{args.cell}, typ_3p30V_27C, 27 C")
+        svg = None
+        if SHEETS[args.cell].transfer:
+            x, y = read_transfer(run_folder / "spec" / "restore" / "typ_3p30V_27C_temp_27" / "restore.txt")
+            svg = transfer_svg(x, y, f"{args.cell}, typ_3p30V_27C, 27 C")
     except DatasheetError as error:
         print(f"datasheet: {error}; nothing written", file=sys.stderr)
         return 1
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{args.cell}.rst").write_text(text)
-    (out / transfer_name).write_text(svg)
+    if svg is not None:
+        (out / transfer_name).write_text(svg)
     print(f"wrote {out / (args.cell + '.rst')}")
     return 0
 

@@ -38,6 +38,42 @@ def test_fanout_delay_is_the_mean_of_unequal_outputs_in_either_order():
     assert datasheet.fanout_delay(linear_cell(1.5, 1.0), 1, pins) == pytest.approx(137.5e-12)
 
 
+def two_input_cell():
+    """Input A with linear_cell's delays, input B with twice them."""
+    cell = linear_cell()
+    for name, grid in list(cell["arcs"].items()):
+        if name.endswith("/delay"):
+            cell["arcs"]["B" + name[1:]] = [[2 * v for v in row] for row in grid]
+        else:
+            cell["arcs"]["B" + name[1:]] = grid
+    return cell
+
+
+def test_fanout_delay_of_each_input_in_either_order():
+    pins = {"Y": 1e-15, "Y_N": 1e-15}
+    assert datasheet.fanout_delay(two_input_cell(), 1, pins, "A") == pytest.approx(110e-12)
+    assert datasheet.fanout_delay(two_input_cell(), 1, pins, "B") == pytest.approx(220e-12)
+    assert datasheet.fanout_delay(two_input_cell(), 1, pins) == pytest.approx(165e-12)
+    with pytest.raises(DatasheetError, match="no delay table of C"):
+        datasheet.fanout_delay(two_input_cell(), 1, pins, "C")
+
+
+def test_fixed_input_slew_leaves_the_table_slew_out():
+    # The slew is read off the table only when the cell drives itself; at a fixed 150 ps the delay is the same
+    # here, because the delays do not depend on slew, but a slew table of nan must then not be read
+    cell = linear_cell()
+    for name in cell["arcs"]:
+        if name.endswith("/slew"):
+            cell["arcs"][name] = [[float("nan")] * 2] * 2
+    pins = {"Y": 1e-15, "Y_N": 1e-15}
+    assert datasheet.fanout_delay(cell, 1, pins, own_slew=False) == pytest.approx(110e-12)
+
+
+def test_unknown_cell_has_no_sheet():
+    with pytest.raises(DatasheetError, match="no datasheet layout for nocell"):
+        datasheet.datasheet("nocell", {}, {}, CASES / "spec", "x.svg", ("2026-12-20", "abc"))
+
+
 def test_fanout_beyond_the_table_fails():
     with pytest.raises(DatasheetError, match="outside the table"):
         datasheet.fanout_delay(linear_cell(), 6, {"Y": 1e-15, "Y_N": 1e-15})
