@@ -20,6 +20,10 @@ The stimulus and the measures follow signoff's arcs check, so that its fresh run
 
 * Each input pair switches in complement (A rises as A_N falls) between the levels that the configuration gives
   the pins (1.65 V and 2.30 V), as a straight ramp. The table's slew is the 20% to 80% time of that ramp.
+  A CMOS input (cmos2fscl's A) has no complement and switches between 0 V and the corner's supply, which the
+  configuration writes as ``vdd``. A CMOS output (fscl2cmos's Y) is measured like the others, between the
+  levels it settles at.
+* In a cell of two inputs the other input is held at 1 (the level that lets an AND tree pass the edge).
 * Both outputs of the pair carry the table's load. A delay runs from the input's 50% point to the output's
   midpoint between its settled levels, and an output slew is the 20% to 80% time of that swing.
 * The grid is 5 input slews (0.05 to 2.5 ns) by 5 loads (1 to 40 fF). The same process also runs every
