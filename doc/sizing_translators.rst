@@ -6,15 +6,16 @@ cmos2fscl and fscl2cmos connect the FSCL cells to 3.3 V CMOS logic. Both hang on
 cmos2fscl
 ---------
 
-The cell is the input translator of CMOS Differential Logic Techniques for Mixed-Mode Applications (section 3.5.1): buf_x1's output section over an NMOS pair that compares A with a reference REF made inside the cell. The thesis doubles the pair because a single-ended TTL input gives it half the differential drive. A swings from rail to rail here, so XNA takes the whole tail with a single finger, and XNR keeps four.
+The cell is the input translator of CMOS Differential Logic Techniques for Mixed-Mode Applications (section 3.5.1): buf_x1's output section over an NMOS pair that compares A with a reference REF made inside the cell. The thesis doubles the pair because a single-ended TTL input gives it half the differential drive. A swings from rail to rail here, so a single narrow XNA takes the whole tail, and XNR keeps four fingers.
 
 * The sources, loads and tail are buf_x1's, so the outputs sit at the library's VH and VL, with Iss2 = 22.5 uA a source and 2.5 uA in the VL-side load by design.
-* REF comes from a PMOS diode (XPD) from VDD over an NMOS diode (XND) to VSS, so it follows the supply. It sits at 0.480 to 0.503 of VDD over the run. The input threshold (A at which Y = Y_N in a DC sweep) sits at 0.505 to 0.547 of VDD, a little above REF because XNA has a quarter of XNR's width. A divider of two equal PMOS diodes sat at 0.585 of VDD in our scratch runs. We moved REF down to VDD/2 for equal noise margins, because an ideal reference at half VDD still left a least swing of 544 mV in those runs.
+* REF comes from a PMOS diode (XPD) from VDD over an NMOS diode (XND) to VSS, so it follows the supply. It sits at 0.480 to 0.503 of VDD over the run. The input threshold (A at which Y = Y_N in a DC sweep) sits at 0.543 to 0.615 of VDD, above REF because XNA is far narrower than XNR. A divider of two equal PMOS diodes sat at 0.585 of VDD in our scratch runs. We moved REF down to VDD/2 for equal noise margins, because an ideal reference at half VDD still left a least swing of 544 mV in those runs.
 * The divider draws 5.0 to 17.0 uA, the same in both states, and it is part of the cell's VDD current. Both diodes are long to keep that current down.
-* With A low the reference side conducts and the tail node sits at REF - Vgs, lowest at the slow corner. The tail then carries down to 18.95 uA (slow_3p00V_125C, 125 C) against 20.10 uA with A high, which lifts VL on Y a little. The swing keeps its margin.
-* XNA has one finger so that the outputs settle. With A at VDD, XNA is deep in triode and ties S1 to Y_N. With four fingers, a 50 ps edge of A lifted Y_N to 2.81 V and S1 to 1.98 V through XNA's gate capacitance (typical corner, 27 C), and the two nodes then discharged together through a current that vanishes as Y_N nears VL, where the load conducts weakly. Y_N was still 5.0 % (slow, -40 C) to 13.8 % (fast, 125 C) of the swing above VL at the end of the window. With one finger the same edge lifts Y_N to 2.03 V and S1 to 1.59 V.
-* In our scratch runs, two fingers on XNA still ended 4.9 % of the swing away. A source follower on A with a sink on VBN kept XNA in saturation, but it moved the input threshold to 0.76 to 0.91 of VDD, left the pair short of full switching at the slow corner and 125 C, and still ended 6.3 % away. Two fingers on XNR instead of four lowered S1 with A low by 41 mV (slow, -40 C) and cost 21 mV of swing (slow, 125 C).
-* REF is a high-impedance node. An edge of A moves the tail node by 0.61 to 1.03 V, and the gate capacitance of XNR couples part of that into REF (the kick column below). A is at a rail by then, so the kick does not flip the output. The falling edge is the slower one because the tail alone must discharge the tail node.
+* With A low the reference side conducts and the tail node sits at REF - Vgs, lowest at the slow corner. The tail then carries down to 18.95 uA (slow_3p00V_125C, 125 C) against 20.00 uA with A high, which lifts VL on Y a little. The swing keeps its margin.
+* XNA is small so that the outputs settle. With A at VDD, XNA is deep in triode and ties S1 to Y_N, so XNA's channel and everything on S1 load Y_N, where the conductance is only 14 to 16 uS. With four fingers of 1.6 um, a 50 ps edge of A lifted Y_N to 2.81 V and S1 to 1.98 V through XNA's gate capacitance (typical corner, 27 C), Y_N carried 27 fF, and it was still 5.0 % (slow, -40 C) to 13.8 % (fast, 125 C) of the swing above VL at the end of the window. At 0.5 um the same edge lifts Y_N to 1.97 V and S1 to 1.16 V, and Y_N carries 7 fF.
+* One finger of 1.6 um met the limit on the schematic with 1.5 %, but the extracted layout of a first generator run put 5.9 fF of wire on Y_N and 1.5 fF between Y_N and VBP, and Y_N then ended 5.7 % away (fast, 125 C). We narrowed XNA to 0.5 um for that margin. The extracted layout of the 0.5 um netlist carries 2.1 fF of wire on Y_N and 0.14 fF to VBP, and it ended at most 2.5 % away (slow, -40 C, 150 ps, 1 fF) over the characteriser's five slews and loads.
+* In our scratch runs, two fingers on XNA ended 4.9 % of the swing away. A source follower on A with a sink on VBN kept XNA in saturation, but it moved the input threshold to 0.76 to 0.91 of VDD, left the pair short of full switching at the slow corner and 125 C, and still ended 6.3 % away. Two fingers on XNR instead of four lowered S1 with A low by 41 mV (slow, -40 C) and cost 21 mV of swing (slow, 125 C).
+* REF is a high-impedance node. An edge of A moves the tail node by 0.52 to 0.90 V, and the gate capacitance of XNR couples part of that into REF (the kick column below). A is at a rail by then, so the kick does not flip the output. The falling edge is the slower one because the tail alone must discharge the tail node.
 * A's full swing also couples into Y_N through the gate-drain capacitance of XNA. Scratch runs with edges of 1, 5 and 20 ns at every corner and temperature showed exactly two crossings of Y = Y_N a period.
 
 .. list-table::
@@ -53,7 +54,7 @@ The cell is the input translator of CMOS Differential Logic Techniques for Mixed
      - 0.5 / 0.6
      - 1
      - 22.63
-     - 2.58
+     - 2.63
      - load of Y_N, gate and drain on VSS
    * - XPD
      - PMOS
@@ -71,10 +72,10 @@ The cell is the input translator of CMOS Differential Logic Techniques for Mixed
      - reference divider, lower diode
    * - XNA
      - NMOS
-     - 1.6 / 0.45
+     - 0.5 / 0.45
      - 1
      - 0.00
-     - 20.24
+     - 20.18
      - input side of the pair, pulls Y_N down when A is high
    * - XNR
      - NMOS
@@ -88,7 +89,7 @@ The cell is the input translator of CMOS Differential Logic Techniques for Mixed
      - 1.6 / 1.5
      - 1
      - 19.58
-     - 20.24
+     - 20.18
      - tail, Iss1 from VBN
 
 fscl2cmos
@@ -231,13 +232,13 @@ Made by ``.venv/bin/python benches/sizing/translators.py`` on 2026-12-20 from th
      - met
    * - cmos2fscl spread of the VDD current (%)
      - at most 5
-     - 0.055
+     - 0.050
      - slow_3p00V_125C, 125 C
      - met
    * - cmos2fscl distance from the DC level at the end of the window (% of swing)
      - at most 5
-     - 1.52
-     - typ_3p30V_27C, 125 C, Y_N, A rising in 50 ps, 40 fF
+     - 1.08
+     - slow_3p00V_125C, 125 C, Y_N, A rising in 50 ps, 40 fF
      - met
    * - fscl2cmos distance of Y from its rail (% of VDD)
      - at most 10
@@ -259,7 +260,7 @@ The level margin is the lesser of VL's distance under the greatest 0 and VH's di
 
 The settling check drives cmos2fscl alone from DC into each edge of A, with a capacitor on each output as in the characteriser. The edges take 50 and 2500 ps from 20 % to 80 %, and the loads are 1, 4, 10, 20 and 40 fF. The distance of each output from its DC level is taken in percent of that output's swing at the end of a window that opens when the edge ends. The window lasts 3 ns at 1 fF and 0.25 ns more for each further fF, which keeps it a quarter of a nanosecond shorter than the characteriser's at every load.
 
-The growth with the load is set by the output section, not by the input. In our scratch runs with a flat 3 ns, cmos2fscl ended up to 2.7 % away at 4 fF, 6.3 % at 10 fF and 26 % at 40 fF, and buf_x1 itself ended 21 % away at 40 fF (typical corner, 27 C).
+The growth with the load is set by the output section, not by the input. In our scratch runs with a flat 3 ns, cmos2fscl ended up to 1.0 % away at 4 fF, 4.0 % at 10 fF, 11 % at 20 fF and 26 % at 40 fF, and buf_x1 itself ended 20 % away at 40 fF (typical corner, 27 C).
 
 The delays are a guide. cmos2fscl's run from A at VDD/2 with edges of 100 ps to Y = Y_N, and fscl2cmos's from A = A_N with edges of 50 ps to Y at VDD/2, loaded by a copy of its own inverter.
 
@@ -285,147 +286,147 @@ The delays are a guide. cmos2fscl's run from A at VDD/2 with edges of 100 ps to 
    * - typ_3p30V_27C
      - -40
      - 1.588
-     - 1.674
+     - 1.817
      - 11.36
      - 2.227
      - 1.683
      - 2.227 / 1.659
      - 543
      - 568
-     - 19.57 / 20.29
+     - 19.57 / 20.25
      - 56.97
      - 0.011
-     - 59 / 307
-     - 204
-     - 0.53
+     - 61 / 274
+     - 150
+     - 0.34
    * - typ_3p30V_27C
      - 27
      - 1.622
-     - 1.729
+     - 1.894
      - 9.24
      - 2.295
      - 1.683
      - 2.295 / 1.655
      - 612
      - 640
-     - 19.58 / 20.24
+     - 19.58 / 20.18
      - 54.68
-     - 0.013
-     - 80 / 326
-     - 209
-     - 0.86
+     - 0.012
+     - 77 / 285
+     - 155
+     - 0.58
    * - typ_3p30V_27C
      - 125
      - 1.658
-     - 1.796
+     - 1.992
      - 7.54
      - 2.394
      - 1.679
      - 2.394 / 1.643
      - 715
      - 751
-     - 19.54 / 20.18
+     - 19.54 / 20.11
      - 52.71
-     - 0.017
-     - 132 / 358
-     - 215
-     - 1.52
+     - 0.015
+     - 116 / 305
+     - 161
+     - 1.07
    * - slow_3p00V_125C
      - -40
      - 1.439
-     - 1.527
+     - 1.677
      - 6.95
      - 2.221
      - 1.682
      - 2.221 / 1.642
      - 539
      - 579
-     - 19.19 / 20.22
+     - 19.19 / 20.14
      - 51.74
-     - 0.025
-     - 55 / 343
-     - 200
-     - 0.56
+     - 0.023
+     - 65 / 304
+     - 154
+     - 0.36
    * - slow_3p00V_125C
      - 27
      - 1.469
-     - 1.577
+     - 1.750
      - 5.81
      - 2.286
      - 1.686
      - 2.286 / 1.636
      - 600
      - 650
-     - 19.12 / 20.17
+     - 19.12 / 20.08
      - 50.33
-     - 0.033
-     - 67 / 361
-     - 204
-     - 0.88
+     - 0.030
+     - 82 / 311
+     - 159
+     - 0.58
    * - slow_3p00V_125C
      - 125
      - 1.501
-     - 1.641
+     - 1.844
      - 4.97
      - 2.370
      - 1.691
      - 2.370 / 1.620
      - 680
      - 751
-     - 18.95 / 20.10
+     - 18.95 / 20.00
      - 48.69
-     - 0.055
-     - 97 / 389
-     - 207
-     - 1.51
+     - 0.050
+     - 118 / 328
+     - 162
+     - 1.08
    * - fast_3p60V_m40C
      - -40
      - 1.733
-     - 1.817
+     - 1.953
      - 17.04
      - 2.224
      - 1.683
      - 2.224 / 1.668
      - 541
      - 557
-     - 19.82 / 20.35
+     - 19.82 / 20.32
      - 63.36
      - 0.006
-     - 137 / 294
-     - 211
-     - 0.57
+     - 62 / 244
+     - 146
+     - 0.30
    * - fast_3p60V_m40C
      - 27
      - 1.772
-     - 1.877
+     - 2.036
      - 13.64
      - 2.292
      - 1.682
      - 2.292 / 1.665
      - 610
      - 627
-     - 19.84 / 20.30
+     - 19.84 / 20.26
      - 59.77
      - 0.006
-     - 165 / 312
-     - 214
-     - 0.84
+     - 84 / 257
+     - 151
+     - 0.52
    * - fast_3p60V_m40C
      - 125
      - 1.811
-     - 1.947
+     - 2.136
      - 10.81
      - 2.393
      - 1.675
      - 2.393 / 1.655
      - 718
      - 738
-     - 19.84 / 20.24
+     - 19.84 / 20.19
      - 56.73
-     - 0.007
-     - 211 / 342
-     - 219
-     - 1.43
+     - 0.006
+     - 136 / 281
+     - 158
+     - 1.01
 
 .. list-table::
    :header-rows: 1

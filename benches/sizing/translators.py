@@ -34,7 +34,7 @@ SETTLE_LOADS_FF = (1, 4, 10, 20, 40)   # on each output
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
 # The window opens at the end of the edge and grows with the load as the characteriser's does. The output
-# section alone needs that, because buf_x1 itself is still 21 % of its swing away 3 ns after an edge into 40 fF.
+# section alone needs that, because buf_x1 itself is still 20 % of its swing away 3 ns after an edge into 40 fF.
 SETTLE_NS = 3.0
 SETTLE_NS_PER_FF = 0.25
 
@@ -373,6 +373,7 @@ def figures(rows: list[dict]) -> list[tuple]:
         row = pick(rows, key=lambda r: r[key])
         return row[key], f"{row['corner']}, {row['temp']} C"
 
+    slowest = max(rows, key=lambda r: r["settling"])
     checks = [
         ("cmos2fscl swing (mV)", f"at least {MIN_SWING_MV:.0f}", *worst("swing", min), "{:.0f}",
          lambda v: v >= MIN_SWING_MV),
@@ -380,16 +381,15 @@ def figures(rows: list[dict]) -> list[tuple]:
          *worst("margin", min), "{:.0f}", lambda v: v >= 0),
         ("cmos2fscl spread of the VDD current (%)", f"at most {MAX_SPREAD_PCT:.0f}", *worst("spread", max), "{:.3f}",
          lambda v: v <= MAX_SPREAD_PCT),
+        ("cmos2fscl distance from the DC level at the end of the window (% of swing)",
+         f"at most {MAX_SETTLING_PCT:.0f}", slowest["settling"],
+         f"{slowest['corner']}, {slowest['temp']} C, {slowest['settling_case']}", "{:.2f}",
+         lambda v: v <= MAX_SETTLING_PCT),
         ("fscl2cmos distance of Y from its rail (% of VDD)", f"at most {MAX_RAIL_ERROR_PCT:.0f}",
          *worst("rail_error", max), "{:.2g}", lambda v: v <= MAX_RAIL_ERROR_PCT),
         ("fscl2cmos spread of the VDD current (%)", f"at most {MAX_SPREAD_PCT:.0f}", *worst("out_spread", max),
          "{:.3f}", lambda v: v <= MAX_SPREAD_PCT),
     ]
-    slowest = max(rows, key=lambda r: r["settling"])
-    checks.insert(3, ("cmos2fscl distance from the DC level at the end of the window (% of swing)",
-                      f"at most {MAX_SETTLING_PCT:.0f}", slowest["settling"],
-                      f"{slowest['corner']}, {slowest['temp']} C, {slowest['settling_case']}", "{:.2f}",
-                      lambda v: v <= MAX_SETTLING_PCT))
     gap = min(rows, key=lambda r: r["threshold"] - r["z_low"])
     checks.append(("fscl2cmos Z low under the inverter NMOS threshold (mV)", "above 0",
                    1e3 * (gap["threshold"] - gap["z_low"]), f"{gap['corner']}, {gap['temp']} C", "{:.0f}",
@@ -441,14 +441,14 @@ def note(rows: list[dict], checks: list[tuple], currents: dict, command: str) ->
         "The cell is the input translator of CMOS Differential Logic Techniques for Mixed-Mode Applications "
         "(section 3.5.1): buf_x1's output section over an NMOS pair that compares A with a reference REF made inside "
         "the cell. The thesis doubles the pair because a single-ended TTL input gives it half the differential drive. "
-        "A swings from rail to rail here, so XNA takes the whole tail with a single finger, and XNR keeps four.",
+        "A swings from rail to rail here, so a single narrow XNA takes the whole tail, and XNR keeps four fingers.",
         "",
         "* The sources, loads and tail are buf_x1's, so the outputs sit at the library's VH and VL, with "
         "Iss2 = 22.5 uA a source and 2.5 uA in the VL-side load by design.",
         "* REF comes from a PMOS diode (XPD) from VDD over an NMOS diode (XND) to VSS, so it follows the supply. "
         f"It sits at {min(ratios):.3f} to {max(ratios):.3f} of VDD over the run. The input threshold (A at which "
-        f"Y = Y_N in a DC sweep) sits at {min(switches):.3f} to {max(switches):.3f} of VDD, a little above REF "
-        "because XNA has a quarter of XNR's width. A divider of two equal PMOS diodes sat at 0.585 of VDD in "
+        f"Y = Y_N in a DC sweep) sits at {min(switches):.3f} to {max(switches):.3f} of VDD, above REF because XNA "
+        "is far narrower than XNR. A divider of two equal PMOS diodes sat at 0.585 of VDD in "
         "our scratch runs. We moved REF down to VDD/2 for equal noise margins, because an ideal reference at half "
         "VDD still left a least swing of 544 mV in those runs.",
         f"* The divider draws {spread_range(rows, 'divider')} uA, the same in both states, and it is part of the "
@@ -457,15 +457,20 @@ def note(rows: list[dict], checks: list[tuple], currents: dict, command: str) ->
         f"The tail then carries down to {least_tail['tail_low']:.2f} uA ({least_tail['corner']}, "
         f"{least_tail['temp']} C) against {least_tail['tail_high']:.2f} uA with A high, which lifts VL on Y a little. "
         "The swing keeps its margin.",
-        "* XNA has one finger so that the outputs settle. With A at VDD, XNA is deep in triode and ties S1 to Y_N. "
-        "With four fingers, a 50 ps edge of A lifted Y_N to 2.81 V and S1 to 1.98 V through XNA's gate capacitance "
-        "(typical corner, 27 C), and the two nodes then discharged together through a current that vanishes as Y_N "
-        "nears VL, where the load conducts weakly. Y_N was still 5.0 % (slow, -40 C) to 13.8 % (fast, 125 C) of the "
-        "swing above VL at the end of the window. With one finger the same edge lifts Y_N to 2.03 V and S1 to "
-        "1.59 V.",
-        "* In our scratch runs, two fingers on XNA still ended 4.9 % of the swing away. A source follower on A with "
-        "a sink on VBN kept XNA in saturation, but it moved the input threshold to 0.76 to 0.91 of VDD, left the "
-        "pair short of full switching at the slow corner and 125 C, and still ended 6.3 % away. Two fingers on XNR "
+        "* XNA is small so that the outputs settle. With A at VDD, XNA is deep in triode and ties S1 to Y_N, so "
+        "XNA's channel and everything on S1 load Y_N, where the conductance is only 14 to 16 uS. With four fingers "
+        "of 1.6 um, a 50 ps edge of A lifted Y_N to 2.81 V and S1 to 1.98 V through XNA's gate capacitance "
+        "(typical corner, 27 C), Y_N carried 27 fF, and it was still 5.0 % (slow, -40 C) to 13.8 % (fast, 125 C) of "
+        "the swing above VL at the end of the window. At 0.5 um the same edge lifts Y_N to 1.97 V and S1 to "
+        "1.16 V, and Y_N carries 7 fF.",
+        "* One finger of 1.6 um met the limit on the schematic with 1.5 %, but the extracted layout of a first "
+        "generator run put 5.9 fF of wire on Y_N and 1.5 fF between Y_N and VBP, and Y_N then ended 5.7 % away "
+        "(fast, 125 C). We narrowed XNA to 0.5 um for that margin. The extracted layout of the 0.5 um netlist "
+        "carries 2.1 fF of wire on Y_N and 0.14 fF to VBP, and it ended at most 2.5 % away (slow, -40 C, 150 ps, "
+        "1 fF) over the characteriser's five slews and loads.",
+        "* In our scratch runs, two fingers on XNA ended 4.9 % of the swing away. A source follower on A with a "
+        "sink on VBN kept XNA in saturation, but it moved the input threshold to 0.76 to 0.91 of VDD, left the pair "
+        "short of full switching at the slow corner and 125 C, and still ended 6.3 % away. Two fingers on XNR "
         "instead of four lowered S1 with A low by 41 mV (slow, -40 C) and cost 21 mV of swing (slow, 125 C).",
         "* REF is a high-impedance node. An edge of A moves the tail node by "
         f"{spread_range(rows, 'node_step', '{:.2f}')} V, and the gate capacitance of "
@@ -531,8 +536,8 @@ def note(rows: list[dict], checks: list[tuple], currents: dict, command: str) ->
         "each further fF, which keeps it a quarter of a nanosecond shorter than the characteriser's at every load.",
         "",
         "The growth with the load is set by the output section, not by the input. In our scratch runs with a flat "
-        "3 ns, cmos2fscl ended up to 2.7 % away at 4 fF, 6.3 % at 10 fF and 26 % at 40 fF, and buf_x1 itself "
-        "ended 21 % away at 40 fF (typical corner, 27 C).",
+        "3 ns, cmos2fscl ended up to 1.0 % away at 4 fF, 4.0 % at 10 fF, 11 % at 20 fF and 26 % at 40 fF, and "
+        "buf_x1 itself ended 20 % away at 40 fF (typical corner, 27 C).",
         "",
         "The delays are a guide. cmos2fscl's run from A at VDD/2 with edges of "
         f"{CMOS_EDGE_PS} ps to Y = Y_N, and fscl2cmos's from A = A_N with edges of {FSCL_EDGE_PS} ps to Y at "

@@ -9,7 +9,7 @@ XPL2 VSS VSS Y_N VDD sg13_hv_pmos w=0.5u l=0.6u
 XPD REF REF VDD VDD sg13_hv_pmos w=1.2u l=2u
 XND REF REF VSS VSS sg13_hv_nmos w=0.3u l=2u
 * LOGIC TREE
-XNA Y_N A S1 VSS sg13_hv_nmos w=1.6u l=0.45u
+XNA Y_N A S1 VSS sg13_hv_nmos w=0.5u l=0.45u
 XNR Y REF S1 VSS sg13_hv_nmos w=1.6u l=0.45u m=4
 XNT S1 VBN VSS VSS sg13_hv_nmos w=1.6u l=1.5u
 .ENDS
