@@ -12,7 +12,7 @@ BUILD := build
 GENERATOR := $(BUILD)/generator/dustack-gen
 TEMPLATE := template/dustack.toml
 
-ROW_CELLS := buf_x1 tap fill_2 fill_4
+ROW_CELLS := buf_x1 and2_x1 cmos2fscl fscl2cmos tap fill_2 fill_4
 FIXED_SITES_fill_2 := 2
 FIXED_SITES_fill_4 := 4
 RLIMIT := 200000000
@@ -125,8 +125,10 @@ check-char: $(LIBS)
 	$(PYTHON) -m pytest -q tests/python/built
 
 # The datasheets are refreshed from the last sign-off run and characterisation
+DATASHEET_CELLS := buf_x1 and2_x1 cmos2fscl fscl2cmos
+
 datasheet:
-	$(PYTHON) char/datasheet.py --cell buf_x1
+	for cell in $(DATASHEET_CELLS); do $(PYTHON) char/datasheet.py --cell $$cell || exit 1; done
 
 # Each step prints its own time for the CI budget in doc/ci.rst. The build steps do nothing after a plain make.
 check:

@@ -21,8 +21,10 @@ where the part is not built yet.
        current in that state only.
      - high
      - A symmetrical mirror stage into the inverter. R4 below shows that the plan's stage still draws twice the
-       current in one state; the stage needs a matching leg on the pull-up side.
-     - not built yet: ``plan:cell:fscl2cmos``, ``dustack:spec:static_fscl2cmos*``
+       current in one state, so fscl2cmos has a matching leg (XPM into the diode XNM) on the pull-up side. Its
+       VDD current differs by 0.003% between the states, and the inverter's input sits 3.5 uV above VSS
+       against a threshold of 0.362 V at the fast corner and 125 C (``doc/sizing_translators.rst``).
+     - the sizing run, and the static_fscl2cmos rows at every corner and temperature
    * - 2
      - Tie strips at the cell edge break TGO.a, NW.e1 and pSD.b when a cell stands alone or at a row end.
      - high
@@ -47,8 +49,12 @@ where the part is not built yet.
      - medium
      - Pairs sized by simulation of the full-span measure at every corner and temperature: 3.2 um, least ratio
        1.66 at the slow corner and 125 C (``doc/sizing.rst``).
-     - the sizing run, and the restoration rows of buf_x1 at every corner and temperature (``doc/benches.rst``,
-       least 1.66 at the slow corner and 125 C); the other cells are not built yet: ``dustack:spec:restore_*``
+     - the sizing run, and the restoration rows of buf_x1 and and2_x1 at every corner and temperature
+       (``doc/benches.rst``); the other cells are not built yet: ``dustack:spec:restore_*``. The plan's factor
+       of 2.5 over equation (6) is short: the ratio grows about with the square root of the pair width, and
+       and2_x1 needs about 11 times the equation (6) width for 1.9 at the slow corner and 125 C
+       (``doc/sizing_and2_x1.rst``). Its pairs of three 1.6 um fingers reach 1.88 there, against the limit of
+       1.5, because four fingers did not build within the generator's limits.
    * - 6
      - A level-1 source follower cannot shift far enough at a useful current and starves the tail.
      - high
