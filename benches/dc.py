@@ -16,11 +16,17 @@ def spread(supply: np.ndarray, cell: str) -> float:
     return float((supply.max() - supply.min()) / supply.mean() * 100)
 
 
-def buffer(folder: Path) -> dict[str, float]:
-    table = read_table(folder / "dc.txt", ("v-sweep", "supply_a", "vy", "vy_n", "load_y_a", "load_y_n_a"))
+def two_states(table: dict[str, np.ndarray], name: str) -> tuple[int, int]:
+    """Rows of state 0 and state 1 in a table swept over one state source."""
     if sorted(table["v-sweep"]) != [0.0, 1.0]:
         states = ", ".join(f"{state:g}" for state in table["v-sweep"])
-        raise PostError(f"dc.txt holds the states {states}, not 0 and 1")
+        raise PostError(f"{name} holds the states {states}, not 0 and 1")
+    return int(np.argmin(table["v-sweep"])), int(np.argmax(table["v-sweep"]))
+
+
+def buffer(folder: Path) -> dict[str, float]:
+    table = read_table(folder / "dc.txt", ("v-sweep", "supply_a", "vy", "vy_n", "load_y_a", "load_y_n_a"))
+    two_states(table, "dc.txt")
 
     # STATIC CURRENT
     supply = table["supply_a"]
@@ -65,8 +71,39 @@ def and2(folder: Path) -> dict[str, float]:
     return {"and2_x1_spread_pct": spread(supply, "and2_x1"), "and2_x1_tail_ua": float(1e6 * tail.mean())}
 
 
+def cmos2fscl(folder: Path) -> dict[str, float]:
+    table = read_table(folder / "dc_cmos2fscl.txt", ("v-sweep", "supply_a", "vy", "vy_n", "load_y_a", "load_y_n_a",
+                                                     "divider_supply_a", "divider_loads_a"))
+    low, high = two_states(table, "dc_cmos2fscl.txt")
+    output = table["vy"] - table["vy_n"]
+    if not (output[low] < -0.1 and output[high] > 0.1):
+        raise PostError(f"cmos2fscl gives {output[low] * 1e3:+.1f} mV with A at 0 V and {output[high] * 1e3:+.1f} mV "
+                        "with A at vdd, not Y = A at least 100 mV from balance")
+
+    # TAIL: what the supply gives and neither the loads nor the divider take
+    divider = table["divider_supply_a"] - table["divider_loads_a"]
+    if not np.all(divider > 0):
+        raise PostError(f"the divider of cmos2fscl draws {1e6 * divider.min():.3f} uA, not a positive current")
+    supply = table["supply_a"]
+    tail = supply - table["load_y_a"] - table["load_y_n_a"] - divider
+    return {"cmos2fscl_spread_pct": spread(supply, "cmos2fscl"), "cmos2fscl_supply_ua": float(1e6 * supply.mean()),
+            "cmos2fscl_tail_ua": float(1e6 * tail.mean())}
+
+
+def fscl2cmos(folder: Path) -> dict[str, float]:
+    table = read_table(folder / "dc_fscl2cmos.txt", ("v-sweep", "supply_a", "vy", "rail"))
+    low, high = two_states(table, "dc_fscl2cmos.txt")
+    y_low, y_high = table["vy"][low], table["vy"][high]
+    if not (y_low < table["rail"][low] / 2 and y_high > table["rail"][high] / 2):
+        raise PostError(f"fscl2cmos gives Y = {y_low:.3f} V with A low and {y_high:.3f} V with A high on a "
+                        f"{table['rail'][high]:.2f} V supply, not Y = A")
+    supply = table["supply_a"]
+    return {"fscl2cmos_spread_pct": spread(supply, "fscl2cmos"), "fscl2cmos_supply_ua": float(1e6 * supply.mean()),
+            "fscl2cmos_y_low_v": float(y_low), "fscl2cmos_y_high_v": float(y_high)}
+
+
 def figures(folder: Path) -> dict[str, float]:
-    return buffer(folder) | and2(folder)
+    return buffer(folder) | and2(folder) | cmos2fscl(folder) | fscl2cmos(folder)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-dc: supply current of buf_x1 and and2_x1 in each input state, and the currents of their loads
+dc: supply current of buf_x1, and2_x1 and the two translators in each input state, and the currents of the FSCL loads
 
 * BIAS FIXTURE
 vbias_supply BIAS_VDD 0 {vdd}
@@ -59,6 +59,42 @@ band2_in_b_n AND2_IN_B_N 0 v='2.30 - 0.65*V(AND2_STATE_B)'
 xand2_driver_a AND2_IN_A AND2_IN_A_N AND2_A AND2_A_N VDD VSS VBN VBP buf_x1
 xand2_driver_b AND2_IN_B AND2_IN_B_N AND2_B AND2_B_N VDD VSS VBN VBP buf_x1
 
+* CMOS2FSCL UNDER TEST
+vcmos2fscl_supply VDD_CMOS2FSCL 0 {vdd}
+vcmos2fscl_state CMOS2FSCL_STATE 0 0
+bcmos2fscl_a CMOS2FSCL_A 0 v='{vdd}*V(CMOS2FSCL_STATE)'
+xcmos2fscl CMOS2FSCL_A CMOS2FSCL_Y CMOS2FSCL_Y_N VDD_CMOS2FSCL VSS VBN VBP cmos2fscl
+xcmos2fscl_load CMOS2FSCL_Y CMOS2FSCL_Y_N CMOS2FSCL_LOAD_Y CMOS2FSCL_LOAD_Y_N VDD VSS VBN VBP buf_x1
+
+* CMOS2FSCL LOAD REPLICAS
+ecmos2fscl_replica_y CMOS2FSCL_COPY_Y 0 CMOS2FSCL_Y 0 1
+vcmos2fscl_replica_y CMOS2FSCL_COPY_Y CMOS2FSCL_SOURCE_Y 0
+xcmos2fscl_replica_y VSS VSS CMOS2FSCL_SOURCE_Y VDD sg13_hv_pmos w=0.5u l=0.6u
+ecmos2fscl_replica_y_n CMOS2FSCL_COPY_Y_N 0 CMOS2FSCL_Y_N 0 1
+vcmos2fscl_replica_y_n CMOS2FSCL_COPY_Y_N CMOS2FSCL_SOURCE_Y_N 0
+xcmos2fscl_replica_y_n VSS VSS CMOS2FSCL_SOURCE_Y_N VDD sg13_hv_pmos w=0.5u l=0.6u
+
+* CMOS2FSCL DIVIDER
+* The supply also feeds the divider that makes REF, and no port shows its current. A copy with VBN on VSS has no
+* tail, so its supply less the current of its two loads is the divider's alone.
+vcmos2fscl_divider_supply VDD_CMOS2FSCL_DIVIDER 0 {vdd}
+xcmos2fscl_divider VSS CMOS2FSCL_DIVIDER_Y CMOS2FSCL_DIVIDER_Y_N VDD_CMOS2FSCL_DIVIDER VSS VSS VBP cmos2fscl
+ecmos2fscl_divider_replica_y CMOS2FSCL_DIVIDER_COPY_Y 0 CMOS2FSCL_DIVIDER_Y 0 1
+vcmos2fscl_divider_replica_y CMOS2FSCL_DIVIDER_COPY_Y CMOS2FSCL_DIVIDER_SOURCE_Y 0
+xcmos2fscl_divider_replica_y VSS VSS CMOS2FSCL_DIVIDER_SOURCE_Y VDD sg13_hv_pmos w=0.5u l=0.6u
+ecmos2fscl_divider_replica_y_n CMOS2FSCL_DIVIDER_COPY_Y_N 0 CMOS2FSCL_DIVIDER_Y_N 0 1
+vcmos2fscl_divider_replica_y_n CMOS2FSCL_DIVIDER_COPY_Y_N CMOS2FSCL_DIVIDER_SOURCE_Y_N 0
+xcmos2fscl_divider_replica_y_n VSS VSS CMOS2FSCL_DIVIDER_SOURCE_Y_N VDD sg13_hv_pmos w=0.5u l=0.6u
+
+* FSCL2CMOS UNDER TEST
+* Y drives CMOS gates, which draw no current at DC, so it has no load here.
+vfscl2cmos_supply VDD_FSCL2CMOS 0 {vdd}
+vfscl2cmos_state FSCL2CMOS_STATE 0 0
+bfscl2cmos_in FSCL2CMOS_IN 0 v='1.65 + 0.65*V(FSCL2CMOS_STATE)'
+bfscl2cmos_in_n FSCL2CMOS_IN_N 0 v='2.30 - 0.65*V(FSCL2CMOS_STATE)'
+xfscl2cmos_driver FSCL2CMOS_IN FSCL2CMOS_IN_N FSCL2CMOS_A FSCL2CMOS_A_N VDD VSS VBN VBP buf_x1
+xfscl2cmos FSCL2CMOS_A FSCL2CMOS_A_N FSCL2CMOS_Y VDD_FSCL2CMOS VSS VBN VBP fscl2cmos
+
 .control
 dc vstate 0 1 1
 let supply_a = -i(vdut_supply)
@@ -78,6 +114,20 @@ let vy_n = v(AND2_Y_N)
 let load_y_a = i(vand2_replica_y)
 let load_y_n_a = i(vand2_replica_y_n)
 wrdata dc_and2_x1.txt state_a state_b supply_a vy vy_n load_y_a load_y_n_a
+dc vcmos2fscl_state 0 1 1
+let supply_a = -i(vcmos2fscl_supply)
+let vy = v(CMOS2FSCL_Y)
+let vy_n = v(CMOS2FSCL_Y_N)
+let load_y_a = i(vcmos2fscl_replica_y)
+let load_y_n_a = i(vcmos2fscl_replica_y_n)
+let divider_supply_a = -i(vcmos2fscl_divider_supply)
+let divider_loads_a = i(vcmos2fscl_divider_replica_y) + i(vcmos2fscl_divider_replica_y_n)
+wrdata dc_cmos2fscl.txt supply_a vy vy_n load_y_a load_y_n_a divider_supply_a divider_loads_a
+dc vfscl2cmos_state 0 1 1
+let supply_a = -i(vfscl2cmos_supply)
+let vy = v(FSCL2CMOS_Y)
+let rail = v(VDD_FSCL2CMOS)
+wrdata dc_fscl2cmos.txt supply_a vy rail
 .endc
 
 .end

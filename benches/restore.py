@@ -50,9 +50,22 @@ def and2(folder: Path, sweep: np.ndarray, drive: float) -> dict[str, float]:
     return values
 
 
+def cmos2fscl(folder: Path) -> dict[str, float]:
+    table = read_table(folder / "restore_cmos2fscl.txt", ("v-sweep", "vout"))
+    if sorted(table["v-sweep"]) != [0.0, 1.0]:
+        states = ", ".join(f"{state:g}" for state in table["v-sweep"])
+        raise PostError(f"restore_cmos2fscl.txt holds the states {states}, not 0 and 1")
+    output = dict(zip(table["v-sweep"].tolist(), table["vout"].tolist()))
+    low, high = output[0.0], output[1.0]
+    if not low < 0 < high:
+        raise PostError(f"cmos2fscl gives {low * 1e3:+.1f} mV with A at 0 V and {high * 1e3:+.1f} mV with A at vdd, "
+                        "not Y = A")
+    return {"cmos2fscl_swing_mv": 1e3 * min(high, -low)}
+
+
 def figures(folder: Path) -> dict[str, float]:
     values, sweep, drive = buffer(folder)
-    return values | and2(folder, sweep, drive)
+    return values | and2(folder, sweep, drive) | cmos2fscl(folder)
 
 
 if __name__ == "__main__":

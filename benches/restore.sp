@@ -1,4 +1,4 @@
-restore: DC transfer of buf_x1 from A and of and2_x1 from A and from B, with the operating swings
+restore: DC transfer of buf_x1 and and2_x1, the two states of cmos2fscl, and the operating swings
 
 * BIAS FIXTURE
 vbias_supply BIAS_VDD 0 {vdd}
@@ -37,6 +37,14 @@ xand2_b_load AND2_B_Y AND2_B_Y_N AND2_B_LOAD AND2_B_LOAD_N VDD VSS VBN VBP buf_x
 xand2_off A A_N VL VH AND2_OFF_Y AND2_OFF_Y_N VDD VSS VBN VBP and2_x1
 xand2_off_load AND2_OFF_Y AND2_OFF_Y_N AND2_OFF_LOAD AND2_OFF_LOAD_N VDD VSS VBN VBP buf_x1
 
+* CMOS2FSCL UNDER TEST
+* A has no FSCL pair to sweep, so a second DC analysis sets it to 0 V and to vdd. During the sweep of VID it
+* rests at 0 V.
+vcmos2fscl_state CMOS2FSCL_STATE 0 0
+bcmos2fscl_a CMOS2FSCL_A 0 v='{vdd}*V(CMOS2FSCL_STATE)'
+xcmos2fscl CMOS2FSCL_A CMOS2FSCL_Y CMOS2FSCL_Y_N VDD VSS VBN VBP cmos2fscl
+xcmos2fscl_load CMOS2FSCL_Y CMOS2FSCL_Y_N CMOS2FSCL_LOAD CMOS2FSCL_LOAD_N VDD VSS VBN VBP buf_x1
+
 .control
 dc vid -1.2 1.2 1m
 let vout = v(Y) - v(Y_N)
@@ -49,6 +57,9 @@ let a_vout = v(AND2_A_Y) - v(AND2_A_Y_N)
 let b_vout = v(AND2_B_Y) - v(AND2_B_Y_N)
 let off_vout = v(AND2_OFF_Y) - v(AND2_OFF_Y_N)
 wrdata restore_and2_x1.txt a_vout b_vout off_vout
+dc vcmos2fscl_state 0 1 1
+let vout = v(CMOS2FSCL_Y) - v(CMOS2FSCL_Y_N)
+wrdata restore_cmos2fscl.txt vout
 .endc
 
 .end

@@ -1,4 +1,4 @@
-toggle: highest input frequency at which buf_x1 and each input of and2_x1 at fanout 1 still swing 400 mV each way
+toggle: highest input frequency at which buf_x1, and2_x1 and cmos2fscl still swing 400 mV and fscl2cmos reaches its rails
 
 * BIAS FIXTURE
 vbias_supply BIAS_VDD 0 {vdd}
@@ -34,13 +34,45 @@ xand2_b_driver IN_A IN_A_N AND2_B AND2_B_N VDD VSS VBN VBP buf_x1
 xand2_b HOLD HOLD_N AND2_B AND2_B_N AND2_B_Y AND2_B_Y_N VDD VSS VBN VBP and2_x1
 xand2_b_load AND2_B_Y AND2_B_Y_N AND2_B_LOAD AND2_B_LOAD_N VDD VSS VBN VBP buf_x1
 
+* TRANSLATOR BIAS
+* Each translator group has a copy of the fixture on nets of its own. Their full-swing edges couple into VBN
+* and VBP through the gates of the tails and sources. On the shared fixture, cmos2fscl alone more than doubled
+* the ripple on VBN at 800 MHz and moved buf_x1_fmax_mhz from 858.5 to 846.8 MHz (tt, 27 C).
+vcmos2fscl_bias_supply CMOS2FSCL_BIAS_VDD 0 {vdd}
+icmos2fscl_ref CMOS2FSCL_BIAS_VDD CMOS2FSCL_VBN 20u
+xcmos2fscl_bn CMOS2FSCL_VBN CMOS2FSCL_VBN VSS VSS sg13_hv_nmos w=1.6u l=1.5u
+xcmos2fscl_leg CMOS2FSCL_VBP CMOS2FSCL_VBN VSS VSS sg13_hv_nmos w=1.6u l=1.5u
+xcmos2fscl_bp CMOS2FSCL_VBP CMOS2FSCL_VBP CMOS2FSCL_BIAS_VDD CMOS2FSCL_BIAS_VDD sg13_hv_pmos w=2u l=1u
+vfscl2cmos_bias_supply FSCL2CMOS_BIAS_VDD 0 {vdd}
+ifscl2cmos_ref FSCL2CMOS_BIAS_VDD FSCL2CMOS_VBN 20u
+xfscl2cmos_bn FSCL2CMOS_VBN FSCL2CMOS_VBN VSS VSS sg13_hv_nmos w=1.6u l=1.5u
+xfscl2cmos_leg FSCL2CMOS_VBP FSCL2CMOS_VBN VSS VSS sg13_hv_nmos w=1.6u l=1.5u
+xfscl2cmos_bp FSCL2CMOS_VBP FSCL2CMOS_VBP FSCL2CMOS_BIAS_VDD FSCL2CMOS_BIAS_VDD sg13_hv_pmos w=2u l=1u
+
+* CMOS2FSCL UNDER TEST
+bcmos2fscl_a CMOS2FSCL_A 0 v='{vdd}*(1 + V(SQUARE))/2'
+xcmos2fscl CMOS2FSCL_A CMOS2FSCL_Y CMOS2FSCL_Y_N VDD VSS CMOS2FSCL_VBN CMOS2FSCL_VBP cmos2fscl
+xcmos2fscl_load CMOS2FSCL_Y CMOS2FSCL_Y_N CMOS2FSCL_LOAD CMOS2FSCL_LOAD_N VDD VSS CMOS2FSCL_VBN CMOS2FSCL_VBP buf_x1
+
+* FSCL2CMOS UNDER TEST
+* Y is loaded by one CMOS gate, an inverter of the size of the cell's own output stage.
+xfscl2cmos_driver IN_A IN_A_N FSCL2CMOS_A FSCL2CMOS_A_N VDD VSS FSCL2CMOS_VBN FSCL2CMOS_VBP buf_x1
+xfscl2cmos FSCL2CMOS_A FSCL2CMOS_A_N FSCL2CMOS_Y VDD VSS FSCL2CMOS_VBN FSCL2CMOS_VBP fscl2cmos
+xfscl2cmos_load_p FSCL2CMOS_LOAD FSCL2CMOS_Y VDD VDD sg13_hv_pmos w=2u l=0.4u
+xfscl2cmos_load_n FSCL2CMOS_LOAD FSCL2CMOS_Y VSS VSS sg13_hv_nmos w=1u l=0.45u
+
 * FREQUENCY LOOP
 * Each frequency runs ten periods with edges of a twentieth of the period, and the peaks of V(Y) - V(Y_N) are
 * taken over the last two. Samples before that window are moved 10 V out of reach of vecmax and vecmin.
+* cmos2fscl is read instead where each input edge of those two periods starts, at points 800, 850, 900 and 950
+* of its output linearized onto the step. A's full swing kicks Y_N at every edge, and a peak would count the kick
+* as swing.
 * The line "end" closes each table only after the last frequency, so that a loop cut short is seen.
 .control
 echo frequency_hz positive_v negative_v > toggle.txt
 echo frequency_hz a_positive_v a_negative_v b_positive_v b_negative_v > toggle_and2_x1.txt
+echo frequency_hz held_positive_v held_negative_v > toggle_cmos2fscl.txt
+echo frequency_hz high_v low_v rail_v > toggle_fscl2cmos.txt
 foreach frequency 100e6 141e6 200e6 283e6 400e6 566e6 800e6 1.13e9 1.6e9 2.26e9 3.2e9
   let period = 1/$frequency
   let edge = period/20
@@ -62,10 +94,21 @@ foreach frequency 100e6 141e6 200e6 283e6 400e6 566e6 800e6 1.13e9 1.6e9 2.26e9 
   let b_positive = vecmax(and2_b - 10*(time lt $start))
   let b_negative = vecmin(and2_b + 10*(time lt $start))
   echo $frequency $&a_positive $&a_negative $&b_positive $&b_negative >> toggle_and2_x1.txt
+  let high = vecmax(v(FSCL2CMOS_Y) - 10*(time lt $start))
+  let low = vecmin(v(FSCL2CMOS_Y) + 10*(time lt $start))
+  let rail = vecmax(v(VDD))
+  echo $frequency $&high $&low $&rail >> toggle_fscl2cmos.txt
+  let translated = v(CMOS2FSCL_Y) - v(CMOS2FSCL_Y_N)
+  linearize translated
+  let held_positive = min(translated[850], translated[950])
+  let held_negative = max(translated[800], translated[900])
+  echo $frequency $&held_positive $&held_negative >> toggle_cmos2fscl.txt
   destroy all
 end
 echo end >> toggle.txt
 echo end >> toggle_and2_x1.txt
+echo end >> toggle_cmos2fscl.txt
+echo end >> toggle_fscl2cmos.txt
 .endc
 
 .end

@@ -1,22 +1,47 @@
 Benches
 =======
 
-Three benches measure the extracted buf_x1 and and2_x1 for the specification rows. Each is a plain ngspice deck
-in ``benches/`` that instantiates the cells by name (buf_x1 with ports A A_N Y Y_N VDD VSS VBN VBP, and2_x1 with
-A A_N B B_N Y Y_N VDD VSS VBN VBP) and feeds them from ``{vdd}``. signoff adds the models, the temperature, vdd
-and the extracted cells, then runs the bench's post script, which reads the tables that the deck wrote in the
-run folder and prints the figures. A post script exits non-zero, with the reason, when a table is missing, cut
-short or holds a line that is not numbers.
+Three benches measure the extracted buf_x1, and2_x1, cmos2fscl and fscl2cmos for the specification rows. Each
+is a plain ngspice deck in ``benches/`` that instantiates the cells by name and feeds them from ``{vdd}``.
+signoff adds the models, the temperature, vdd and the extracted cells, then runs the bench's post script, which
+reads the tables that the deck wrote in the run folder and prints the figures. A post script exits non-zero,
+with the reason, when a table is missing, cut short or holds a line that is not numbers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Input
+     - Output
+   * - buf_x1
+     - A A_N Y Y_N VDD VSS VBN VBP
+     - FSCL pair
+     - FSCL pair
+   * - and2_x1
+     - A A_N B B_N Y Y_N VDD VSS VBN VBP
+     - two FSCL pairs
+     - FSCL pair
+   * - cmos2fscl
+     - A Y Y_N VDD VSS VBN VBP
+     - CMOS, 0 V or vdd
+     - FSCL pair
+   * - fscl2cmos
+     - A A_N Y VDD VSS VBN VBP
+     - FSCL pair
+     - CMOS, rail to rail
 
 Every deck carries the bias fixture of ``signoff/dustack.toml`` line for line (bias_ref's topology with an ideal
 20 uA reference, on its own supply BIAS_VDD), and ``tests/python/test_benches.py`` holds the decks to it. Every
-device under test drives one buf_x1 (fanout 1).
+device under test with an FSCL output drives one buf_x1 (fanout 1). fscl2cmos drives one CMOS gate in the
+toggle bench and nothing in the dc bench, where a gate draws no current.
 
 Each cell has its own groups in a deck, placed after those of buf_x1, and its own table (``restore.txt`` for
 buf_x1, ``restore_and2_x1.txt`` for and2_x1, and so on). A cell is added to a bench by appending its groups, one
 wrdata or echo line for its table, and a function in the post script. The groups of an added cell share the
 fixture, the supplies and the stimulus sources with buf_x1, but never a driver or a load, so the figures of the
-cells before it keep their circuits. A cell whose table is missing fails the whole bench.
+cells before it keep their circuits. A cell whose table is missing fails the whole bench. The one exception is
+the bias in the toggle deck, where each translator group has a fixture of its own (see Toggle rate).
 
 .. list-table::
    :header-rows: 1
@@ -37,10 +62,18 @@ cells before it keep their circuits. A cell whose table is missing fails the who
      - both input states at DC
      - ``buf_x1_spread_pct``, ``buf_x1_vl_error_ua``
      - static_buf_x1, mirror_buf_x1
+   * - restore
+     - A of cmos2fscl at 0 V and at vdd
+     - ``cmos2fscl_swing_mv``
+     - swing_cmos2fscl
    * - dc
      - the four input states of and2_x1 at DC
      - ``and2_x1_spread_pct``
      - static_and2_x1
+   * - dc
+     - both input states of cmos2fscl and of fscl2cmos at DC
+     - ``cmos2fscl_spread_pct``, ``fscl2cmos_spread_pct``
+     - static_cmos2fscl, static_fscl2cmos
    * - toggle
      - square waves at eleven frequencies
      - ``buf_x1_fmax_mhz``
@@ -48,6 +81,10 @@ cells before it keep their circuits. A cell whose table is missing fails the who
    * - toggle
      - the same square waves on A and on B of and2_x1
      - ``and2_x1_A_fmax_mhz``, ``and2_x1_B_fmax_mhz``
+     - none (datasheet only)
+   * - toggle
+     - the same square wave, at CMOS levels into cmos2fscl and through a buf_x1 into fscl2cmos
+     - ``cmos2fscl_fmax_mhz``, ``fscl2cmos_fmax_mhz``
      - none (datasheet only)
 
 Restoration and swing
@@ -94,6 +131,12 @@ reference's VH and VL, and each loaded by a buf_x1:
 * The post script fails when a steering copy does not give Y low at the low end and Y high at the high end, or
   when xand2_off gives Y high at either end.
 
+cmos2fscl has no FSCL input to sweep. A copy loaded by a buf_x1 takes A from a state source through
+``{vdd} * V(state)``, and a second DC analysis after the sweep sets the state to 0 and 1. The figure
+``cmos2fscl_swing_mv`` is the lesser of V(Y) - V(Y_N) with A at vdd and V(Y_N) - V(Y) with A at 0 V, written to
+``restore_cmos2fscl.txt``. The post script fails when the table lacks either state or when the output does not
+follow A. There is no restoration ratio, because the input is a CMOS level.
+
 The mismatch row runs the same deck for 30 samples at the typical corner and 27 C. Note that a sample's
 mismatch draws are dealt to the devices in the order of the deck's lines, so a deck with its groups reordered
 draws other samples. On 2026-12-19 reordering the groups moved the least of the 30 ratios from 1.786 to 1.784.
@@ -129,7 +172,24 @@ script fails when a state is missing, when Y = A & B is wrong in a state, or whe
 of balance. On the schematic the spread stays under 0.003 %, because the supply current is that of the two
 sources, which moves only with the few millivolts by which the output levels differ between the states.
 
-Three checks stand behind the figures:
+Each translator has its own supply (VDD_CMOS2FSCL and VDD_FSCL2CMOS) and its own state source, and each is
+taken through its two states by a DC analysis of its own:
+
+* cmos2fscl takes A at 0 V and at vdd, drives a buf_x1 and has load replicas on both outputs. Its supply also
+  feeds the divider that makes REF, and no port shows that current. A second copy with VBN on VSS has no tail,
+  so its supply less the current of its own two load replicas is the divider's alone. ``cmos2fscl_tail_ua`` is
+  the supply less both loads and the divider, the mean of the two states, and ``cmos2fscl_supply_ua`` is the
+  mean supply current.
+* fscl2cmos is switched by a driver buf_x1 from 1.65 V and 2.30 V, like the other cells. The bench prints
+  ``fscl2cmos_supply_ua`` and the levels of Y in the two states, ``fscl2cmos_y_low_v`` and
+  ``fscl2cmos_y_high_v``.
+
+The spread of each is taken over its two states. The post script fails when a state is missing, when cmos2fscl
+does not give Y = A at least 100 mV from balance, or when Y of fscl2cmos is on the wrong side of half the
+supply. On the schematic the spread of cmos2fscl stays under 0.05 % and that of fscl2cmos under 0.003 %, and
+both agree with ``sizing_translators.rst`` to the digits given there.
+
+Five checks stand behind the figures:
 
 * ``test_dc_replica_carries_the_load_current`` runs the deck on the schematic, flattened with an ammeter in each
   load's drain, at tt, 3.3 V, 27 C and at ff, 3.6 V, -40 C. The replicas must equal the loads within 0.1 %. A run
@@ -139,6 +199,11 @@ Three checks stand behind the figures:
   fixture, the driver or the load counted in it would add 40 uA or more.
 * ``test_dc_and2_replica_and_tail_against_ammeters`` does the same for and2_x1 in its four states, with an
   ammeter in its tail, and holds its spread on the schematic under 0.1 %.
+* ``test_dc_cmos2fscl_replicas_and_tail_against_ammeters`` flattens cmos2fscl with ammeters in its loads, its
+  tail and the upper diode of its divider, at the same two points. The replicas, the divider current from the
+  copy and the tail figure must equal them within 0.1 %.
+* ``test_dc_translators_agree_with_the_sizing_run`` holds the supply currents of both translators to those of
+  ``benches/sizing/translators.py`` within 0.1 %, and the levels of Y within 1 mV.
 
 Toggle rate
 -----------
@@ -163,6 +228,38 @@ The and2_x1 copies share the transient's time steps with buf_x1. On the schemati
 ``buf_x1_fmax_mhz`` from 858.97 MHz to 858.48 MHz, and the run took about 29 s where it took under 10 s. In the
 restore and dc benches the buf_x1 figures moved by less than 1e-8 of their value.
 
+The translators run in the same loop, each in a group of its own:
+
+* cmos2fscl takes A from the square wave scaled to 0 V and vdd, as from an ideal CMOS driver with the bench's
+  edges, and drives a buf_x1.
+* fscl2cmos is driven by a buf_x1 of its own from the square wave. Y drives one CMOS gate, an inverter of the
+  size of the cell's output stage (sg13_hv_pmos 2 / 0.4 um over sg13_hv_nmos 1 / 0.45 um).
+* Each group has a copy of the fixture on nets of its own (CMOS2FSCL_VBN, CMOS2FSCL_VBP and the same for
+  FSCL2CMOS). The translators swing internal nodes from rail to rail, and the edges couple into VBN and VBP
+  through the gates of the tails and sources. On the shared fixture the ripple on VBN at 800 MHz rose from
+  2.3 mV to 5.3 mV peak to peak, nearly all of it from cmos2fscl, and cmos2fscl alone moved
+  ``buf_x1_fmax_mhz`` from 858.5 MHz to 846.8 MHz (tt, 27 C). Note that cells sharing a bias_ref in a row will
+  see the same coupling.
+
+``fscl2cmos_fmax_mhz`` is the first frequency at which Y, over the last two periods, no longer comes within 10 %
+of VDD of both rails, that is where the lesser of V(Y) at its highest and VDD - V(Y) at its lowest falls under
+0.9 VDD. The loop writes VDD with the peaks, and the interpolation is that of buf_x1.
+
+The peaks do not fit cmos2fscl. Every edge of A kicks Y_N through the gate-drain capacitance of XNA, and the
+kick adds to the peak on the side that the edge leaves. At tt and 27 C the negative peak at 800 MHz was -359 mV
+where the output held -305 mV, and the peaks would give 714 MHz against 630 MHz. We therefore read cmos2fscl at
+the start of each input edge of the last two periods, where the output holds the level of the half period
+before. The loop linearizes the output onto the bench's step, so those points are samples 800, 850, 900 and 950
+of 1001. ``cmos2fscl_fmax_mhz`` is the first frequency at which either held level falls inside +-400 mV,
+interpolated as for buf_x1.
+
+Both translator tables must hold the frequencies of ``toggle.txt`` and end with the closing line, or the post
+script fails. The translator groups share the transient's time steps with the FSCL cells. On the schematic at
+the typical corner they moved ``buf_x1_fmax_mhz`` and the and2_x1 figures by at most 2.5e-5 of their value
+(``and2_x1_A_fmax_mhz`` from 790.056 MHz to 790.036 MHz at -40 C), and the run at 27 C took about 43 s where it
+took about 30 s. The restore figures of buf_x1 and and2_x1 did not move in the six printed digits, including
+the 30 mismatch samples, and in the dc bench only the spreads moved, by less than 1e-10 of the current.
+
 The list is fine enough for the interpolation. At tt and 27 C, the deck with its list replaced by 500 to 780 MHz
 in 40 MHz steps, 20 periods and a step of a 400th of the period put the crossing at 653 MHz, against 653.3 MHz
 from the list (``signoff sim signoff/dustack.toml toggle --corner typ_3p30V_27C --at temp=27 -j 2`` on
@@ -172,8 +269,9 @@ from the list (``signoff sim signoff/dustack.toml toggle --corner typ_3p30V_27C 
 transients at 0.9 and 1.1 times the fmax found, at a step of a 400th of the period, and reads the peaks from the
 waveform. On 2026-12-19 the schematic gave 859 MHz, and the peaks were +-439 mV and +-364 mV. The extracted
 cells give 653 MHz at the same point, because of their wiring capacitance. The test does the same for input B
-of and2_x1, the slower input. Each long transient keeps only the cell under test with its driver, load and held
-input, to keep the test short.
+of and2_x1, the slower input, and for both translators, reading the held levels of cmos2fscl and the rails of
+fscl2cmos from the waveform as the bench does. Each long transient keeps only the cell under test with its
+driver, load and held input, to keep the test short.
 
 Results
 -------
@@ -376,8 +474,132 @@ Over the 30 mismatch samples at the typical corner and 27 C the and2_x1 ratios l
 and 2.073 and 2.290 (B), and the swing between 559 and 671 mV. The fmax of input B is about 25 % below that of
 A, because a switch of B must also move the level-2 node N2 before the current reaches the output.
 
+The translator figures below come from the schematics, with
+``signoff sim signoff/dustack.toml BENCH --schematic -j 2`` for each bench, at the typical corner and then at
+the slow and fast corners together, on 2026-12-20 on the working tree over commit b1c939d. Every row of theirs
+is met there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - cmos2fscl swing (mV)
+     - cmos2fscl spread (%)
+     - cmos2fscl current (uA)
+     - cmos2fscl tail (uA)
+     - fscl2cmos spread (%)
+     - fscl2cmos current (uA)
+     - cmos2fscl fmax (MHz)
+     - fscl2cmos fmax (MHz)
+   * - typ_3p30V_27C
+     - -40
+     - 543
+     - 0.011
+     - 56.97
+     - 19.91
+     - 0.0000
+     - 40.93
+     - 596
+     - 574
+   * - typ_3p30V_27C
+     - 27
+     - 612
+     - 0.012
+     - 54.68
+     - 19.88
+     - 0.0001
+     - 40.90
+     - 630
+     - 545
+   * - typ_3p30V_27C
+     - 125
+     - 715
+     - 0.015
+     - 52.71
+     - 19.83
+     - 0.0008
+     - 40.91
+     - 656
+     - 468
+   * - slow_3p00V_125C
+     - -40
+     - 539
+     - 0.023
+     - 51.74
+     - 19.67
+     - 0.0000
+     - 40.36
+     - 563
+     - 749
+   * - slow_3p00V_125C
+     - 27
+     - 600
+     - 0.030
+     - 50.33
+     - 19.60
+     - 0.0000
+     - 40.36
+     - 588
+     - 710
+   * - slow_3p00V_125C
+     - 125
+     - 680
+     - 0.050
+     - 48.69
+     - 19.47
+     - 0.0004
+     - 40.37
+     - 600
+     - 630
+   * - fast_3p60V_m40C
+     - -40
+     - 541
+     - 0.006
+     - 63.36
+     - 20.07
+     - 0.0001
+     - 41.52
+     - 625
+     - 426
+   * - fast_3p60V_m40C
+     - 27
+     - 610
+     - 0.006
+     - 59.77
+     - 20.05
+     - 0.0002
+     - 41.45
+     - 663
+     - 422
+   * - fast_3p60V_m40C
+     - 125
+     - 718
+     - 0.006
+     - 56.73
+     - 20.02
+     - 0.0029
+     - 41.43
+     - 693
+     - 414
+   * - limit
+     -
+     - at least 400
+     - at most 5
+     -
+     -
+     - at most 5
+     -
+     -
+     -
+
+Y of fscl2cmos sits at VDD in the high state and within 0.71 uV of VSS in the low state. Its fmax is lowest at
+the fast corner and highest at the slow corner. Over the 30 mismatch samples at the typical corner and 27 C the
+swing of cmos2fscl lies between 572 and 691 mV.
+
 The spec check took 110 s on two cores (204 s of CPU): 39 restore runs of 2.4 s each on average, 9 dc runs of
 0.7 s and 9 toggle runs of 11.9 s. A whole ``signoff run signoff/dustack.toml -j 2`` at commit 0cf3a03 on the
 same day took 197 s, with the spec check at 122 s, and ended SIGNOFF OPEN. Both runs were held to two cores by
 signoff's ``-j 2``, not by taskset. The unit tests (``.venv/bin/python -m pytest -q tests/python``) passed, 82
-of them in 32 s, and ``test_benches.py`` alone takes about 26 s, most of it in the second simulations.
+of them in 32 s. With the translators, ``test_benches.py`` alone took 140 s and 175 s in two runs, most of it
+in the toggle deck at 44 s and the eight long transients.

@@ -28,6 +28,7 @@ def load(path: Path):
 restore, dc, toggle = (load(ROOT / "benches" / f"{name}.py") for name in BENCHES)
 sizing = load(ROOT / "benches" / "sizing" / "buf_x1.py")
 sizing_and2 = load(ROOT / "benches" / "sizing" / "and2_x1.py")
+sizing_translators = load(ROOT / "benches" / "sizing" / "translators.py")
 
 
 def post(name: str, folder: Path) -> subprocess.CompletedProcess:
@@ -44,8 +45,9 @@ def transfer(positive: float, negative: float, scale: float, shift: float = 0.0)
 
 
 def write_transfer(folder: Path, positive: float, negative: float, scale: float, high=2.30, low=1.70,
-                   gate: dict[str, np.ndarray] | None = None) -> Path:
-    """A restore.txt of the transfer above, and a restore_and2_x1.txt of the columns in gate.
+                   gate: dict[str, np.ndarray] | None = None, translator=((0, -0.61), (1, 0.65))) -> Path:
+    """A restore.txt of the transfer above, a restore_and2_x1.txt of the columns in gate, and a
+    restore_cmos2fscl.txt of the (state, V(Y) - V(Y_N)) rows in translator.
 
     Without gate, both steering copies of and2_x1 follow buf_x1 and the copy with B low sits at -0.65 V.
     """
@@ -57,6 +59,8 @@ def write_transfer(folder: Path, positive: float, negative: float, scale: float,
     rows = "".join(f"{a:.4f} {b:.10e} {c:.10e} {d:.10e}\n"
                    for a, b, c, d in zip(SWEEP, gate["a_vout"], gate["b_vout"], gate["off_vout"]))
     (folder / "restore_and2_x1.txt").write_text(" v-sweep a_vout b_vout off_vout\n" + rows)
+    rows = "".join(f"{state:.8e} {vout:.8e}\n" for state, vout in translator)
+    (folder / "restore_cmos2fscl.txt").write_text(" v-sweep         vout\n" + rows)
     return folder
 
 
@@ -195,6 +199,41 @@ def test_restore_and2_missing_or_other_sweep_fails(tmp_path):
     assert done.returncode != 0 and "restore_and2_x1.txt is missing" in done.stderr and " = " not in done.stdout
 
 
+# RESTORE, CMOS2FSCL
+
+@pytest.mark.parametrize("translator", [((0, -0.55), (1, 0.62)), ((0, -0.62), (1, 0.55)), ((1, 0.55), (0, -0.62))],
+                         ids=["low_binds", "high_binds", "high_first"])
+def test_restore_cmos2fscl_swing_takes_the_lesser_state(tmp_path, translator):
+    values = restore.figures(write_transfer(tmp_path, 0.6, 0.6, 0.1, translator=translator))
+    assert values["cmos2fscl_swing_mv"] == pytest.approx(550, abs=1e-6)
+    assert values["buf_x1_swing_mv"] == pytest.approx(1e3 * 0.6 * np.tanh(0.6 / 0.1), abs=0.01)
+
+
+def test_restore_cmos2fscl_either_side_of_400_mv(tmp_path):
+    under = restore.figures(write_transfer(tmp_path / "under", 0.6, 0.6, 0.1, translator=((0, -0.3999), (1, 0.6))))
+    over = restore.figures(write_transfer(tmp_path / "over", 0.6, 0.6, 0.1, translator=((0, -0.4001), (1, 0.6))))
+    assert under["cmos2fscl_swing_mv"] < 400 < over["cmos2fscl_swing_mv"]
+
+
+@pytest.mark.parametrize("translator, message", [
+    (((0, 0.6), (1, -0.6)), "cmos2fscl gives +600.0 mV with A at 0 V and -600.0 mV with A at vdd"),
+    (((0, -0.6), (1, 0.0)), "and +0.0 mV with A at vdd, not Y = A"),
+    (((0, -0.6), (0.5, 0.0), (1, 0.6)), "holds the states 0, 0.5, 1, not 0 and 1"),
+    (((0, -0.6), (0, 0.6)), "holds the states 0, 0, not 0 and 1"),
+    (((0, -0.6), (1, np.nan)), "restore_cmos2fscl.txt, line 3"),
+], ids=["inverted", "balanced", "three_states", "one_state", "garbled"])
+def test_restore_cmos2fscl_bad_table_fails(tmp_path, translator, message):
+    done = post("restore", write_transfer(tmp_path, 0.6, 0.6, 0.1, translator=translator))
+    assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
+
+
+def test_restore_cmos2fscl_missing_fails(tmp_path):
+    folder = write_transfer(tmp_path, 0.6, 0.6, 0.1)
+    (folder / "restore_cmos2fscl.txt").unlink()
+    done = post("restore", folder)
+    assert done.returncode != 0 and "restore_cmos2fscl.txt is missing" in done.stderr and " = " not in done.stdout
+
+
 def test_missing_run_folder_fails(tmp_path):
     for name in BENCHES:
         done = post(name, tmp_path)
@@ -257,6 +296,52 @@ def test_dc_and2_bad_table_fails(case, message):
     assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
 
 
+# DC, TRANSLATORS
+
+@pytest.mark.parametrize("case", ["dc_translators_hand", "dc_translators_hand_swapped"])
+def test_dc_translators_match_hand_calculation_in_either_order(case):
+    # cmos2fscl draws 54 and 55 uA, spread 1 / 54.5, and fscl2cmos 40 and 41 uA, spread 1 / 40.5. The divider
+    # takes 54.5 - 45 = 9.5 uA and the loads 25.5 uA with A low and 25 uA with A high, so the tail takes 19 and
+    # 20.5 uA, or 20 and 19.5 uA with the currents swapped, 19.75 uA on average. The levels of Y belong to the
+    # states, whichever row comes first.
+    values = dc.figures(CASES / case)
+    assert values["cmos2fscl_spread_pct"] == pytest.approx(100 / 54.5, abs=1e-9)
+    assert values["cmos2fscl_supply_ua"] == pytest.approx(54.5, abs=1e-9)
+    assert values["cmos2fscl_tail_ua"] == pytest.approx(19.75, abs=1e-9)
+    assert values["fscl2cmos_spread_pct"] == pytest.approx(100 / 40.5, abs=1e-9)
+    assert values["fscl2cmos_supply_ua"] == pytest.approx(40.5, abs=1e-9)
+    assert (values["fscl2cmos_y_low_v"], values["fscl2cmos_y_high_v"]) == (2e-9, 3.2999)
+    assert values["buf_x1_spread_pct"] == pytest.approx(4.4444, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, cmos2fscl, fscl2cmos", [
+    ("dc_translators_spread_over", 5.0112, 5.0207), ("dc_translators_spread_under", 4.9922, 4.9970),
+])
+def test_dc_translators_either_side_of_the_limit(case, cmos2fscl, fscl2cmos):
+    # cmos2fscl draws 50 uA, then 52.57 or 52.56 uA. fscl2cmos draws 42.06 or 42.05 uA, then 40 uA, so the
+    # larger current comes second in one table and first in the other.
+    values = dc.figures(CASES / case)
+    assert values["cmos2fscl_spread_pct"] == pytest.approx(cmos2fscl, abs=1e-4)
+    assert values["fscl2cmos_spread_pct"] == pytest.approx(fscl2cmos, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("dc_cmos2fscl_missing", "dc_cmos2fscl.txt is missing"),
+    ("dc_fscl2cmos_missing", "dc_fscl2cmos.txt is missing"),
+    ("dc_cmos2fscl_garbled", "dc_cmos2fscl.txt, line 3"),
+    ("dc_fscl2cmos_garbled", "dc_fscl2cmos.txt, line 2"),
+    ("dc_cmos2fscl_inverted", "cmos2fscl gives +660.0 mV with A at 0 V and -620.0 mV with A at vdd"),
+    ("dc_cmos2fscl_balance", "-50.0 mV with A at 0 V and +660.0 mV with A at vdd, not Y = A at least 100 mV"),
+    ("dc_cmos2fscl_three_states", "dc_cmos2fscl.txt holds the states 0, 0.5, 1, not 0 and 1"),
+    ("dc_fscl2cmos_stuck", "fscl2cmos gives Y = 3.300 V with A low and 3.300 V with A high on a 3.30 V supply"),
+    ("dc_fscl2cmos_one_state", "dc_fscl2cmos.txt holds the states 1, 1, not 0 and 1"),
+    ("dc_cmos2fscl_divider", "the divider of cmos2fscl draws -0.500 uA"),
+])
+def test_dc_translators_bad_table_fails(case, message):
+    done = post("dc", CASES / case)
+    assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
+
+
 # TOGGLE
 
 @pytest.mark.parametrize("case", ["toggle_hand", "toggle_negative_binds"])
@@ -312,6 +397,44 @@ def test_toggle_and2_bad_table_fails(case, message):
     assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
 
 
+# TOGGLE, TRANSLATORS
+
+@pytest.mark.parametrize("case", ["toggle_hand", "toggle_negative_binds"])
+def test_toggle_translators_match_hand_calculation_on_either_side(case):
+    # cmos2fscl's lesser held level falls from 0.50 V at 200 MHz to 0.30 V at 400 MHz, so it crosses 0.4 V halfway
+    # in log frequency. fscl2cmos comes within 4 % of VDD of its worse rail at 400 MHz and 14 % at 800 MHz, 0.6 of
+    # the way to 10 %. The high side binds in toggle_hand and the low side in toggle_negative_binds.
+    values = toggle.figures(CASES / case)
+    assert values["cmos2fscl_fmax_mhz"] == pytest.approx(200 * 2 ** 0.5, abs=1e-3)
+    assert values["fscl2cmos_fmax_mhz"] == pytest.approx(400 * 2 ** 0.6, abs=1e-3)
+
+
+def test_toggle_translators_just_inside_at_the_lowest_frequency():
+    # 401 mV against 400 mV, and 90.1 % of VDD against 90 %, both falling by 0.101 to the next octave
+    values = toggle.figures(CASES / "toggle_lowest_reaches")
+    assert values["cmos2fscl_fmax_mhz"] == pytest.approx(100.689, abs=1e-3)
+    assert values["fscl2cmos_fmax_mhz"] == pytest.approx(100.689, abs=1e-3)
+    short = toggle.figures(CASES / "toggle_one_peak_short")
+    assert short["cmos2fscl_fmax_mhz"] < 400 and short["fscl2cmos_fmax_mhz"] < 400
+
+
+@pytest.mark.parametrize("case, message", [
+    ("toggle_cmos2fscl_lowest_misses", "lowest frequency, 100 MHz, already misses 400 mV (held levels +450.0 mV"),
+    ("toggle_fscl2cmos_lowest_misses", "lowest frequency, 100 MHz, already misses within 10 % of each rail "
+                                       "(Y from 0.000 V to 2.967 V on 3.30 V)"),
+    ("toggle_fscl2cmos_never_misses", "every frequency up to 1600 MHz reaches within 10 % of each rail"),
+    ("toggle_cmos2fscl_unclosed", "toggle_cmos2fscl.txt has no closing line"),
+    ("toggle_cmos2fscl_missing", "toggle_cmos2fscl.txt is missing"),
+    ("toggle_fscl2cmos_missing", "toggle_fscl2cmos.txt is missing"),
+    ("toggle_fscl2cmos_frequencies", "toggle_fscl2cmos.txt and toggle.txt hold different frequencies"),
+    ("toggle_fscl2cmos_garbled", "toggle_fscl2cmos.txt, line 3"),
+    ("toggle_cmos2fscl_garbled", "toggle_cmos2fscl.txt, line 4"),
+])
+def test_toggle_translators_bad_table_fails(case, message):
+    done = post("toggle", CASES / case)
+    assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
+
+
 # SECOND SIMULATIONS ON THE SCHEMATIC
 
 @pytest.fixture(scope="module")
@@ -336,6 +459,28 @@ def test_restore_and2_agrees_with_the_sizing_run(restore_typical):
         assert restore_typical[f"and2_x1_{pin}_ratio"] == pytest.approx(ratio, rel=0.005)
     swing = sizing_and2.states(schematic, "tt", 3.3, 27, high, low)["swing"]
     assert restore_typical["and2_x1_swing_mv"] == pytest.approx(1e3 * swing, rel=0.005)
+
+
+@pytest.fixture(scope="module")
+def input_translator_typical():
+    return sizing_translators.input_translator("tt", 3.3, 27)
+
+
+def test_restore_cmos2fscl_agrees_with_the_sizing_run(restore_typical, input_translator_typical):
+    assert restore_typical["cmos2fscl_swing_mv"] == pytest.approx(input_translator_typical["swing"], rel=0.005)
+
+
+def test_dc_translators_agree_with_the_sizing_run(input_translator_typical):
+    # The sizing run drives fscl2cmos from ideal sources at the fixed-point levels of buf_x1, where the bench
+    # has a driver buf_x1, and it solves to reltol 1e-5 against the bench's 1e-3
+    values = dc.figures(spice.run_folder(spice.bench("dc", "tt", 3.3, 27)))
+    assert values["cmos2fscl_supply_ua"] == pytest.approx(input_translator_typical["supply"], rel=1e-3)
+    high, low, _ = sizing.levels("tt", 3.3, 27)
+    output = sizing_translators.output_translator("tt", 3.3, 27, high, low)
+    assert values["fscl2cmos_supply_ua"] == pytest.approx(output["out_supply"], rel=1e-3)
+    assert values["fscl2cmos_y_high_v"] == pytest.approx(output["y_high"], abs=1e-3)
+    assert values["fscl2cmos_y_low_v"] == pytest.approx(output["y_low"], abs=1e-3)
+    assert values["cmos2fscl_spread_pct"] < 0.1 and values["fscl2cmos_spread_pct"] < 0.1
 
 
 def after_the_sweep(deck: str, line: str, table: str) -> str:
@@ -397,23 +542,65 @@ def test_dc_and2_replica_and_tail_against_ammeters(process, vdd, temp):
     assert values["and2_x1_spread_pct"] < 0.1
 
 
+@pytest.mark.parametrize("process, vdd, temp", [("tt", 3.3, 27), ("ff", 3.6, -40)])
+def test_dc_cmos2fscl_replicas_and_tail_against_ammeters(process, vdd, temp):
+    deck = spice.bench("dc", process, vdd, temp)
+    translator = next(line for line in deck.split("\n") if line.startswith("xcmos2fscl "))
+    nets = {"A": "CMOS2FSCL_A", "Y": "CMOS2FSCL_Y", "Y_N": "CMOS2FSCL_Y_N", "VDD": "VDD_CMOS2FSCL"}
+    flat = spice.flat("cmos2fscl", "cmos2fscl", nets, probe_loads=True, probe_sources=("XNT", "XPD"))
+    deck = after_the_sweep(deck.replace(translator + "\n", flat),
+                           "wrdata probe_cmos2fscl.txt i(Vcmos2fsclXPL1) i(Vcmos2fsclXPL2) i(Vcmos2fsclXNT) "
+                           "i(Vcmos2fsclXPD)", "dc_cmos2fscl.txt")
+    folder = spice.run_folder(deck)
+    table = np.loadtxt(folder / "dc_cmos2fscl.txt", skiprows=1)
+    probe = np.loadtxt(folder / "probe_cmos2fscl.txt", skiprows=1)
+    assert table[:, 4] == pytest.approx(probe[:, 1], rel=1e-3)
+    assert table[:, 5] == pytest.approx(probe[:, 2], rel=1e-3)
+
+    # The copy without a tail gives the divider's current, and the rest is the tail's own
+    assert table[:, 6] - table[:, 7] == pytest.approx(abs(probe[:, 4]), rel=1e-3)
+    assert dc.figures(folder)["cmos2fscl_tail_ua"] == pytest.approx(1e6 * abs(probe[:, 3]).mean(), rel=1e-3)
+
+
 def without(deck: str, instances: tuple[str, ...]) -> str:
     return "\n".join(line for line in deck.split("\n") if (line.split() or [""])[0] not in instances)
 
 
-@pytest.mark.parametrize("figure, output, dropped", [
-    ("buf_x1_fmax_mhz", "v(Y)-v(Y_N)", ("xhold", "xand2_a_driver", "xand2_a", "xand2_a_load", "xand2_b_driver",
-                                        "xand2_b", "xand2_b_load")),
-    ("and2_x1_B_fmax_mhz", "v(AND2_B_Y)-v(AND2_B_Y_N)", ("xdut", "xload", "xdriver", "xand2_a_driver", "xand2_a",
-                                                         "xand2_a_load")),
-], ids=["buf_x1", "and2_x1_B"])
-def test_toggle_agrees_with_long_transients(toggle_typical, figure, output, dropped):
-    # Each frequency runs 24 periods at a quarter of the bench's step, and the peaks come from the waveform.
+GROUPS = {
+    "buf_x1": ("xdut", "xload", "xdriver"),
+    "and2_x1_A": ("xhold", "xand2_a_driver", "xand2_a", "xand2_a_load"),
+    "and2_x1_B": ("xhold", "xand2_b_driver", "xand2_b", "xand2_b_load"),
+    "cmos2fscl": ("bcmos2fscl_a", "xcmos2fscl", "xcmos2fscl_load"),
+    "fscl2cmos": ("xfscl2cmos_driver", "xfscl2cmos", "xfscl2cmos_load_p", "xfscl2cmos_load_n"),
+}
+
+
+def reach(kind: str, time: np.ndarray, vout: np.ndarray, period: float) -> float:
+    """How far the output of a 24-period transient gets in its last two periods, read as the bench reads it."""
+    window = vout[time >= 22 * period]
+    if kind == "peaks":
+        return min(window.max(), -window.min())
+    if kind == "held":
+        falling, rising = np.interp([22.5 * period, 23.5 * period], time, vout), np.interp(
+            [22 * period, 23 * period], time, vout)
+        return min(falling.min(), -rising.max())
+    return min(window.max(), 3.3 - window.min()) / 3.3
+
+
+@pytest.mark.parametrize("figure, output, group, kind, target", [
+    ("buf_x1_fmax_mhz", "v(Y)-v(Y_N)", "buf_x1", "peaks", 0.4),
+    ("and2_x1_B_fmax_mhz", "v(AND2_B_Y)-v(AND2_B_Y_N)", "and2_x1_B", "peaks", 0.4),
+    ("cmos2fscl_fmax_mhz", "v(CMOS2FSCL_Y)-v(CMOS2FSCL_Y_N)", "cmos2fscl", "held", 0.4),
+    ("fscl2cmos_fmax_mhz", "v(FSCL2CMOS_Y)", "fscl2cmos", "rails", 0.9),
+], ids=["buf_x1", "and2_x1_B", "cmos2fscl", "fscl2cmos"])
+def test_toggle_agrees_with_long_transients(toggle_typical, figure, output, group, kind, target):
+    # Each frequency runs 24 periods at a quarter of the bench's step, and the reach comes from the waveform.
     # Only the cell under test and its driver, load and held input stay in the deck, to keep the runs short.
     fmax = 1e6 * toggle_typical[figure]
-    deck = without(spice.bench("toggle", "tt", 3.3, 27), dropped)
+    others = {name for key, names in GROUPS.items() if key != group for name in names} - set(GROUPS[group])
+    deck = without(spice.bench("toggle", "tt", 3.3, 27), tuple(others))
     control = deck[deck.index(".control"):deck.index(".endc")]
-    reach = {}
+    reached = {}
     for factor in (0.9, 1.1):
         period = 1 / (factor * fmax)
         edge = period / 20
@@ -422,9 +609,8 @@ def test_toggle_agrees_with_long_transients(toggle_typical, figure, output, drop
                f"set wr_singlescale\nwrdata wave.txt {output}\n")
         folder = spice.run_folder(deck.replace(control, run))
         time, vout = np.loadtxt(folder / "wave.txt").T
-        window = vout[time >= 22 * period]
-        reach[factor] = min(window.max(), -window.min())
-    assert reach[0.9] > 0.4 > reach[1.1]
+        reached[factor] = reach(kind, time, vout, period)
+    assert reached[0.9] > target > reached[1.1]
 
 
 @pytest.fixture(scope="module")
