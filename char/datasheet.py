@@ -184,6 +184,7 @@ class Sheet:
     drives: tuple = None          # or (cell, {output: input}) whose inputs load the outputs
     load: float = 0.0             # or a fixed load on every output, in F
     transfer: bool = False        # the restore bench's transfer curve
+    fanouts: tuple = (1, 4)       # the loads of the two delay columns, in inputs or in multiples of load
 
 
 SHEETS = {
@@ -191,9 +192,9 @@ SHEETS = {
                     transfer=True),
     "and2_x1": Sheet(("A", "B"), restore=("A", "B"),
                      toggle={"A": "toggle.and2_x1_A_fmax_mhz", "B": "toggle.and2_x1_B_fmax_mhz"},
-                     chain={"Y": "A", "Y_N": "A_N"}),
-    "cmos2fscl": Sheet(("A",), drives=("buf_x1", {"Y": "A", "Y_N": "A_N"})),
-    "fscl2cmos": Sheet(("A",), swing=False, load=10e-15),
+                     chain={"Y": "A", "Y_N": "A_N"}, fanouts=(1, 3)),
+    "cmos2fscl": Sheet(("A",), toggle={"A": "toggle.cmos2fscl_fmax_mhz"}, drives=("buf_x1", {"Y": "A", "Y_N": "A_N"})),
+    "fscl2cmos": Sheet(("A",), swing=False, toggle={"A": "toggle.fscl2cmos_fmax_mhz"}, load=10e-15),
 }
 
 
@@ -214,14 +215,14 @@ def datasheet(cell, figures, values, spec_folder, transfer_name, run):
     sheet = SHEETS[cell]
     corners = list(figures)
     if sheet.chain:
-        loads_text, load_note = ("fanout 1", "fanout 4"), ("A delay is the stage delay of a chain of like cells, "
-                                                          "each output loaded by that many input pins")
+        loads_text = tuple(f"fanout {n}" for n in sheet.fanouts)
+        load_note = "A delay is the stage delay of a chain of like cells, each output loaded by that many input pins"
     elif sheet.drives:
-        loads_text = (f"into 1 {sheet.drives[0]}", f"into 4 {sheet.drives[0]}")
+        loads_text = tuple(f"into {n} {sheet.drives[0]}" for n in sheet.fanouts)
         load_note = (f"A delay is taken with each output loaded by the input pins of that many {sheet.drives[0]} "
                      "and an input slew of 150 ps")
     else:
-        loads_text = (f"at {sheet.load * 1e15:.0f} fF", f"at {4 * sheet.load * 1e15:.0f} fF")
+        loads_text = tuple(f"at {n * sheet.load * 1e15:.0f} fF" for n in sheet.fanouts)
         load_note = "A delay is taken at that load on the output and an input slew of 150 ps"
     heads = ["Corner"]
     if sheet.swing:
@@ -257,7 +258,7 @@ def datasheet(cell, figures, values, spec_folder, transfer_name, run):
         row.append(f"{static_current(data['states']) * 1e6:.1f}")
         for pin in sheet.inputs:
             row += [f"{fanout_delay(data, fanout, loads_of, pin, own_slew=bool(sheet.chain)) * 1e12:.0f}"
-                    for fanout in (1, 4)]
+                    for fanout in sheet.fanouts]
         row += [per_temperature(values, spec_folder, entry, corner, 0) for entry in sheet.toggle.values()]
         lines += [("   * - " if index == 0 else "     - ") + text for index, text in enumerate(row)]
     notes = []
@@ -268,9 +269,12 @@ def datasheet(cell, figures, values, spec_folder, transfer_name, run):
                  "bias reference's current.")
     notes.append(load_note + ": the mean of the rising and falling edges of every output in the Liberty tables" +
                  (", each driven by the slew that the cell gives itself at that load." if sheet.chain else "."))
-    if sheet.toggle:
+    if sheet.toggle and sheet.swing:
         notes.append("The toggle rate is the highest input frequency at which the output still swings 400 mV "
                      "each way.")
+    elif sheet.toggle:
+        notes.append("The toggle rate is the highest input frequency at which the output still reaches within 10% "
+                     "of each rail.")
     lines += ["", *notes, ""]
     if sheet.transfer:
         lines += [f".. figure:: {transfer_name}", "", "   DC transfer from A, A_N to Y, Y_N at typ_3p30V_27C and 27 C,"

@@ -129,7 +129,8 @@ Each cell was built alone with ``dustack-gen`` held to two cores by ``taskset -c
 c46604b, with the limits of the Makefile (200 million units a query, 300 million in all), while other runs used
 other cores. The study cells are ``template/study/and2_x1.cdl`` (buf_x1's output section over the pair A on the
 pair B on the unit tail, every pair two fingers of 1.6 um) and ``template/study/and3_x1.cdl`` (three levels).
-Units and wire include the balance stage.
+Units and wire include the balance stage. The three cells of build step 2 after buf_x1 were built the same way
+on cores 6 and 7 at commit b1c939d.
 
 .. list-table::
    :header-rows: 1
@@ -174,6 +175,30 @@ Units and wire include the balance stage.
      - 2
      - 0
      - 0.1
+   * - and2_x1
+     - 33
+     - cut
+     - 318,285,480
+     - 9,539,204
+     - 28
+     - 211
+     - 323
+   * - cmos2fscl
+     - 26
+     - cut
+     - 4,868,025
+     - 7,785,708
+     - 37
+     - 159
+     - 27
+   * - fscl2cmos
+     - 29
+     - cut
+     - 33,667,401
+     - 2,874,270
+     - 18
+     - 196
+     - 27
    * - and2_x1 (study)
      - 23
      - span
@@ -190,6 +215,12 @@ Units and wire include the balance stage.
      - 14
      - 263
      - 65
+
+and2_x1 as drawn has three fingers of 1.6 um on every pair device, where the study had two, so it is ten sites
+wider than the study and least by the cut: the placement queries at 31 and 32 sites are unsatisfiable after 105
+and 166 million units (85 s and 171 s), which is most of its time. Its units in all (328 million) pass the
+total of 300 million only because the balance stage runs outside it. A fourth finger (the restoration goal's
+width) found no placement at 39 sites within one query's limit (``doc/sizing_and2_x1.rst``).
 
 Both study cells route at the finger-span bound, so their widths are least by construction. The placement stage
 takes nearly all the units. For and3_x1 the first placement query alone takes 17.8 million units (17 s), because
@@ -241,19 +272,38 @@ needs a diffusion break in each band, which is two sites more.
 
 Wiring capacitance of each pair, from ``make check-wiring`` (``checks/wiring/pair_caps.py`` on the extracted
 netlists; total wiring capacitance of the net, and the part of it to each bias line) on 2026-12-20, commit
-c46604b. The aim is a ratio of 1.20 at most and 0.3 fF at most to each bias line.
+b1c939d. The aim is a ratio of 1.20 at most and 0.3 fF at most to each bias line.
 
-======  ====  ========  =========  =========  ==========  ===
-Cell    Net   Total fF  To VBN fF  To VBP fF  Pair ratio  Aim
-======  ====  ========  =========  =========  ==========  ===
-buf_x1  A     1.162     0.144      0.003      1.02        met
-buf_x1  A_N   1.142     0.150      0.003
-buf_x1  Y     2.594     0.082      0.145      1.18        met
-buf_x1  Y_N   3.057     0.100      0.149
-tap     none
-fill_2  none
-fill_4  none
-======  ====  ========  =========  =========  ==========  ===
+=========  ====  ========  =========  =========  ==========  ======================================================
+Cell       Net   Total fF  To VBN fF  To VBP fF  Pair ratio  Aim
+=========  ====  ========  =========  =========  ==========  ======================================================
+buf_x1     A     1.162     0.144      0.003      1.02        met
+buf_x1     A_N   1.142     0.150      0.003
+buf_x1     Y     2.594     0.082      0.145      1.18        met
+buf_x1     Y_N   3.057     0.100      0.149
+and2_x1    A     2.104     0.282      0.003      1.23        miss: ratio 1.23
+and2_x1    A_N   1.709     0.231      0.003
+and2_x1    B     2.143     0.140      0.000      1.18        miss: B_N to VBN 0.383 fF
+and2_x1    B_N   1.816     0.383      0.000
+and2_x1    Y     4.082     0.246      0.153      1.41        miss: ratio 1.41
+and2_x1    Y_N   2.893     0.149      0.146
+cmos2fscl  Y     2.768     0.545      0.452      1.29        miss: ratio 1.29, Y to VBN 0.545 fF, Y to VBP 0.452 fF
+cmos2fscl  Y_N   2.146     0.155      0.141
+fscl2cmos  A     1.267     0.096      0.000      1.01        met
+fscl2cmos  A_N   1.279     0.069      0.000
+tap        none
+fill_2     none
+fill_4     none
+=========  ====  ========  =========  =========  ==========  ======================================================
+
+buf_x1 and fscl2cmos meet the aim. The misses:
+
+* and2_x1 keeps a wire difference of 9 nodes between Y and Y_N, and 3 pair nodes beside a bias line (from 26),
+  so Y carries 1.41 times Y_N's wiring and B_N 0.38 fF to VBN. Its gap placements routed, but none better.
+* cmos2fscl's routing comes from z3's repair of the router's last round, not from the router, and the router
+  finds no routing of its placement at the balance weights or at half of them (tried on the same day), so the
+  balance stage changes nothing. Y keeps 10 Metal1 nodes beside a bias line, 0.55 fF to VBN and 0.45 fF to VBP.
+  The kick that this puts on the bias lines of its row is not measured yet.
 
 The same measure on earlier buf_x1 layouts, for comparison:
 
