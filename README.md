@@ -10,6 +10,19 @@ Every logic input and output is a differential pair (A and A_N, Y and Y_N). The 
 PMOS sources, and a ptap guard ring around every NMOS tree. The layouts come from our own generator, which
 places and routes each cell on the site and track grid with z3 and proves its width least.
 
+## Cells
+
+| Cell | Function | Ports | Width (sites) |
+|---|---|---|---|
+| buf_x1 | Y = A | A A_N Y Y_N | 17 |
+| and2_x1 | Y = A & B (OR and NOR by swapping pairs, `doc/or_from_and.rst`) | A A_N B B_N Y Y_N | 33 |
+| cmos2fscl | Y = A from a 3.3 V CMOS input | A Y Y_N | 26 |
+| fscl2cmos | Y = A to a 3.3 V CMOS output | A A_N Y | 29 |
+| tap | well ties and bias decoupling | | 8 |
+| fill_2, fill_4 | row fill | | 2, 4 |
+
+Every cell also has VDD, VSS, VBN and VBP. The site is 0.48 um wide.
+
 ## Using the library
 
 | Path | Contents |
@@ -21,6 +34,8 @@ places and routes each cell on the site and track grid with z3 and proves its wi
 | `template/dustack.toml` | the row template that the generator reads |
 | `generator/` | the layout generator (C++17, z3) and its unit tests |
 | `checks/template/` | the template check, which holds every built cell to the row template |
+| `checks/solver/` | the solver check, which holds the generator's records to a CP-SAT model of each cell |
+| `checks/wiring/` | the wiring capacitance of each differential pair, from the extracted netlists |
 | `char/` | the characteriser, which writes Liberty and the specify blocks, and the datasheet generator |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `benches/` | the sign-off benches and their post scripts, and the sizing and review-case runs |
