@@ -117,8 +117,8 @@ Tests
 -----
 
 ``tests/python/test_char.py`` runs the characteriser on stand-in netlists in ``tests/cases/char``. An RC buffer
-(each output follows A through 100 kohm into 1 fF, 5 fF on A, 33 kohm across the supply) gives figures that follow
-by hand: a 199.5 ps delay and a 1.21 ns slew at a 1.2 ns input slew and 1 fF, the pin capacitances, 330 uW of
+(each output follows A through 100 kohm into 1 fF, 5 fF on A, 33 kohm across the supply) gives figures worked out in
+the test's comments: a 199.5 ps delay and a 1.21 ns slew at a 1.2 ns input slew and 1 fF, the pin capacitances, 330 uW of
 leakage and an internal energy of -10.89 fJ. Other stand-ins have an unknown model, outputs that never move, and
 outputs that never settle, and a garbled wrdata file is planted in a run; each stops with the cell, corner and
 point named, and a failed run writes no file.

@@ -65,7 +65,7 @@ def write_transfer(folder: Path, positive: float, negative: float, scale: float,
 
 
 def tanh_ratio(size: float, scale: float, drive: float) -> tuple[float, float]:
-    """Swing and full-span ratio of S tanh(x / a) by hand: V_op = S tanh(d / a), span 2 a atanh(0.8 V_op / S)."""
+    """Swing and full-span ratio of S tanh(x / a), worked out: V_op = S tanh(d / a), span 2 a atanh(0.8 V_op / S)."""
     swing = size * np.tanh(drive / scale)
     return swing, swing / (2 * scale * np.arctanh(0.8 * swing / size))
 
