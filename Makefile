@@ -12,8 +12,9 @@ BUILD := build
 GENERATOR := $(BUILD)/generator/dustack-gen
 TEMPLATE := template/dustack.toml
 
-ROW_CELLS := buf_x1 and2_x1 cmos2fscl fscl2cmos tap fill_2 fill_4
+ROW_CELLS := buf_x1 and2_x1 cmos2fscl fscl2cmos tap fill_2 fill_3 fill_4
 FIXED_SITES_fill_2 := 2
+FIXED_SITES_fill_3 := 3
 FIXED_SITES_fill_4 := 4
 RLIMIT := 200000000
 TOTAL := 300000000
@@ -31,7 +32,7 @@ LIBS := $(CORNERS:%=$(BUILD)/lib/dustack_%.lib)
 MODELS := $(ROW_CELLS:%=$(BUILD)/verilog/%.v)
 
 .PHONY: all setup environment generator gds lef extract char lib datasheet check check-template check-solver check-char
-.PHONY: check-wiring unit
+.PHONY: check-wiring unit block
 .PHONY: signoff pending clean FORCE
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -101,6 +102,24 @@ lib: $(LIBS) $(MODELS)
 	cp $(LIBS) lib/
 	for cell in $(ROW_CELLS); do cp $(BUILD)/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
+# BLOCK
+# The first placed and routed block, on the committed views; its GDS holds the cells as built in build/gds
+BLOCK := $(BUILD)/block
+BLOCK_THREADS ?= 2
+TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+
+block: $(BLOCK)/dustack_block.gds
+
+$(BLOCK)/dustack_block.odb $(BLOCK)/dustack_block.def &: block/flow.tcl block/dustack_block.v \
+        $(ROW_CELLS:%=lef/%.lef) lef/dustack_site.lef lib/dustack_typ_3p30V_27C.lib
+	@mkdir -p $(BLOCK)
+	BLOCK_THREADS=$(BLOCK_THREADS) openroad -no_init -exit block/flow.tcl > $(BLOCK)/flow.log 2>&1 \
+	    || { tail -n 20 $(BLOCK)/flow.log; exit 1; }
+
+$(BLOCK)/dustack_block.gds: $(BLOCK)/dustack_block.def block/merge.py $(GDS) $(SETUP_DONE)
+	$(PYTHON) block/merge.py --def $< --lef $(TECH_LEF) lef/dustack_site.lef $(ROW_CELLS:%=lef/%.lef) \
+	    --gds $(GDS) --lyp $(KIT)/libs.tech/klayout/tech/sg13g2.lyp --out $@
+
 # OWN CHECKS
 # The template check reads what is built and builds nothing, so that a fault copy rebuilds one cell only
 check-template: $(SETUP_DONE)
@@ -132,7 +151,7 @@ datasheet:
 
 # Each step prints its own time for the CI budget in doc/ci.rst. The build steps do nothing after a plain make.
 check:
-	@for step in environment unit gds check-template check-solver extract check-wiring char check-char pending signoff; do \
+	@for step in environment unit gds check-template check-solver extract check-wiring char check-char block pending signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) -j2 --no-print-directory $$step || exit 1; \
 	    echo "step $$step: $$(( $$(date +%s) - start )) s"; \

@@ -31,7 +31,8 @@ where the part is not built yet.
      - Fixed overhangs of ThickGateOx, NWell and the ties' pSD past every edge, ring sides centred on the edges
        (``doc/template.rst``).
      - signoff drc of every cell alone and abutment of every pair and flip (both pass), and the template check's
-       NWell, ThickGateOx and pSD items on every cell; the routed block is not built yet: ``dustack:routed``
+       NWell, ThickGateOx and pSD items on every cell, and the routed block's DRC (``doc/block.rst``), whose
+       rows end in taps on both sides
    * - 3
      - Fault copies that rebuild every cell and a characterisation of thousands of transients overrun the CI hour.
      - high
@@ -77,10 +78,11 @@ where the part is not built yet.
    * - 9
      - One-site fill and one-site gaps break TGO.f, TGO.e and NW.b and cut the bias lines.
      - high
-     - Fill of two sites or more (``fill_2``, ``fill_4``); the generator refuses narrower; gaps disallowed in
-       placement.
-     - the generator's template tests and the template check's one-site fill case; block placement is not
-       built yet: ``dustack:routed``
+     - Fill of two sites or more (``fill_2``, ``fill_3``, ``fill_4``); the generator refuses narrower. The block
+       flow fills every gap and stops where a row is not fully covered, so no one-site gap is left; fill_3 takes
+       the odd gaps that the odd-width cells leave.
+     - the generator's template tests, the template check's one-site fill case, and the routed block's DRC
+       (``doc/block.rst``)
    * - R1
      - Nothing bounds the VSS drop along a populated row, and a one-cell tail-error bench passes anyway.
      - held
@@ -89,7 +91,7 @@ where the part is not built yet.
        any cell within 10 mV, with every cell drawing its static current, and the tail-error bench must load
        the rails with full rows between straps.
      - the specification row ``rail_drop_block`` (``raildrop.block_mv``, at most 10 mV); not built yet:
-       ``dustack:spec:rail_drop_block*``, ``dustack:spec:bias_tail_error*``, ``dustack:routed``
+       ``dustack:spec:rail_drop_block*``, ``dustack:spec:bias_tail_error*``
    * - R2
      - A restoration bench measuring from +0.1 to +0.9 of the swing reads about twice the true ratio.
      - held
@@ -109,7 +111,7 @@ where the part is not built yet.
      - Shown at 60.4 uA against 80.6 uA with the fixture's 40 uA included (20 uA against 40 uA for the stage). The
        stage needs a matching mirror leg into a diode on the pull-up side, and a static-current bench before
        layout.
-     - not built yet: ``plan:cell:fscl2cmos``, ``dustack:spec:static_fscl2cmos*``
+     - fscl2cmos has the matching leg; the static_fscl2cmos rows at every corner and temperature
    * - 10
      - A routability cut counted per channel is unsound, and one counted over every free track never raises the
        width of and3_x1.

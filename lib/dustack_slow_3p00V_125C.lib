@@ -771,6 +771,13 @@ library (dustack_slow_3p00V_125C) {
     pin (VBN) { direction : input; }
     pin (VBP) { direction : input; }
   }
+  cell (fill_3) {
+    area : 13.9104;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    pin (VBN) { direction : input; }
+    pin (VBP) { direction : input; }
+  }
   cell (fill_4) {
     area : 18.5472;
     pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }

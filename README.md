@@ -19,7 +19,7 @@ places and routes each cell on the site and track grid with z3 and proves its wi
 | cmos2fscl | Y = A from a 3.3 V CMOS input | A Y Y_N | 26 |
 | fscl2cmos | Y = A to a 3.3 V CMOS output | A A_N Y | 29 |
 | tap | well ties and bias decoupling | | 8 |
-| fill_2, fill_4 | row fill | | 2, 4 |
+| fill_2, fill_3, fill_4 | row fill | | 2, 3, 4 |
 
 Every cell also has VDD, VSS, VBN and VBP. The site is 0.48 um wide.
 
@@ -39,7 +39,8 @@ Every cell also has VDD, VSS, VBN and VBP. The site is 0.48 um wide.
 | `char/` | the characteriser, which writes Liberty and the specify blocks, and the datasheet generator |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `benches/` | the sign-off benches and their post scripts, and the sizing and review-case runs |
-| `doc/` | the template, the sizing, the generator, the characterisation, the benches and the design review notes |
+| `block/` | the first block: a two-bit comparator, its OpenROAD flow (`make block`) and the GDS merge |
+| `doc/` | the template, the sizing, the generator, the characterisation, the benches, the block and the design review notes |
 
 GDS views are rebuilt from source and never committed: `make gds` writes them to `build/gds/`. The committed LEF,
 Liberty and Verilog views are refreshed from the built ones by `make lef` and `make lib`, and the datasheets from
@@ -59,8 +60,8 @@ tests that need the characterisation, prints the open items and runs the sign-of
 its time. It is the test command, and `.ci/run` calls it. `make setup` runs the set-up
 alone.
 
-The build needs these tools on the machine: `signoff`, ngspice, Magic, Netgen and KLayout, and the IHP SG13G2
-kit under `PDK_ROOT`.
+The build needs these tools on the machine: `signoff`, ngspice, Magic, Netgen, KLayout, OpenROAD and Icarus
+Verilog, and the IHP SG13G2 kit under `PDK_ROOT`.
 
 ## Sign-off
 
