@@ -52,7 +52,7 @@ rail-drop bench stays on the pending list (``dustack:spec:rail_drop_block*``).
 Results
 -------
 
-From ``make block`` on 2026-12-20 at the commit that added fill_3 and this note, on two cores
+From ``make block`` on 2026-12-20 with the flow of commit aa311ed, on two cores
 (``taskset -c 2,3``), and ``signoff run signoff/dustack.toml --only routed`` on its output.
 
 .. list-table::

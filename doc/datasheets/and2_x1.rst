@@ -1,7 +1,7 @@
 and2_x1
 =======
 
-Figures of ``and2_x1`` after extraction, from the sign-off run of 2026-12-20 on commit 26b4d65
+Figures of ``and2_x1`` after extraction, from the sign-off run of 2026-12-20 on commit aa311ed
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches) and from ``make char`` on
 the same netlists (the Liberty tables and the DC states). Written by ``char/datasheet.py``.
 
