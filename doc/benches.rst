@@ -276,6 +276,30 @@ driver, load and held input, to keep the test short.
 Results
 -------
 
+The full sign-off run of 2026-12-20 at commit aa311ed (``signoff run signoff/dustack.toml``, every cell
+extracted) met every row of the four logic cells at every corner and temperature. The least and greatest value
+of each row over its nine points, from that run's ``spec/values.csv``:
+
+==========================  =========  ===============================  =========  ===============================
+Row                         Least      At                               Greatest   At
+==========================  =========  ===============================  =========  ===============================
+restore_buf_x1_A            1.662      slow_3p00V_125C, 125 C           2.056      typ_3p30V_27C, -40 C
+restore_and2_x1_A           1.881      slow_3p00V_125C, 125 C           2.340      slow_3p00V_125C, -40 C
+restore_and2_x1_B           1.902      slow_3p00V_125C, 125 C           2.387      slow_3p00V_125C, -40 C
+swing_buf_x1 (mV)           556.7      fast_3p60V_m40C, -40 C           751.1      typ_3p30V_27C, 125 C
+swing_and2_x1 (mV)          555.7      fast_3p60V_m40C, -40 C           749.5      typ_3p30V_27C, 125 C
+swing_cmos2fscl (mV)        539.0      slow_3p00V_125C, -40 C           717.6      fast_3p60V_m40C, 125 C
+static_buf_x1 (%)           0          fast_3p60V_m40C, -40 C           0.0002     typ_3p30V_27C, 27 C
+static_and2_x1 (%)          0.0006     fast_3p60V_m40C, -40 C           0.034      slow_3p00V_125C, 125 C
+static_cmos2fscl (%)        0.006      fast_3p60V_m40C, -40 C           0.050      slow_3p00V_125C, 125 C
+static_fscl2cmos (%)        0.000005   slow_3p00V_125C, -40 C           0.0028     fast_3p60V_m40C, 125 C
+mirror_buf_x1 (uA)          0.016      slow_3p00V_125C, 125 C           0.578      fast_3p60V_m40C, -40 C
+toggle_buf_x1 (MHz)         692.9      slow_3p00V_125C, 125 C           729.0      typ_3p30V_27C, -40 C
+==========================  =========  ===============================  =========  ===============================
+
+Over the 30 mismatch samples the buf_x1 ratio lay between 1.782 and 1.977. The tables below are older: each
+names its own run.
+
 The figures below come from ``signoff run signoff/dustack.toml --only spec -j 2`` on 2026-12-19 at commit
 9dd3a1b, on the extracted cells. Every buf_x1 row is met.
 
