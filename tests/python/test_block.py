@@ -29,7 +29,11 @@ def test_missing_cell_lef_stops_the_flow(tmp_path):
 
 
 def test_unknown_cell_in_the_netlist_stops_the_flow(tmp_path):
-    netlist = CASES / "unknown_cell.v"
+    # The block's own netlist with one buf_x1 renamed to a cell that the library does not have
+    text = (ROOT / "block" / "dustack_block.v").read_text()
+    assert "    buf_x1 buf_gt " in text
+    netlist = tmp_path / "unknown_cell.v"
+    netlist.write_text(text.replace("    buf_x1 buf_gt ", "    nocell_x1 buf_gt ", 1))
     status, log = flow(tmp_path, BLOCK_NETLIST=str(netlist))
     assert status != 0
     assert f"block: {netlist} names cell nocell_x1, which the library does not have" in log
