@@ -21,8 +21,9 @@ struct Group {
 class Router {
 public:
     Router(const Problem& p, const Grid& g, const Placement& placement, const Weights& weights)
-        : p_(p), g_(g), placement_(placement), weights_(weights) {
-
+        : p_(p), g_(g), placement_(placement) {
+        for (int k = 0; k < g.nets; ++k)
+            for (int t = 0; t < g.tracks; ++t) extra_.push_back(weights.of(p, k, t));
         const int N = 2 * g.width * g.tracks;
         users_.assign(N, 0);
         history_.assign(N, 0.0);
@@ -102,7 +103,7 @@ private:
     const Problem& p_;
     const Grid& g_;
     Placement placement_;
-    Weights weights_;
+    std::vector<int> extra_;                     // per net and track: what a Metal1 node there adds to its cost
     std::vector<int> users_;                     // nets on each node, fixed ones included
     std::vector<double> history_;
     std::vector<std::set<int>> nodes_;           // free nodes each net holds now
@@ -202,7 +203,7 @@ double Router::cost(int n, int k, double pressure) const {
         }
     }
     double base = 1.0;
-    if (g_.layer_of(n) == kMetal1) base += weights_.of(p_, k, g_.track_of(n));
+    if (g_.layer_of(n) == kMetal1) base += extra_[k * g_.tracks + g_.track_of(n)];
     return (base + history_[n]) * (1.0 + pressure * others);
 }
 

@@ -18,7 +18,7 @@ struct RouterResult {
     std::string left;                  // what was still in conflict, where no routing was found
 };
 
-// weights: what a Metal1 node of a differential pair's net adds beside a bias or rail line, none where not given
+// weights: what a Metal1 node adds beside a bias or rail line (Weights::of), none where not given
 RouterResult route_by_negotiation(const Problem& p, const Grid& grid, const Placement& placement, int max_rounds,
                                   const Weights& weights = Weights{0, 0});
 

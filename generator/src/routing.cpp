@@ -5,7 +5,6 @@
 #include <algorithm>
 #include <cstdlib>
 #include <deque>
-#include <functional>
 #include <map>
 #include <string>
 
@@ -645,52 +644,37 @@ void RouteModel::assume(const Solution& routing) {
             assumptions_.push_back(routing.pins[i] == std::pair{c, t} ? chosen : !chosen);
 }
 
-namespace {
-
-// Assumptions that hold each net of a routing where it is, but the free ones, with the net of each
-std::vector<int> hold_nets(const Problem& p, const Grid& g, const Solution& near, const std::vector<char>& is_free,
-                           const std::function<z3::expr(int, int)>& occ,
-                           const std::vector<std::vector<std::tuple<int, int, z3::expr>>>& gate_choice,
-                           const std::vector<std::vector<std::tuple<int, int, z3::expr>>>& pin_choice,
-                           z3::expr_vector& assumptions) {
-    const int N = 2 * g.width * g.tracks;
-    std::vector<int> owner;
-    auto hold = [&](const z3::expr& literal, int net) {
-        assumptions.push_back(literal);
-        owner.push_back(net);
-    };
-    for (int n = 0; n < N; ++n) {
-        const int carried = near.grid[g.layer_of(n)][g.column_of(n)][g.track_of(n)];
-        for (int k = 0; k < g.nets; ++k) {
-            const z3::expr e = occ(n, k);
-            if (!e.is_const() || e.is_true() || e.is_false() || is_free[k]) continue;
-            hold(carried == k ? e : !e, k);
-        }
-    }
-    for (std::size_t i = 0; i < gate_choice.size(); ++i) {
-        const int net = p.fingers[i].gate;
-        if (is_free[net] || near.place[i].gate_column < 0) continue;
-        for (const auto& [c, t, chosen] : gate_choice[i])
-            hold(near.place[i].gate_column == c && near.place[i].gate_track == t ? chosen : !chosen, net);
-    }
-    for (std::size_t i = 0; i < pin_choice.size(); ++i) {
-        const int net = p.ports[i];
-        if (is_free[net] || near.pins[i].first < 0) continue;
-        for (const auto& [c, t, chosen] : pin_choice[i]) hold(near.pins[i] == std::pair{c, t} ? chosen : !chosen, net);
-    }
-    return owner;
-}
-
-}  // namespace
-
 Query RouteModel::repair(const Solution& near, std::vector<int> free, int width, int blocked, int rounds) {
+    const int N = 2 * g_.width * g_.tracks;
     Query total;
     for (int round = 0; round < rounds; ++round) {
         std::vector<char> is_free(g_.nets, 0);
         for (int k : free) is_free[k] = 1;
         assumptions_ = z3::expr_vector(ctx_);
-        const std::vector<int> owner = hold_nets(p_, g_, near, is_free, [&](int n, int k) { return occ(n, k); },
-                                                 gate_choice_, pin_choice_, assumptions_);
+        std::vector<int> owner;   // the net each assumption holds in place
+        auto hold = [&](const z3::expr& literal, int net) {
+            assumptions_.push_back(literal);
+            owner.push_back(net);
+        };
+        for (int n = 0; n < N; ++n) {
+            const int carried = near.grid[g_.layer_of(n)][g_.column_of(n)][g_.track_of(n)];
+            for (int k = 0; k < g_.nets; ++k) {
+                const z3::expr& e = occ(n, k);
+                if (!e.is_const() || e.is_true() || e.is_false() || is_free[k]) continue;
+                hold(carried == k ? e : !e, k);
+            }
+        }
+        for (std::size_t i = 0; i < gate_choice_.size(); ++i) {
+            const int net = p_.fingers[i].gate;
+            if (is_free[net] || near.place[i].gate_column < 0) continue;
+            for (const auto& [c, t, chosen] : gate_choice_[i])
+                hold(near.place[i].gate_column == c && near.place[i].gate_track == t ? chosen : !chosen, net);
+        }
+        for (std::size_t i = 0; i < pin_choice_.size(); ++i) {
+            const int net = p_.ports[i];
+            if (is_free[net] || near.pins[i].first < 0) continue;
+            for (const auto& [c, t, chosen] : pin_choice_[i]) hold(near.pins[i] == std::pair{c, t} ? chosen : !chosen, net);
+        }
 
         Query q = check(width, "routing", "repair", static_cast<int>(free.size()), blocked);
         total.width = q.width;

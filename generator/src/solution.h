@@ -56,7 +56,7 @@ struct BalanceRecord {
         int wire = 0, complement_wire = 0;
         int beside = 0, complement_beside = 0;
     };
-    std::pair<int, int> weights;                 // what a pair's node beside a bias or a rail line adds to the cost
+    std::pair<int, int> weights;                 // what a node beside a bias or a rail line adds to the cost
     int cost_before = 0, cost = 0;               // all wire, and the weighted nodes beside a line
     int rail_before = 0, rail = 0;               // difference of nodes beside each rail within a pair, summed
     int beside_before = 0, beside = 0;           // Metal1 nodes of the pairs beside a bias line

@@ -246,14 +246,15 @@ Solution solve(const Problem& problem, const SolveOptions& options) {
         next.open_reason = best.open_reason;
         best = next;
     };
+    // A query without an answer leaves no trimmed routing
     auto trim = [&](Solution routing, const Placement& at, const Grid& on, std::optional<int> cost,
-                    Budget& spend) -> Solution {
+                    Budget& spend) -> std::optional<Solution> {
         while (routing.wire > 0) {
             const Solution within = routing;
             RouteModel route(problem, on, at, routing.wire - 1, &within, spend);
             if (cost) route.bound_cost(*cost, options.weights);
             log.push_back(route.check(width, "routing", "trim", routing.wire - 1, 0));
-            if (route.result() == z3::unknown) throw fail("no answer from z3 while trimming the routing");
+            if (route.result() == z3::unknown) return std::nullopt;
             if (route.result() == z3::unsat) break;
             routing = route.solution();
         }
@@ -261,16 +262,20 @@ Solution solve(const Problem& problem, const SolveOptions& options) {
         return routing;
     };
     Grid grid = make_grid(problem, width, placement);
-    keep_figures(trim(best, placement, grid, std::nullopt, budget));
+    const std::optional<Solution> trimmed = trim(best, placement, grid, std::nullopt, budget);
+    if (!trimmed) throw fail("no answer from z3 while trimming the routing");
+    keep_figures(*trimmed);
     best.wire_trimmed = true;
 
     // BALANCE OF THE DIFFERENTIAL PAIRS
-    // A Metal1 node of a pair's net beside a bias line, or else beside a rail line, costs more than other wire
-    // (options.weights). The router routes the kept placement again at that cost, and then placements of the same
-    // width whose pairs' column spans differ less. z3 decides each routing, which is trimmed within its cost, and
-    // the routing kept is the one with the fewest pair nodes beside a bias line, then the least difference of
-    // nodes beside each rail within a pair, then the least wire difference within a pair, then the least cost. The width stays. These queries are limited by their count and each by a sixteenth of the
-    // per-query limit, outside the cell's total, and nothing here is proven least.
+    // A Metal1 node of a signal net beside a bias line, and one of a pair's net beside a rail line, costs more
+    // than other wire (options.weights). The router routes the kept placement again at that cost, and then
+    // placements of the same width whose pairs' column spans differ less. z3 decides each routing, which is
+    // trimmed within its cost, and the routing kept is the one with the fewest pair nodes beside a bias line, then
+    // the least difference of nodes beside each rail within a pair, then the least wire difference within a pair,
+    // then the least cost. The width stays. These queries are limited by their count and each by a sixteenth of
+    // the per-query limit, outside the cell's total. A candidate whose query has no answer is dropped, and nothing
+    // here is proven least.
     BalanceRecord record;
     if (!problem.pairs.empty()) {
         const Weights& weight = options.weights;
@@ -298,8 +303,11 @@ Solution solve(const Problem& problem, const SolveOptions& options) {
             route.assume(*routed.routing);
             log.push_back(route.check(width, "routing", "route", -1, 0));
             if (route.result() != z3::sat) return false;
-            Solution routing = route.solution();
-            routing = trim(routing, at, on, balance_of(problem, on, routing).cost(problem, weight), step);
+            const Solution found = route.solution();
+            const int cost = balance_of(problem, on, found).cost(problem, weight);
+            const std::optional<Solution> trimmed = trim(found, at, on, cost, step);
+            if (!trimmed) return false;
+            const Solution& routing = *trimmed;
             ++record.routed;
             if (key(routing, on) >= key(best, grid)) return true;
             const bool moved = !(at == placement);

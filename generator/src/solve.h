@@ -18,7 +18,7 @@ struct SolveOptions {
     int router_rounds = 150;            // negotiation rounds of the router
     int repair_rounds = 8;              // unsatisfiable cores dropped while z3 repairs the router's last round
     int balance_placements = 8;         // placements with a smaller pair gap tried at the least width
-    Weights weights;                    // cost of a pair's Metal1 node beside a bias or rail line, over other wire
+    Weights weights;                    // cost of a Metal1 node beside a bias or rail line, over other wire
 };
 
 Solution solve(const Problem& problem, const SolveOptions& options);
