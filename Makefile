@@ -143,11 +143,9 @@ unit: $(SETUP_DONE) $(GENERATOR)
 check-char: $(LIBS)
 	$(PYTHON) -m pytest -q tests/python/built
 
-# The datasheets are refreshed from the last sign-off run and characterisation
-DATASHEET_CELLS := buf_x1 and2_x1 cmos2fscl fscl2cmos
-
+# The datasheets of every logic cell are refreshed from the last sign-off run and characterisation
 datasheet:
-	for cell in $(DATASHEET_CELLS); do $(PYTHON) char/datasheet.py --cell $$cell || exit 1; done
+	$(PYTHON) char/datasheet.py
 
 # Each step prints its own time for the CI budget in doc/ci.rst. The build steps do nothing after a plain make.
 check:

@@ -283,35 +283,37 @@ def datasheet(cell, figures, values, spec_folder, transfer_name, run):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write a cell's one-page datasheet from the run's figures.")
-    parser.add_argument("--cell", default="buf_x1")
+    parser = argparse.ArgumentParser(description="Write each cell's one-page datasheet from the run's figures.")
+    parser.add_argument("--cells", nargs="+", default=list(SHEETS))
     parser.add_argument("--figures", default=str(ROOT / "build" / "char" / "figures.json"))
     parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff" / "dustack"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheets"))
     args = parser.parse_args(argv)
     run_folder = Path(args.signoff)
+    written = {}
     try:
         figures = read_figures(args.figures)
-        missing = [corner for corner in figures if args.cell not in figures[corner]]
-        if not figures or missing:
-            raise DatasheetError(f"{args.figures} holds no figures of {args.cell}")
         values = read_values(run_folder / "spec" / "values.csv")
         run = run_name(run_folder / "report.json")
-        transfer_name = f"{args.cell}_transfer.svg"
-        text = datasheet(args.cell, figures, values, run_folder / "spec", transfer_name, run)
-        svg = None
-        if SHEETS[args.cell].transfer:
-            x, y = read_transfer(run_folder / "spec" / "restore" / "typ_3p30V_27C_temp_27" / "restore.txt")
-            svg = transfer_svg(x, y, f"{args.cell}, typ_3p30V_27C, 27 C")
+        for cell in args.cells:
+            missing = [corner for corner in figures if cell not in figures[corner]]
+            if not figures or missing:
+                raise DatasheetError(f"{args.figures} holds no figures of {cell}")
+            transfer_name = f"{cell}_transfer.svg"
+            written[f"{cell}.rst"] = datasheet(cell, figures, values, run_folder / "spec", transfer_name, run)
+            if SHEETS[cell].transfer:
+                x, y = read_transfer(run_folder / "spec" / "restore" / "typ_3p30V_27C_temp_27" / "restore.txt")
+                written[transfer_name] = transfer_svg(x, y, f"{cell}, typ_3p30V_27C, 27 C")
     except DatasheetError as error:
         print(f"datasheet: {error}; nothing written", file=sys.stderr)
         return 1
+
+    # Written only once every sheet is made
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    (out / f"{args.cell}.rst").write_text(text)
-    if svg is not None:
-        (out / transfer_name).write_text(svg)
-    print(f"wrote {out / (args.cell + '.rst')}")
+    for name, text in written.items():
+        (out / name).write_text(text)
+        print(f"wrote {out / name}")
     return 0
 
 
