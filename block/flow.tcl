@@ -5,6 +5,7 @@ set netlist [expr {[info exists ::env(BLOCK_NETLIST)] ? $::env(BLOCK_NETLIST) : 
 set lef_dir [expr {[info exists ::env(BLOCK_LEF)] ? $::env(BLOCK_LEF) : "lef"}]
 set design dustack_block
 set row_cells {buf_x1 and2_x1 cmos2fscl fscl2cmos tap fill_2 fill_3 fill_4}
+set fills {fill_2 fill_3 fill_4}
 set threads [expr {[info exists ::env(BLOCK_THREADS)] ? $::env(BLOCK_THREADS) : 4}]
 
 set die {0 0 105.6 77.28}
@@ -176,7 +177,7 @@ detailed_placement
 
 # FILL
 step fill
-filler_placement -prefix FILL_ {fill_2 fill_3 fill_4}
+filler_placement -prefix FILL_ $fills
 global_connect
 
 # ROW COVERAGE
@@ -223,10 +224,10 @@ set logic_area 0.0
 foreach inst [$block getInsts] {
     set area [expr {[[$inst getMaster] getWidth] * [[$inst getMaster] getHeight] / double($dbu * $dbu)}]
     set master [[$inst getMaster] getName]
-    if {$master ni {fill_2 fill_4}} {
+    if {$master ni $fills} {
         set cell_area [expr {$cell_area + $area}]
     }
-    if {$master ni {fill_2 fill_4 tap}} {
+    if {$master ni [concat $fills tap]} {
         set logic_area [expr {$logic_area + $area}]
     }
 }

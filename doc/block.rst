@@ -52,7 +52,8 @@ rail-drop bench stays on the pending list (``dustack:spec:rail_drop_block*``).
 Results
 -------
 
-From ``make block`` on 2026-12-20 with the flow of commit aa311ed, on two cores
+From ``make block`` on 2026-12-20 with the flow as mended after commit fd88d89 (the utilisation no longer
+counts fill_3 as a cell), on two cores
 (``taskset -c 2,3``), and ``signoff run signoff/dustack.toml --only routed`` on its output.
 
 .. list-table::
@@ -68,10 +69,10 @@ From ``make block`` on 2026-12-20 with the flow of commit aa311ed, on two cores
      - 22 logic cells (4 cmos2fscl, 11 and2_x1, 4 buf_x1, 3 fscl2cmos), 20 taps, 109 fill (6 fill_2, 6 fill_3,
        97 fill_4)
    * - Utilisation
-     - 53.3% logic cells, 66.7% with the taps
+     - 51.8% logic cells, 65.2% with the taps
    * - Routed wire length
      - 1,483 um (575 um Metal2, 907 um Metal3)
    * - Flow time
-     - 31 s (0.5 minutes), of which detailed routing is 29 s
+     - 22 s (0.4 minutes), of which detailed routing is 21 s
    * - Routed check
      - DRC clean in the kit's KLayout deck, LVS matches (242 devices), every row cell used as drawn
