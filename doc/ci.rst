@@ -38,7 +38,7 @@ run on the machine, so the environment step timed only the Python environment.
    * - total
      - 2163 (36 minutes)
 
-The block step came after this run. ``make block`` takes 31 s on two cores (``doc/block.rst``), and the routed
+The block step came after this run. It took 34 s in the run of fd88d89 (``make block``, ``doc/block.rst``), and the routed
 check adds about 20 s to the sign-off. and2_x1's placement queries at 31 and 32 sites (``doc/generator.rst``)
 and the sign-off benches are the largest parts, against the budget of 60 minutes on two cores. The step 3
 cells, the studies and the ao21 fault are not built yet, and each adds its time here when it lands.
