@@ -31,7 +31,7 @@ NETLISTS := $(ROW_CELLS:%=$(BUILD)/extracted/%.spice)
 LIBS := $(CORNERS:%=$(BUILD)/lib/dustack_%.lib)
 MODELS := $(ROW_CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all setup environment generator gds lef extract char lib datasheet check check-template check-solver check-char
+.PHONY: all setup environment generator gds lef extract char lib datasheet check check-template check-solver check-paths
 .PHONY: check-wiring unit block
 .PHONY: signoff pending clean FORCE
 .DELETE_ON_ERROR:
@@ -89,11 +89,15 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract signoff/dustack.toml $*
 
 # CHARACTERISATION
-# One ngspice process for each cell and corner; the Liberty files and the Verilog models are written together
-char: $(LIBS) $(MODELS)
+# One ngspice process for each cell and corner, and one for each chain of the path check, in one pool; the
+# Liberty files, the Verilog models and the chain delays are written together
+CHAINS := $(BUILD)/char/chains.json
 
-$(LIBS) $(MODELS) &: $(NETLISTS) $(wildcard char/*.py) char/cells.toml signoff/dustack.toml \
-        signoff/dustack.limits.toml $(foreach cell,$(ROW_CELLS),cells/$(cell)/$(cell).v) $(ROW_CELLS:%=lef/%.lef)
+char: $(LIBS) $(MODELS) $(CHAINS)
+
+$(LIBS) $(MODELS) $(CHAINS) &: $(NETLISTS) $(wildcard char/*.py) checks/paths/chains.py char/cells.toml \
+        signoff/dustack.toml signoff/dustack.limits.toml $(foreach cell,$(ROW_CELLS),cells/$(cell)/$(cell).v) \
+        $(ROW_CELLS:%=lef/%.lef)
 	$(PYTHON) char/characterise.py --cells $(ROW_CELLS)
 
 # Committed Liberty and Verilog views are refreshed from the built ones
@@ -134,22 +138,22 @@ check-solver: $(SETUP_DONE)
 check-wiring: $(NETLISTS)
 	$(PYTHON) checks/wiring/pair_caps.py --extracted $(BUILD)/extracted $(ROW_CELLS)
 
+# OpenSTA on the committed Liberty against the ngspice chains of the extracted cells
+check-paths: $(CHAINS)
+	$(PYTHON) checks/paths/check_paths.py --chains $(CHAINS) --lib lib --work $(BUILD)/paths $(ROW_CELLS)
+
 # TESTS AND SIGN-OFF
 unit: $(SETUP_DONE) $(GENERATOR)
 	cd $(BUILD)/generator && ctest --output-on-failure
-	$(PYTHON) -m pytest -q tests/python --ignore=tests/python/built
+	$(PYTHON) -m pytest -q tests/python
 
-# Tests that need the built netlists and the characterisation
-check-char: $(LIBS)
-	$(PYTHON) -m pytest -q tests/python/built
-
-# The datasheets of every logic cell are refreshed from the last sign-off run and characterisation
+# The datasheets of every logic cell are refreshed from the last sign-off run, characterisation and path check
 datasheet:
 	$(PYTHON) char/datasheet.py
 
 # Each step prints its own time for the CI budget in doc/ci.rst. The build steps do nothing after a plain make.
 check:
-	@for step in environment unit gds check-template check-solver extract check-wiring char check-char block pending signoff; do \
+	@for step in environment unit gds check-template check-solver extract check-wiring char check-paths block pending signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) -j2 --no-print-directory $$step || exit 1; \
 	    echo "step $$step: $$(( $$(date +%s) - start )) s"; \

@@ -15,6 +15,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "checks" / "paths"))
+import chains  # noqa: E402
 import waveform  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
@@ -341,11 +343,19 @@ def measure_point(cell, point, data, names, out_levels, corner):
         target = out_high if rising else out_low
         if abs(final - target) > 0.05 * (out_high - out_low):
             raise MeasureError(f"{pin} ends at {final:.4f} V, not settled at {target:.4f} V")
+        middle = (out_low + out_high) / 2
         result["arcs"][pin] = {
             "rising": rising,
-            "delay": waveform.delay(time, driver, (low + high) / 2, point.rising, trace, (out_low + out_high) / 2, rising),
+            "delay": waveform.delay(time, driver, (low + high) / 2, point.rising, trace, middle, rising),
             "slew": waveform.transition(time, trace, out_low, out_high, rising, SLEW_LOW, SLEW_HIGH),
         }
+        # The complement's arc is timed from its own midpoint in the same run, so that a timer which follows
+        # either net of a pair sees the later one
+        if len(point.pair) > 1:
+            complement = point.pair[1]
+            c_low, c_high = cell.levels[complement]
+            result["arcs"][pin]["delay_complement"] = waveform.delay(
+                time, column[f"v({complement.lower()})"], (c_low + c_high) / 2, not point.rising, trace, middle, rising)
     for pin in point.pair:
         result["charge"][pin] = waveform.charge(time, column[f"i(v{pin.lower()})"])
     result["supply_energy"] = -corner.vdd * waveform.charge(time, column["i(vvdd)"])
@@ -383,6 +393,32 @@ def run_cell(job):
         return cell.name, corner.name, results
     except (CharError, MeasureError) as error:
         raise CharError(f"{where}: {error}") from None
+
+
+def run_chain(job):
+    """One ngspice process for one chain of the path check at one corner: its stage delays by edge."""
+    chain, corner, cells, netlists, work = job
+    folder = Path(work) / corner.name / "chains" / chain.name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    cells = [cell.at(corner) for cell in cells]
+    includes = [f'.include "{Path(netlists).resolve() / name}.spice"' for name in chain.cells]
+    text = "\n".join([f"* path check chain {chain.name} at {corner.name}", header(corner), *includes, "",
+                      "* FIXTURE", fixture().replace("\\n", "\n"), "", *chains.spice_body(chain, cells, corner.vdd),
+                      TRANSIENT, *chains.control(chain)]) + "\n"
+    try:
+        simulate(folder, text)
+        data = waveform.load(folder / f"{chain.name}.txt", len(chains.saved(chain)))
+        return chains.measure(chain, data)
+    except (CharError, MeasureError, chains.PathError) as error:
+        raise CharError(f"chain {chain.name} at {corner.name}: {error}") from None
+
+
+def run_job(job):
+    kind, *rest = job
+    if kind == "chain":
+        return kind, rest[1].name, run_chain(rest)
+    return kind, rest[1].name, run_cell(rest)
 
 
 def characterise(cell, corner, netlists, folder, slews, loads):
@@ -532,17 +568,20 @@ def liberty_cell(cell, corner, results):
             sensitised = side_state(cell, pair)
             set_pair(sensitised, pair, True)
             positive = evaluate(function, sensitised)
-            lines += ["      timing () {", f'        related_pin : "{true}";',
-                      f"        timing_sense : {'positive_unate' if positive else 'negative_unate'};"]
-            for group, rising_out, key in (("cell_rise", True, "delay"), ("rise_transition", True, "slew"),
-                                           ("cell_fall", False, "delay"), ("fall_transition", False, "slew")):
-                grid = table(results, pair, pin, rising_out, key, slews, loads)
-                if np.isnan(grid).any():
-                    raise CharError(f"{cell.name} at {corner.name}: the {group} table of {true} to {pin} has a hole")
-                lines += [f"        {group} ({template}) {{", f"          index_1 ({index_text(slews)});",
-                          f"          index_2 ({index_text(loads)});",
-                          f"          values ({values_text(grid, 1e9, '                  ')});", "        }"]
-            lines.append("      }")
+            for related, delay_key in zip(pair, ("delay", "delay_complement")):
+                sense = positive if related == true else not positive
+                lines += ["      timing () {", f'        related_pin : "{related}";',
+                          f"        timing_sense : {'positive_unate' if sense else 'negative_unate'};"]
+                for group, rising_out, key in (("cell_rise", True, delay_key), ("rise_transition", True, "slew"),
+                                               ("cell_fall", False, delay_key), ("fall_transition", False, "slew")):
+                    grid = table(results, pair, pin, rising_out, key, slews, loads)
+                    if np.isnan(grid).any():
+                        raise CharError(f"{cell.name} at {corner.name}: the {group} table of {related} to {pin} "
+                                        "has a hole")
+                    lines += [f"        {group} ({template}) {{", f"          index_1 ({index_text(slews)});",
+                              f"          index_2 ({index_text(loads)});",
+                              f"          values ({values_text(grid, 1e9, '                  ')});", "        }"]
+                lines.append("      }")
             if pin != cell.outputs[0][0]:
                 continue
 
@@ -604,10 +643,15 @@ def specify(cell, results_by_corner, typical):
     whose every delay lies inside the range of its table at every corner."""
     chosen = results_by_corner[typical]
     slews, loads = chosen["slews"], chosen["loads"]
-    arcs = [(pin, pair, rising_out) for pin, _ in cell.outputs for pair in cell.pairs for rising_out in (True, False)]
-    typical_grids = {arc: table(chosen, arc[1], arc[0], arc[2], "delay", slews, loads) for arc in arcs}
+    arcs = [(pin, pair, related, rising_out) for pin, _ in cell.outputs for pair in cell.pairs for related in pair
+            for rising_out in (True, False)]
+
+    def key(arc):
+        return "delay" if arc[2] == arc[1][0] else "delay_complement"
+
+    typical_grids = {arc: table(chosen, arc[1], arc[0], arc[3], key(arc), slews, loads) for arc in arcs}
     ranges = {arc: [(np.nanmin(g), np.nanmax(g)) for g in
-                    (table(other, arc[1], arc[0], arc[2], "delay", other["slews"], other["loads"])
+                    (table(other, arc[1], arc[0], arc[3], key(arc), other["slews"], other["loads"])
                      for other in results_by_corner.values())] for arc in arcs}
     for load_index, slew_index in itertools.product(range(len(loads)), range(len(slews))):
         values = {arc: typical_grids[arc][slew_index, load_index] for arc in arcs}
@@ -619,8 +663,9 @@ def specify(cell, results_by_corner, typical):
              f"{fmt(loads[load_index] * 1000)} fF, written by char/characterise.py", "    specify"]
     for pin, _ in cell.outputs:
         for pair in cell.pairs:
-            rise, fall = values[(pin, pair, True)], values[(pin, pair, False)]
-            lines.append(f"        ({pair[0]} => {pin}) = ({rise * 1e9:.3f}, {fall * 1e9:.3f});")
+            for related in pair:
+                rise, fall = values[(pin, pair, related, True)], values[(pin, pair, related, False)]
+                lines.append(f"        ({related} => {pin}) = ({rise * 1e9:.3f}, {fall * 1e9:.3f});")
     return "\n".join(lines + ["    endspecify"])
 
 
@@ -655,10 +700,11 @@ def summary(cell, results):
             out["capacitance"][pin] = float(np.mean(charges)) / (high - low)
         for pin, _ in cell.outputs:
             for rising_out in (True, False):
-                for key in ("delay", "slew"):
+                for related, key in zip(pair, ("delay", "delay_complement")):
                     grid = table(results, pair, pin, rising_out, key, results["slews"], results["loads"])
-                    name = f"{pair[0]}-{pin}/{'rise' if rising_out else 'fall'}/{key}"
-                    out["arcs"][name] = grid.tolist()
+                    out["arcs"][f"{related}-{pin}/{'rise' if rising_out else 'fall'}/delay"] = grid.tolist()
+                grid = table(results, pair, pin, rising_out, "slew", results["slews"], results["loads"])
+                out["arcs"][f"{pair[0]}-{pin}/{'rise' if rising_out else 'fall'}/slew"] = grid.tolist()
     return out
 
 
@@ -679,11 +725,23 @@ def main(argv=None):
         all_corners = corners()
         cells = cell_list(args.cells, Path(args.netlists))
         cell_by_name = {cell.name: cell for cell in cells}
-        jobs = [(cell, corner, args.netlists, args.work) for corner in all_corners for cell in cells]
+        try:
+            paths = chains.chains(cells)
+        except chains.PathError as error:
+            raise CharError(str(error)) from None
+        # Longest first: the cells by their pair count, then the chains by fanout
+        jobs = [("cell", cell, corner, args.netlists, args.work) for cell in sorted(cells, key=lambda c: -len(c.pairs))
+                for corner in all_corners]
+        jobs += [("chain", chain, corner, cells, args.netlists, args.work)
+                 for chain in sorted(paths, key=lambda c: -c.fanout) for corner in all_corners]
         results = {corner.name: {} for corner in all_corners}
+        delays = {corner.name: {} for corner in all_corners}
         with ProcessPoolExecutor(max(1, min(args.jobs, len(jobs)))) as pool:
-            for name, corner_name, result in pool.map(run_cell, jobs):
-                results[corner_name][name] = result
+            for kind, corner_name, result in pool.map(run_job, jobs):
+                if kind == "chain":
+                    delays[corner_name].update(result)
+                else:
+                    results[corner_name][result[0]] = result[2]
         typical = next((c.name for c in all_corners if c.process == "tt"), None)
         if typical is None:
             raise CharError("no typical corner to take the specify delays from")
@@ -701,6 +759,7 @@ def main(argv=None):
                for corner, by_cell in results.items()}
     Path(args.work).mkdir(parents=True, exist_ok=True)
     (Path(args.work) / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+    (Path(args.work) / "chains.json").write_text(json.dumps(delays, indent=1) + "\n")
     for folder, files in ((Path(args.lib), {f"dustack_{name}.lib": text for name, text in libraries.items()}),
                           (Path(args.verilog), {f"{name}.v": text for name, text in models.items()})):
         folder.mkdir(parents=True, exist_ok=True)

@@ -77,37 +77,26 @@ def bench_figure(spec_folder, bench, corner, temp, name):
 
 # DELAY AT A FANOUT
 
-def bilinear(xs, ys, grid, x, y):
-    grid = np.asarray(grid, dtype=float)
-    if not (xs[0] <= x <= xs[-1] and ys[0] <= y <= ys[-1]):
-        raise DatasheetError(f"slew {x * 1e12:.0f} ps or load {y * 1e15:.1f} fF lies outside the table")
-    i = min(np.searchsorted(xs, x, side="right") - 1, len(xs) - 2)
-    j = min(np.searchsorted(ys, y, side="right") - 1, len(ys) - 2)
-    tx = (x - xs[i]) / (xs[i + 1] - xs[i])
-    ty = (y - ys[j]) / (ys[j + 1] - ys[j])
-    return ((1 - tx) * (1 - ty) * grid[i][j] + tx * (1 - ty) * grid[i + 1][j] +
-            (1 - tx) * ty * grid[i][j + 1] + tx * ty * grid[i + 1][j + 1])
+def read_paths(path):
+    """Stage delays of the path check: {corner: {cell/pin/foN: {edge: {"sta": s, "spice": s}}}}."""
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{path} is missing; run make check-paths first") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path} is garbled: {error}") from None
 
 
-def fanout_delay(cell, fanout, loads_of, pin=None, own_slew=True):
-    """Stage delay of a chain of like cells, each output loaded by fanout inputs: the mean over the rising and
-    falling edges of every output, of every input or of the one given. Each stage is driven by the slew that the
-    same cell gives at that load, found by iteration from 150 ps, or without own_slew by 150 ps."""
-    slews, loads = cell["slews"], cell["loads"]
-    delays = []
-    for name, grid in cell["arcs"].items():
-        arc, edge, key = name.split("/")
-        source, output = arc.split("-")
-        if key != "delay" or (pin is not None and source != pin):
-            continue
-        load = fanout * loads_of[output]
-        slew = 150e-12
-        for _ in range(20 if own_slew else 0):
-            slew = bilinear(slews, loads, cell["arcs"][f"{arc}/{edge}/slew"], slew, load)
-        delays.append(bilinear(slews, loads, grid, slew, load))
-    if not delays:
-        raise DatasheetError("the figures hold no delay table" + (f" of {pin}" if pin else ""))
-    return float(np.mean(delays))
+def path_delay(paths, corner, cell, pin, fanout):
+    """ngspice and STA stage delays of one input at one fanout, rise and fall, as the datasheet prints them."""
+    key = f"{cell}/{pin}/fo{fanout}"
+    try:
+        edges = paths[corner][key]
+        values = {edge: (edges[edge]["spice"], edges[edge]["sta"]) for edge in ("rise", "fall")}
+    except (KeyError, TypeError):
+        raise DatasheetError(f"the path check gives no delay of {key} at {corner}") from None
+    (rise, rise_sta), (fall, fall_sta) = values["rise"], values["fall"]
+    return f"{rise * 1e12:.0f} / {fall * 1e12:.0f} (STA {rise_sta * 1e12:.0f} / {fall_sta * 1e12:.0f})"
 
 
 def static_current(states):
@@ -180,21 +169,18 @@ class Sheet:
     swing: bool = True            # FSCL outputs: swing rows and the tail current of the dc bench
     restore: tuple = ()           # inputs with a restoration row
     toggle: dict = field(default_factory=dict)   # input: spec row, or bench figure as "bench.name"
-    chain: dict = None            # output: the same cell's input that it drives in a chain of like cells
-    drives: tuple = None          # or (cell, {output: input}) whose inputs load the outputs
-    load: float = 0.0             # or a fixed load on every output, in F
+    load: str = "fanout {n}"      # what loads the output in the path check's chains
     transfer: bool = False        # the restore bench's transfer curve
-    fanouts: tuple = (1, 4)       # the loads of the two delay columns, in inputs or in multiples of load
 
+
+FANOUTS = (1, 4)
 
 SHEETS = {
-    "buf_x1": Sheet(("A",), restore=("A",), toggle={"A": "toggle_buf_x1"}, chain={"Y": "A", "Y_N": "A_N"},
-                    transfer=True),
+    "buf_x1": Sheet(("A",), restore=("A",), toggle={"A": "toggle_buf_x1"}, transfer=True),
     "and2_x1": Sheet(("A", "B"), restore=("A", "B"),
-                     toggle={"A": "toggle.and2_x1_A_fmax_mhz", "B": "toggle.and2_x1_B_fmax_mhz"},
-                     chain={"Y": "A", "Y_N": "A_N"}, fanouts=(1, 3)),
-    "cmos2fscl": Sheet(("A",), toggle={"A": "toggle.cmos2fscl_fmax_mhz"}, drives=("buf_x1", {"Y": "A", "Y_N": "A_N"})),
-    "fscl2cmos": Sheet(("A",), swing=False, toggle={"A": "toggle.fscl2cmos_fmax_mhz"}, load=10e-15),
+                     toggle={"A": "toggle.and2_x1_A_fmax_mhz", "B": "toggle.and2_x1_B_fmax_mhz"}),
+    "cmos2fscl": Sheet(("A",), toggle={"A": "toggle.cmos2fscl_fmax_mhz"}, load="into {n} buf_x1"),
+    "fscl2cmos": Sheet(("A",), swing=False, toggle={"A": "toggle.fscl2cmos_fmax_mhz"}, load="into {n} cmos2fscl"),
 }
 
 
@@ -208,22 +194,12 @@ def per_temperature(values, spec_folder, entry, corner, digits):
     return " / ".join(f"{v:.{digits}f}" for v in found)
 
 
-def datasheet(cell, figures, values, spec_folder, transfer_name, run):
+def datasheet(cell, figures, paths, values, spec_folder, transfer_name, run):
     date, commit = run
     if cell not in SHEETS:
         raise DatasheetError(f"no datasheet layout for {cell}")
     sheet = SHEETS[cell]
     corners = list(figures)
-    if sheet.chain:
-        loads_text = tuple(f"fanout {n}" for n in sheet.fanouts)
-        load_note = "A delay is the stage delay of a chain of like cells, each output loaded by that many input pins"
-    elif sheet.drives:
-        loads_text = tuple(f"into {n} {sheet.drives[0]}" for n in sheet.fanouts)
-        load_note = (f"A delay is taken with each output loaded by the input pins of that many {sheet.drives[0]} "
-                     "and an input slew of 150 ps")
-    else:
-        loads_text = tuple(f"at {n * sheet.load * 1e15:.0f} fF" for n in sheet.fanouts)
-        load_note = "A delay is taken at that load on the output and an input slew of 150 ps"
     heads = ["Corner"]
     if sheet.swing:
         heads += ["Operating swing (mV), -40 / 27 / 125 C", "Tail current (uA), -40 / 27 / 125 C"]
@@ -231,25 +207,17 @@ def datasheet(cell, figures, values, spec_folder, transfer_name, run):
     heads.append("Static current (uA)")
     for pin in sheet.inputs:
         label = f" from {pin}" if len(sheet.inputs) > 1 else ""
-        heads += [f"Delay{label}, {loads_text[0]} (ps)", f"Delay{label}, {loads_text[1]} (ps)"]
+        heads += [f"Delay{label}, {sheet.load.format(n=n)}, rise / fall (ps)" for n in FANOUTS]
     heads += [f"Toggle rate of {pin} (MHz), -40 / 27 / 125 C" for pin in sheet.toggle]
     lines = [cell, "=" * len(cell), "",
              f"Figures of ``{cell}`` after extraction, from the sign-off run of {date} on commit {commit}",
-             "(``signoff run signoff/dustack.toml``: the restore, dc and toggle benches) and from ``make char`` on",
-             "the same netlists (the Liberty tables and the DC states). Written by ``char/datasheet.py``.", "",
+             "(``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on",
+             "the same netlists (the DC states) and from ``make check-paths`` (the delays). Written by",
+             "``char/datasheet.py``.", "",
              ".. list-table::", "   :header-rows: 1", ""]
     lines += [("   * - " if index == 0 else "     - ") + head for index, head in enumerate(heads)]
     for corner in corners:
         data = figures[corner][cell]
-        if sheet.chain:
-            loads_of = {out: data["capacitance"][pin] for out, pin in sheet.chain.items()}
-        elif sheet.drives:
-            driven = figures[corner].get(sheet.drives[0])
-            if driven is None:
-                raise DatasheetError(f"the figures hold no {sheet.drives[0]}, whose inputs load {cell}")
-            loads_of = {out: driven["capacitance"][pin] for out, pin in sheet.drives[1].items()}
-        else:
-            loads_of = {out: sheet.load for out in data["levels"]}
         row = [corner]
         if sheet.swing:
             row += [per_temperature(values, spec_folder, f"swing_{cell}", corner, 0),
@@ -257,8 +225,7 @@ def datasheet(cell, figures, values, spec_folder, transfer_name, run):
         row += [per_temperature(values, spec_folder, f"restore_{cell}_{pin}", corner, 2) for pin in sheet.restore]
         row.append(f"{static_current(data['states']) * 1e6:.1f}")
         for pin in sheet.inputs:
-            row += [f"{fanout_delay(data, fanout, loads_of, pin, own_slew=bool(sheet.chain)) * 1e12:.0f}"
-                    for fanout in sheet.fanouts]
+            row += [path_delay(paths, corner, cell, pin, fanout) for fanout in FANOUTS]
         row += [per_temperature(values, spec_folder, entry, corner, 0) for entry in sheet.toggle.values()]
         lines += [("   * - " if index == 0 else "     - ") + text for index, text in enumerate(row)]
     notes = []
@@ -267,8 +234,11 @@ def datasheet(cell, figures, values, spec_folder, transfer_name, run):
                      "input states.")
     notes.append("The static current is the cell's own VDD current, the larger of its input states, without the "
                  "bias reference's current.")
-    notes.append(load_note + ": the mean of the rising and falling edges of every output in the Liberty tables" +
-                 (", each driven by the slew that the cell gives itself at that load." if sheet.chain else "."))
+    notes.append("A delay is the stage delay of the path check's chain of extracted cells in ngspice, rising and "
+                 "falling, from the crossing of the input pair (or a CMOS input's midpoint) to that of the output "
+                 "pair (or a CMOS output's midpoint), with each output loaded by the inputs named. STA is OpenSTA's "
+                 "delay of the same stage on the committed Liberty, whose arcs from both pins of a pair take the "
+                 "later net.")
     if sheet.toggle and sheet.swing:
         notes.append("The toggle rate is the highest input frequency at which the output still swings 400 mV "
                      "each way.")
@@ -286,6 +256,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write each cell's one-page datasheet from the run's figures.")
     parser.add_argument("--cells", nargs="+", default=list(SHEETS))
     parser.add_argument("--figures", default=str(ROOT / "build" / "char" / "figures.json"))
+    parser.add_argument("--paths", default=str(ROOT / "build" / "paths" / "paths.json"))
     parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff" / "dustack"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheets"))
     args = parser.parse_args(argv)
@@ -293,6 +264,7 @@ def main(argv=None):
     written = {}
     try:
         figures = read_figures(args.figures)
+        paths = read_paths(args.paths)
         values = read_values(run_folder / "spec" / "values.csv")
         run = run_name(run_folder / "report.json")
         for cell in args.cells:
@@ -300,7 +272,7 @@ def main(argv=None):
             if not figures or missing:
                 raise DatasheetError(f"{args.figures} holds no figures of {cell}")
             transfer_name = f"{cell}_transfer.svg"
-            written[f"{cell}.rst"] = datasheet(cell, figures, values, run_folder / "spec", transfer_name, run)
+            written[f"{cell}.rst"] = datasheet(cell, figures, paths, values, run_folder / "spec", transfer_name, run)
             if SHEETS[cell].transfer:
                 x, y = read_transfer(run_folder / "spec" / "restore" / "typ_3p30V_27C_temp_27" / "restore.txt")
                 written[transfer_name] = transfer_svg(x, y, f"{cell}, typ_3p30V_27C, 27 C")

@@ -145,12 +145,15 @@ def test_specify_point_inside_every_corner():
             for slew in (0.05, 0.1):
                 for load in (0.001, 0.002, 0.004):
                     points.append(char.Point(("A", "A_N"), rising, slew * 1e-9, load * 1e-12))
-                    measured.append({"arcs": {"Y": {"rising": rising, "delay": scale * load * 1e-7, "slew": 1e-10}}})
+                    delay = scale * load * 1e-7
+                    measured.append({"arcs": {"Y": {"rising": rising, "delay": delay, "delay_complement": delay + 1e-11,
+                                                    "slew": 1e-10}}})
         return {"points": points, "measured": measured, "slews": [0.05, 0.1], "loads": [0.001, 0.002, 0.004]}
 
     corners = {"typ_3p30V_27C": results(1.0), "slow_3p00V_125C": results(1.5)}
     block = char.specify(cell, corners, "typ_3p30V_27C")
     assert "(A => Y) = (0.200, 0.200);" in block and "load 2 fF" in block
+    assert "(A_N => Y) = (0.210, 0.210);" in block
     block = char.specify(cell, dict(reversed(list(corners.items()))), "typ_3p30V_27C")
     assert "(A => Y) = (0.200, 0.200);" in block
     corners["slow_3p00V_125C"] = results(4.1)
@@ -172,6 +175,8 @@ def test_rc_buffer_figures_by_hand(tmp_path):
     for point, measured in zip(results["points"], results["measured"]):
         for pin, arc in measured["arcs"].items():
             assert arc["delay"] == pytest.approx(199.5e-12, rel=0.01), (pin, point.rising)
+            # A_N passes its midpoint with A, so its arc reads the same delay
+            assert arc["delay_complement"] == pytest.approx(199.5e-12, rel=0.01), (pin, point.rising)
             assert arc["slew"] == pytest.approx(1.2105e-9, rel=0.01), (pin, point.rising)
     assert [state["power"] for state in results["dc"]] == pytest.approx([3.3e-4, 3.3e-4], rel=1e-3)
     energy = char.energy_table(results, ("A", "A_N"), True, corner, [1.2], [0.001])
@@ -200,6 +205,13 @@ def test_ngspice_error_names_cell_and_corner(tmp_path):
     cell = stand_in(tmp_path, "broken.spice")
     with pytest.raises(char.CharError, match="buf_x1 at typ_3p30V_27C: ngspice failed"):
         char.run_cell((cell, typical(), str(tmp_path), str(tmp_path / "run")))
+
+
+def test_chain_error_names_chain_and_corner(tmp_path):
+    cell = stand_in(tmp_path, "broken.spice")
+    chain = char.chains.like_chain(cell, ("A", "A_N"), 1)
+    with pytest.raises(char.CharError, match="chain buf_x1_A_fo1 at typ_3p30V_27C: ngspice failed"):
+        char.run_chain((chain, typical(), [cell], str(tmp_path), str(tmp_path / "run")))
 
 
 def test_stuck_output_names_cell_and_corner(tmp_path):

@@ -11,72 +11,41 @@ from datasheet import DatasheetError  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "datasheet"
 
 
-def linear_cell(y_scale=1.0, y_n_scale=1.0):
-    """Delays of 100 ps plus 10 ps a femtofarad, scaled for each output; every slew 200 ps."""
-    slews, loads = [0.1e-9, 0.3e-9], [1e-15, 5e-15]
-    arcs = {}
-    for output, scale in (("Y", y_scale), ("Y_N", y_n_scale)):
-        for edge in ("rise", "fall"):
-            arcs[f"A-{output}/{edge}/delay"] = [[scale * (100e-12 + 10e-12 * c * 1e15) for c in loads]] * 2
-            arcs[f"A-{output}/{edge}/slew"] = [[200e-12, 200e-12]] * 2
-    return {"slews": slews, "loads": loads, "arcs": arcs}
+PATHS = {"typ_3p30V_27C": {"and2_x1/B/fo4": {"rise": {"spice": 975e-12, "sta": 1020e-12},
+                                               "fall": {"spice": 723e-12, "sta": 770e-12}}}}
 
 
 # DELAY AT A FANOUT
 
-def test_fanout_delay_by_hand():
-    # One input pin of 1 fF: fanout 1 is 110 ps, fanout 4 is 140 ps; the slew holds at 200 ps
-    pins = {"Y": 1e-15, "Y_N": 1e-15}
-    assert datasheet.fanout_delay(linear_cell(), 1, pins) == pytest.approx(110e-12)
-    assert datasheet.fanout_delay(linear_cell(), 4, pins) == pytest.approx(140e-12)
+def test_path_delay_keeps_rise_and_fall_apart():
+    assert datasheet.path_delay(PATHS, "typ_3p30V_27C", "and2_x1", "B", 4) == "975 / 723 (STA 1020 / 770)"
 
 
-def test_fanout_delay_is_the_mean_of_unequal_outputs_in_either_order():
-    # 110 ps on both edges of one output and 165 ps on the other's: 137.5 ps, not the slower 165 ps
-    pins = {"Y": 1e-15, "Y_N": 1e-15}
-    assert datasheet.fanout_delay(linear_cell(1.0, 1.5), 1, pins) == pytest.approx(137.5e-12)
-    assert datasheet.fanout_delay(linear_cell(1.5, 1.0), 1, pins) == pytest.approx(137.5e-12)
+@pytest.mark.parametrize("corner, pin, fanout", [("slow_3p00V_125C", "B", 4), ("typ_3p30V_27C", "A", 4),
+                                                 ("typ_3p30V_27C", "B", 1)])
+def test_path_delay_not_timed_fails(corner, pin, fanout):
+    with pytest.raises(DatasheetError, match=f"no delay of and2_x1/{pin}/fo{fanout} at {corner}"):
+        datasheet.path_delay(PATHS, corner, "and2_x1", pin, fanout)
 
 
-def two_input_cell():
-    """Input A with linear_cell's delays, input B with twice them."""
-    cell = linear_cell()
-    for name, grid in list(cell["arcs"].items()):
-        if name.endswith("/delay"):
-            cell["arcs"]["B" + name[1:]] = [[2 * v for v in row] for row in grid]
-        else:
-            cell["arcs"]["B" + name[1:]] = grid
-    return cell
+def test_path_delay_without_an_edge_fails():
+    paths = {"typ_3p30V_27C": {"and2_x1/B/fo4": {"rise": {"spice": 975e-12, "sta": 1020e-12}}}}
+    with pytest.raises(DatasheetError, match="no delay of and2_x1/B/fo4"):
+        datasheet.path_delay(paths, "typ_3p30V_27C", "and2_x1", "B", 4)
 
 
-def test_fanout_delay_of_each_input_in_either_order():
-    pins = {"Y": 1e-15, "Y_N": 1e-15}
-    assert datasheet.fanout_delay(two_input_cell(), 1, pins, "A") == pytest.approx(110e-12)
-    assert datasheet.fanout_delay(two_input_cell(), 1, pins, "B") == pytest.approx(220e-12)
-    assert datasheet.fanout_delay(two_input_cell(), 1, pins) == pytest.approx(165e-12)
-    with pytest.raises(DatasheetError, match="no delay table of C"):
-        datasheet.fanout_delay(two_input_cell(), 1, pins, "C")
-
-
-def test_fixed_input_slew_leaves_the_table_slew_out():
-    # The slew is read off the table only when the cell drives itself; at a fixed 150 ps the delay is the same
-    # here, because the delays do not depend on slew, but a slew table of nan must then not be read
-    cell = linear_cell()
-    for name in cell["arcs"]:
-        if name.endswith("/slew"):
-            cell["arcs"][name] = [[float("nan")] * 2] * 2
-    pins = {"Y": 1e-15, "Y_N": 1e-15}
-    assert datasheet.fanout_delay(cell, 1, pins, own_slew=False) == pytest.approx(110e-12)
+@pytest.mark.parametrize("text, message", [(None, "is missing"), ("{", "is garbled")])
+def test_bad_path_figures_fail(tmp_path, text, message):
+    path = tmp_path / "paths.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_paths(path)
 
 
 def test_unknown_cell_has_no_sheet():
     with pytest.raises(DatasheetError, match="no datasheet layout for nocell"):
-        datasheet.datasheet("nocell", {}, {}, CASES / "spec", "x.svg", ("2026-12-20", "abc"))
-
-
-def test_fanout_beyond_the_table_fails():
-    with pytest.raises(DatasheetError, match="outside the table"):
-        datasheet.fanout_delay(linear_cell(), 6, {"Y": 1e-15, "Y_N": 1e-15})
+        datasheet.datasheet("nocell", {}, {}, {}, CASES / "spec", "x.svg", ("2026-12-20", "abc"))
 
 
 def test_static_current_takes_the_larger_state_in_either_order():
