@@ -26,6 +26,9 @@ The stimulus and the measures follow signoff's arcs check, so that its fresh run
 * In a cell of two inputs the other input is held at 1 (the level that lets an AND tree pass the edge).
 * Both outputs of the pair carry the table's load. A delay runs from the input's 50% point to the output's
   midpoint between its settled levels, and an output slew is the 20% to 80% time of that swing.
+* Every output has an arc from each pin of a pair (A and A_N), timed from that pin's own midpoint in the same
+  run, and the specify blocks list the same paths, such as ``(A_N => Y)``. The complement's arc has the
+  opposite sense.
 * The grid is 5 input slews (0.05 to 2.5 ns) by 5 loads (1 to 40 fF). The same process also runs every
   midpoint between them. Where the centre of a grid cell is off the bilinear value of its corners by more than
   2%, that midpoint's slew and load join the index, up to two of each, so most tables are 7 by 7.
@@ -76,42 +79,85 @@ deviations of buf_x1 were:
      - 0.1%
      - -25.98 fJ against -25.99 fJ
 
-Single-ended arcs of a differential pair
-----------------------------------------
+Timing of differential paths
+----------------------------
 
-Liberty describes each output against the true input pin, and the tables ramp A and A_N alike, as signoff's arcs
-check does. In a chain the pair that drives a stage is the previous stage's Y and Y_N, whose edges differ, so a
-single edge of a chain differs from its arc. A chain of eight extracted buf_x1 at the typical corner
-(``tests/python/built/test_datasheet_chain.py``, run on 2026-12-19) gave these stage delays against the tables
-at the same load and at the slew the cell gives itself:
+An FSCL stage switches when its input pair crosses, while a timer follows one net at a time. In a chain the
+pair that drives a stage is the previous stage's Y and Y_N, whose edges differ, and the next stage switches
+only at their crossing. With arcs from the true pins alone, as the step 2 Liberty had, a timer never sees the
+later net of a pair: and2_x1 drives its Y up early and its Y_N down late, so every rising edge was timed short.
+
+The library now has arcs from both pins of every pair, from the same runs. The timer then takes, at each
+stage, the later of the two nets, which is never earlier than their crossing, so a path is timed late rather
+than early. The arcs check re-simulates the complement's tables like the others, and a skewed drive is not
+used, because signoff ramps a pair with one waveform.
+
+The path check (``checks/paths``, ``make check-paths``) holds the Liberty to the chains. For every FSCL input
+of every cell with a pair output, a chain of nine extracted cells runs in ngspice, each output pair driving
+the next stage and, at fanout 4, three more cells through the same input, with the other inputs held at 1.
+The translators sit on one path: two buf_x1, fscl2cmos into N cmos2fscl, the first of which drives N buf_x1,
+and two buf_x1. The chains run at all three corners in the characteriser's worker pool, one ngspice process a
+chain, and the same netlists go to OpenSTA on the committed Liberty. A stage delay in ngspice runs from the
+crossing of the input pair to that of the output pair (a CMOS net at its midpoint), over stages 3 to 7 of a
+chain; in OpenSTA a pair arrives with its later net. The check prints every stage, input, fanout, corner and
+edge, and it fails where STA reads more than 5% below ngspice, unless a row ``plan:check:paths:ITEM`` of
+``signoff/pending`` lists that miss with its figure. A listed row that is met fails too.
+
+The table gives the ratio of STA to ngspice before (the Liberty of 7baafe1, true-pin arcs only) and after
+(the Liberty of 1e3ca62), from ``make char`` and ``make check-paths`` at 1e3ca62 on 2026-12-20. The rise of
+a stage is the rise of its output's true net. The slow and fast corners are in the check's own print.
 
 .. list-table::
    :header-rows: 1
 
-   * - Fanout
-     - Edge
-     - Tables (ps)
-     - Chain (ps)
-   * - 1
-     - Y rise, Y fall, Y_N rise, Y_N fall
-     - 249, 333, 186, 262
-     - 269, 257, 246, 258
-   * - 1
-     - mean
-     - 257
-     - 258
-   * - 4
-     - Y rise, Y fall, Y_N rise, Y_N fall
-     - 528, 727, 491, 687
-     - 641, 670, 603, 597
-   * - 4
-     - mean
-     - 608
-     - 628
+   * - Stage, typ_3p30V_27C
+     - ngspice rise / fall (ps)
+     - Before, rise / fall
+     - After, rise / fall
+   * - buf_x1, fanout 1
+     - 227 / 232
+     - 0.82 / 1.13
+     - 1.12 / 1.13
+   * - buf_x1, fanout 4
+     - 585 / 590
+     - 0.83 / 1.16
+     - 1.13 / 1.16
+   * - and2_x1 through A, fanout 1
+     - 320 / 300
+     - 0.53 / 1.03
+     - 0.89 / 1.03
+   * - and2_x1 through A, fanout 4
+     - 758 / 734
+     - 0.80 / 1.12
+     - 1.01 / 1.12
+   * - and2_x1 through B, fanout 1
+     - 547 / 357
+     - 0.62 / 1.02
+     - 1.20 / 1.03
+   * - and2_x1 through B, fanout 4
+     - 1063 / 863
+     - 0.82 / 1.12
+     - 1.15 / 1.12
+   * - fscl2cmos, into 1 cmos2fscl
+     - 1494 / 1286
+     - 0.95 / 1.08
+     - 0.99 / 1.08
+   * - cmos2fscl, into 1 buf_x1
+     - 123 / 326
+     - 1.75 / 1.75
+     - 1.75 / 1.75
 
-The mean of the four edges agrees within 3%, and a timer's path delay through a chain of like stages is right on
-average, but one edge can read up to 30% high or 20% low. The datasheet gives the mean, and the test holds it to
-the chain within 10%.
+Before, 20 of the 60 stage edges read more than 5% short, down to 0.36 (and2_x1 through A at the fast
+corner). After, three do, all of them the rise of and2_x1 through A: 0.887 at the typical corner and fanout 1,
+0.832 and 0.929 at the fast corner and fanout 1 and 4. They are listed in ``signoff/pending``. Y carries the
+drains of A_N and B_N against Y_N's one device, so in that chain Y rises in about 720 ps while Y_N falls in
+440 ps. The pair then crosses late and slowly, and the output follows the slow differential, which no
+single-net arc can see: the later net's arc is read at its own fast slew. buf_x1, whose nets are alike, reads
+1.05 to 1.29 with the complement arcs.
+
+The method is pessimistic where the two nets differ most. cmos2fscl reads 1.29 to 1.91, because its Y moves well
+after its Y_N (178 ps against 6 ps in the specify block), and a path through it is timed from Y. buf_x1 reads up to 1.29 at the
+slow corner.
 
 Tests
 -----

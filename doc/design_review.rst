@@ -148,3 +148,13 @@ where the part is not built yet.
        PMOS arrangement.
      - the unit tests ``Budget.TotalJustPastTheLimitStops`` and ``Budget.SpentTotalLeavesNoOutput``; the gds step
        in ``ci.rst``
+   * - 16
+     - A skewed characterisation drive cannot pass signoff's arcs check, and the true-pin arcs left STA short on
+       every rising edge of a chain, by up to 45%.
+     - medium
+     - Arcs from both pins of every pair, from the same runs, and the same paths in the specify blocks, so that
+       STA takes the later net. signoff's liberty and arcs checks pass with them (544 of 544 arcs). STA now
+       reads 0.83 to 1.91 of ngspice; the three edges still short are and2_x1's rise through A at the typical
+       and fast corners, listed in ``signoff/pending`` (``characterisation.rst``).
+     - the path check ``checks/paths`` (``make check-paths``), on every cell, input, fanout 1 and 4 and corner,
+       and its tests ``tests/python/test_paths.py``

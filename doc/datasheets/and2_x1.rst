@@ -1,9 +1,10 @@
 and2_x1
 =======
 
-Figures of ``and2_x1`` after extraction, from the sign-off run of 2026-12-20 on commit aa311ed
-(``signoff run signoff/dustack.toml``: the restore, dc and toggle benches) and from ``make char`` on
-the same netlists (the Liberty tables and the DC states). Written by ``char/datasheet.py``.
+Figures of ``and2_x1`` after extraction, from the sign-off run of 2026-12-20 on commit 1e3ca62
+(``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
+the same netlists (the DC states) and from ``make check-paths`` (the delays). Written by
+``char/datasheet.py``.
 
 .. list-table::
    :header-rows: 1
@@ -14,10 +15,10 @@ the same netlists (the Liberty tables and the DC states). Written by ``char/data
      - Restoration of A, -40 / 27 / 125 C
      - Restoration of B, -40 / 27 / 125 C
      - Static current (uA)
-     - Delay from A, fanout 1 (ps)
-     - Delay from A, fanout 3 (ps)
-     - Delay from B, fanout 1 (ps)
-     - Delay from B, fanout 3 (ps)
+     - Delay from A, fanout 1, rise / fall (ps)
+     - Delay from A, fanout 4, rise / fall (ps)
+     - Delay from B, fanout 1, rise / fall (ps)
+     - Delay from B, fanout 4, rise / fall (ps)
      - Toggle rate of A (MHz), -40 / 27 / 125 C
      - Toggle rate of B (MHz), -40 / 27 / 125 C
    * - typ_3p30V_27C
@@ -26,10 +27,10 @@ the same netlists (the Liberty tables and the DC states). Written by ``char/data
      - 2.34 / 2.11 / 1.91
      - 2.39 / 2.15 / 1.94
      - 45.4
-     - 218
-     - 518
-     - 422
-     - 767
+     - 320 / 300 (STA 284 / 309)
+     - 758 / 734 (STA 769 / 825)
+     - 547 / 357 (STA 656 / 368)
+     - 1063 / 863 (STA 1220 / 968)
      - 733 / 710 / 675
      - 581 / 566 / 537
    * - slow_3p00V_125C
@@ -38,10 +39,10 @@ the same netlists (the Liberty tables and the DC states). Written by ``char/data
      - 2.34 / 2.11 / 1.88
      - 2.39 / 2.14 / 1.90
      - 43.7
-     - 317
-     - 728
-     - 537
-     - 974
+     - 385 / 365 (STA 378 / 421)
+     - 927 / 897 (STA 1101 / 1168)
+     - 687 / 467 (STA 804 / 502)
+     - 1325 / 1099 (STA 1529 / 1279)
      - 729 / 705 / 664
      - 581 / 563 / 531
    * - fast_3p60V_m40C
@@ -50,14 +51,14 @@ the same netlists (the Liberty tables and the DC states). Written by ``char/data
      - 2.33 / 2.10 / 1.91
      - 2.38 / 2.14 / 1.94
      - 46.3
-     - 157
-     - 393
-     - 344
-     - 634
+     - 275 / 257 (STA 229 / 244)
+     - 644 / 623 (STA 598 / 641)
+     - 457 / 284 (STA 558 / 288)
+     - 897 / 706 (STA 1031 / 780)
      - 734 / 712 / 679
      - 579 / 565 / 538
 
 The tail current is what the cell's supply gives and neither load takes, the mean of its input states.
 The static current is the cell's own VDD current, the larger of its input states, without the bias reference's current.
-A delay is the stage delay of a chain of like cells, each output loaded by that many input pins: the mean of the rising and falling edges of every output in the Liberty tables, each driven by the slew that the cell gives itself at that load.
+A delay is the stage delay of the path check's chain of extracted cells in ngspice, rising and falling, from the crossing of the input pair (or a CMOS input's midpoint) to that of the output pair (or a CMOS output's midpoint), with each output loaded by the inputs named. STA is OpenSTA's delay of the same stage on the committed Liberty, whose arcs from both pins of a pair take the later net.
 The toggle rate is the highest input frequency at which the output still swings 400 mV each way.

@@ -1,9 +1,10 @@
 buf_x1
 ======
 
-Figures of ``buf_x1`` after extraction, from the sign-off run of 2026-12-20 on commit aa311ed
-(``signoff run signoff/dustack.toml``: the restore, dc and toggle benches) and from ``make char`` on
-the same netlists (the Liberty tables and the DC states). Written by ``char/datasheet.py``.
+Figures of ``buf_x1`` after extraction, from the sign-off run of 2026-12-20 on commit 1e3ca62
+(``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
+the same netlists (the DC states) and from ``make check-paths`` (the delays). Written by
+``char/datasheet.py``.
 
 .. list-table::
    :header-rows: 1
@@ -13,37 +14,37 @@ the same netlists (the Liberty tables and the DC states). Written by ``char/data
      - Tail current (uA), -40 / 27 / 125 C
      - Restoration of A, -40 / 27 / 125 C
      - Static current (uA)
-     - Delay, fanout 1 (ps)
-     - Delay, fanout 4 (ps)
+     - Delay, fanout 1, rise / fall (ps)
+     - Delay, fanout 4, rise / fall (ps)
      - Toggle rate of A (MHz), -40 / 27 / 125 C
    * - typ_3p30V_27C
      - 568 / 640 / 751
      - 20.0 / 20.0 / 20.1
      - 2.06 / 1.86 / 1.69
      - 45.4
-     - 223
-     - 577
+     - 227 / 232 (STA 254 / 262)
+     - 585 / 590 (STA 659 / 682)
      - 729 / 724 / 706
    * - slow_3p00V_125C
      - 579 / 650 / 751
      - 19.9 / 20.0 / 20.0
      - 2.05 / 1.86 / 1.66
      - 43.7
-     - 301
-     - 756
+     - 284 / 290 (STA 359 / 370)
+     - 711 / 717 (STA 894 / 927)
      - 728 / 719 / 693
    * - fast_3p60V_m40C
      - 557 / 627 / 738
      - 20.1 / 20.1 / 20.1
      - 2.05 / 1.86 / 1.69
      - 46.3
-     - 175
-     - 471
+     - 191 / 195 (STA 200 / 205)
+     - 500 / 504 (STA 532 / 549)
      - 727 / 724 / 709
 
 The tail current is what the cell's supply gives and neither load takes, the mean of its input states.
 The static current is the cell's own VDD current, the larger of its input states, without the bias reference's current.
-A delay is the stage delay of a chain of like cells, each output loaded by that many input pins: the mean of the rising and falling edges of every output in the Liberty tables, each driven by the slew that the cell gives itself at that load.
+A delay is the stage delay of the path check's chain of extracted cells in ngspice, rising and falling, from the crossing of the input pair (or a CMOS input's midpoint) to that of the output pair (or a CMOS output's midpoint), with each output loaded by the inputs named. STA is OpenSTA's delay of the same stage on the committed Liberty, whose arcs from both pins of a pair take the later net.
 The toggle rate is the highest input frequency at which the output still swings 400 mV each way.
 
 .. figure:: buf_x1_transfer.svg

@@ -1,9 +1,10 @@
 cmos2fscl
 =========
 
-Figures of ``cmos2fscl`` after extraction, from the sign-off run of 2026-12-20 on commit aa311ed
-(``signoff run signoff/dustack.toml``: the restore, dc and toggle benches) and from ``make char`` on
-the same netlists (the Liberty tables and the DC states). Written by ``char/datasheet.py``.
+Figures of ``cmos2fscl`` after extraction, from the sign-off run of 2026-12-20 on commit 1e3ca62
+(``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
+the same netlists (the DC states) and from ``make check-paths`` (the delays). Written by
+``char/datasheet.py``.
 
 .. list-table::
    :header-rows: 1
@@ -12,32 +13,32 @@ the same netlists (the Liberty tables and the DC states). Written by ``char/data
      - Operating swing (mV), -40 / 27 / 125 C
      - Tail current (uA), -40 / 27 / 125 C
      - Static current (uA)
-     - Delay, into 1 buf_x1 (ps)
-     - Delay, into 4 buf_x1 (ps)
+     - Delay, into 1 buf_x1, rise / fall (ps)
+     - Delay, into 4 buf_x1, rise / fall (ps)
      - Toggle rate of A (MHz), -40 / 27 / 125 C
    * - typ_3p30V_27C
      - 543 / 612 / 715
      - 19.9 / 19.9 / 19.8
      - 54.7
-     - 275
-     - 542
+     - 123 / 326 (STA 216 / 572)
+     - 309 / 657 (STA 513 / 916)
      - 485 / 518 / 545
    * - slow_3p00V_125C
      - 539 / 600 / 680
      - 19.7 / 19.6 / 19.5
      - 48.7
-     - 329
-     - 681
+     - 179 / 344 (STA 289 / 656)
+     - 443 / 736 (STA 649 / 1082)
      - 453 / 478 / 496
    * - fast_3p60V_m40C
      - 541 / 610 / 718
      - 20.1 / 20.0 / 20.0
      - 63.4
-     - 232
-     - 456
+     - 92 / 296 (STA 167 / 475)
+     - 249 / 598 (STA 420 / 774)
      - 520 / 559 / 583
 
 The tail current is what the cell's supply gives and neither load takes, the mean of its input states.
 The static current is the cell's own VDD current, the larger of its input states, without the bias reference's current.
-A delay is taken with each output loaded by the input pins of that many buf_x1 and an input slew of 150 ps: the mean of the rising and falling edges of every output in the Liberty tables.
+A delay is the stage delay of the path check's chain of extracted cells in ngspice, rising and falling, from the crossing of the input pair (or a CMOS input's midpoint) to that of the output pair (or a CMOS output's midpoint), with each output loaded by the inputs named. STA is OpenSTA's delay of the same stage on the committed Liberty, whose arcs from both pins of a pair take the later net.
 The toggle rate is the highest input frequency at which the output still swings 400 mV each way.

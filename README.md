@@ -36,6 +36,7 @@ Every cell also has VDD, VSS, VBN and VBP. The site is 0.48 um wide.
 | `checks/template/` | the template check, which holds every built cell to the row template |
 | `checks/solver/` | the solver check, which holds the generator's records to a CP-SAT model of each cell |
 | `checks/wiring/` | the wiring capacitance of each differential pair, from the extracted netlists |
+| `checks/paths/` | the path check, which holds OpenSTA on the committed Liberty to ngspice chains of the extracted cells |
 | `char/` | the characteriser, which writes Liberty and the specify blocks, and the datasheet generator |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `benches/` | the sign-off benches and their post scripts, and the sizing and review-case runs |
@@ -55,8 +56,8 @@ Two commands build the library and test it, on a fresh machine too:
 
 `make` builds the library into `build/`: it runs the set-up first when a Debian package or the Python
 environment in `.venv` is missing, then builds the generator, every cell's GDS and LEF, the extraction and the
-characterisation. `make check` runs the unit tests, builds whatever `make` would, runs the template check and the
-tests that need the characterisation, prints the open items and runs the sign-off, and each of its steps prints
+characterisation. `make check` runs the unit tests, builds whatever `make` would, runs the template, solver and
+path checks, builds the block, prints the open items and runs the sign-off, and each of its steps prints
 its time. It is the test command, and `.ci/run` calls it. `make setup` runs the set-up
 alone.
 
