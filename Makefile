@@ -145,7 +145,7 @@ check-paths: $(CHAINS)
 # TESTS AND SIGN-OFF
 unit: $(SETUP_DONE) $(GENERATOR)
 	cd $(BUILD)/generator && ctest --output-on-failure
-	$(PYTHON) -m pytest -q tests/python
+	$(PYTHON) -m pytest -q -n 2 tests/python
 
 # The datasheets of every logic cell are refreshed from the last sign-off run, characterisation and path check
 datasheet:

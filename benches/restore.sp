@@ -46,7 +46,7 @@ xcmos2fscl CMOS2FSCL_A CMOS2FSCL_Y CMOS2FSCL_Y_N VDD VSS VBN VBP cmos2fscl
 xcmos2fscl_load CMOS2FSCL_Y CMOS2FSCL_Y_N CMOS2FSCL_LOAD CMOS2FSCL_LOAD_N VDD VSS VBN VBP buf_x1
 
 .control
-dc vid -1.2 1.2 1m
+dc vid -1.2 1.2 2m
 let vout = v(Y) - v(Y_N)
 let vh = v(VH)
 let vl = v(VL)

@@ -62,12 +62,15 @@ xfscl2cmos_load_p FSCL2CMOS_LOAD FSCL2CMOS_Y VDD VDD sg13_hv_pmos w=2u l=0.4u
 xfscl2cmos_load_n FSCL2CMOS_LOAD FSCL2CMOS_Y VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * FREQUENCY LOOP
-* Each frequency runs ten periods with edges of a twentieth of the period, and the peaks of V(Y) - V(Y_N) are
-* taken over the last two. Samples before that window are moved 10 V out of reach of vecmax and vecmin.
-* cmos2fscl is read instead where each input edge of those two periods starts, at points 800, 850, 900 and 950
-* of its output linearized onto the step. A's full swing kicks Y_N at every edge, and a peak would count the kick
-* as swing.
-* The line "end" closes each table only after the last frequency, so that a loop cut short is seen.
+* Each frequency runs ten periods with edges of a twentieth of the period and a step of a hundredth, and the
+* peaks of V(Y) - V(Y_N) are taken over the last two. fscl2cmos needs the ten periods, because its off-side
+* diode drifts for several periods; at six it read twice its toggle rate. Samples before that window are moved
+* 10 V out of reach of vecmax and vecmin. cmos2fscl is read instead where each input edge of those two periods
+* starts, at points 800, 850, 900 and 950 of its output linearized onto the step. A's full swing kicks Y_N at
+* every edge, and a peak would count the kick as swing.
+* The loop stops after the first frequency at which every output misses (400 mV, or 10% of VDD from a rail),
+* because the toggle rates need only the frequency on each side of their crossing. The line "end" closes each
+* table only after the loop, so that a run cut short is seen.
 .control
 echo frequency_hz positive_v negative_v > toggle.txt
 echo frequency_hz a_positive_v a_negative_v b_positive_v b_negative_v > toggle_and2_x1.txt
@@ -98,11 +101,20 @@ foreach frequency 100e6 141e6 200e6 283e6 400e6 566e6 800e6 1.13e9 1.6e9 2.26e9 
   let low = vecmin(v(FSCL2CMOS_Y) + 10*(time lt $start))
   let rail = vecmax(v(VDD))
   echo $frequency $&high $&low $&rail >> toggle_fscl2cmos.txt
+  let reached = (positive ge 0.4) and (negative le -0.4)
+  let reached = reached or ((a_positive ge 0.4) and (a_negative le -0.4))
+  let reached = reached or ((b_positive ge 0.4) and (b_negative le -0.4))
+  let reached = reached or ((high ge 0.9*rail) and (low le 0.1*rail))
+  set reached = "$&reached"
   let translated = v(CMOS2FSCL_Y) - v(CMOS2FSCL_Y_N)
   linearize translated
   let held_positive = min(translated[850], translated[950])
   let held_negative = max(translated[800], translated[900])
   echo $frequency $&held_positive $&held_negative >> toggle_cmos2fscl.txt
+  let reached = $reached or ((held_positive ge 0.4) and (held_negative le -0.4))
+  if reached eq 0
+    break
+  end
   destroy all
 end
 echo end >> toggle.txt

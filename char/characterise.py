@@ -30,6 +30,7 @@ LOADS_PF = (0.001, 0.004, 0.01, 0.02, 0.04)   # on each output of the pair
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 BEND_TOLERANCE = 0.02                         # a midpoint off the bilinear value by more gets its own index
 MAX_EXTRA = 2                                 # extra index values per axis
+MAX_STEP = 20e-12                             # ngspice's largest step; its error control refines every edge
 
 TRANSIENT = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=3.3e-09"
 
@@ -258,7 +259,7 @@ def deck(cell, corner, netlist, points):
             control.append(f"alter @v{pin.lower()}[pwl] = {pwl(shape)}")
         for pin, _ in cell.outputs:
             control.append(f"alter cload_{pin.lower()} = {point.load:.6g}")
-        step = min(point.ramp() / 20, 10e-12)
+        step = MAX_STEP
         control += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                     f"wrdata p{index}.txt {' '.join(signals + currents)}", "destroy all"]
     control += ["quit", ".endc", ".end"]

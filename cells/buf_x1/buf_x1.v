@@ -9,9 +9,9 @@ module buf_x1 (A, A_N, Y, Y_N);
 
     // Delays of the typ_3p30V_27C Liberty tables at input slew 0.7 ns and load 1 fF, written by char/characterise.py
     specify
-        (A => Y) = (0.115, 0.205);
-        (A_N => Y) = (0.115, 0.205);
-        (A => Y_N) = (0.122, 0.205);
-        (A_N => Y_N) = (0.122, 0.205);
+        (A => Y) = (0.115, 0.206);
+        (A_N => Y) = (0.115, 0.206);
+        (A => Y_N) = (0.122, 0.206);
+        (A_N => Y_N) = (0.122, 0.206);
     endspecify
 endmodule

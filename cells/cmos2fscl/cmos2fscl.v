@@ -10,6 +10,6 @@ module cmos2fscl (A, Y, Y_N);
     // Delays of the typ_3p30V_27C Liberty tables at input slew 0.275 ns and load 1 fF, written by char/characterise.py
     specify
         (A => Y) = (0.178, 0.430);
-        (A => Y_N) = (0.006, 0.121);
+        (A => Y_N) = (0.006, 0.122);
     endspecify
 endmodule
