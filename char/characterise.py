@@ -28,8 +28,6 @@ BIAS = ("VBN", "VBP")
 SLEWS_NS = (0.05, 0.15, 0.4, 1.0, 2.5)       # input transition, 20% to 80%
 LOADS_PF = (0.001, 0.004, 0.01, 0.02, 0.04)   # on each output of the pair
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-BEND_TOLERANCE = 0.02                         # a midpoint off the bilinear value by more gets its own index
-MAX_EXTRA = 2                                 # extra index values per axis
 MAX_STEP = 20e-12                             # ngspice's largest step; its error control refines every edge
 
 TRANSIENT = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=3.3e-09"
@@ -386,11 +384,8 @@ def run_cell(job):
         if cell.physical:
             return cell.name, corner.name, {"physical": True}
         cell = cell.at(corner)
-        # The grid and every midpoint run in one process; a midpoint where the table bends joins the index
-        results = characterise(cell, corner, netlists, folder, with_midpoints(SLEWS_NS), with_midpoints(LOADS_PF))
-        extra_slews, extra_loads = bends(cell, results, list(SLEWS_NS), list(LOADS_PF))
-        results["slews"] = sorted(set(SLEWS_NS) | set(extra_slews))
-        results["loads"] = sorted(set(LOADS_PF) | set(extra_loads))
+        results = characterise(cell, corner, netlists, folder, list(SLEWS_NS), list(LOADS_PF))
+        results["slews"], results["loads"] = list(SLEWS_NS), list(LOADS_PF)
         return cell.name, corner.name, results
     except (CharError, MeasureError) as error:
         raise CharError(f"{where}: {error}") from None
@@ -442,11 +437,6 @@ def characterise(cell, corner, netlists, folder, slews, loads):
     return {"dc": dc, "levels": out_levels, "points": points, "measured": measured}
 
 
-def with_midpoints(values):
-    return sorted({round(v, 6) for v in values} |
-                  {round((a + b) / 2, 6) for a, b in zip(values[:-1], values[1:])})
-
-
 def grid_index(point, slews, loads):
     """Row and column of a point in a table of these index values, or None where it lies off them."""
     slew, load = round(point.slew * 1e9, 6), round(point.load * 1e12, 6)
@@ -466,33 +456,6 @@ def table(results, pair, pin, rising_out, key, slews, loads):
             continue
         grid[at] = arc[key]
     return grid
-
-
-def bends(cell, results, slews, loads):
-    """Index values to add where the centre of a grid cell is off the bilinear value by more than the tolerance."""
-    mids = [round((slews[i] + slews[i + 1]) / 2, 6) for i in range(len(slews) - 1)]
-    mid_loads = [round((loads[i] + loads[i + 1]) / 2, 6) for i in range(len(loads) - 1)]
-    add_slews, add_loads = {}, {}
-    for pair in cell.pairs:
-        for pin, _ in cell.outputs:
-            for rising_out in (True, False):
-                for key in ("delay", "slew"):
-                    coarse = table(results, pair, pin, rising_out, key, slews, loads)
-                    fine = table(results, pair, pin, rising_out, key, mids, mid_loads)
-                    for i, j in itertools.product(range(len(mids)), range(len(mid_loads))):
-                        guess = coarse[i:i + 2, j:j + 2].mean()
-                        if np.isnan(guess) or np.isnan(fine[i, j]):
-                            continue
-                        error = abs(guess - fine[i, j]) / abs(fine[i, j])
-                        if error > BEND_TOLERANCE:
-                            add_slews[mids[i]] = max(add_slews.get(mids[i], 0), error)
-                            add_loads[mid_loads[j]] = max(add_loads.get(mid_loads[j], 0), error)
-    return largest(add_slews, MAX_EXTRA), largest(add_loads, MAX_EXTRA)
-
-
-def largest(found, count):
-    """The keys of the count largest values, largest first; equal values keep the smaller key first."""
-    return [key for key, _ in sorted(found.items(), key=lambda item: (-item[1], item[0]))[:count]]
 
 
 # LIBERTY

@@ -7,9 +7,9 @@ module cmos2fscl (A, Y, Y_N);
     assign Y = A;
     assign Y_N = ~A;
 
-    // Delays of the typ_3p30V_27C Liberty tables at input slew 0.275 ns and load 1 fF, written by char/characterise.py
+    // Delays of the typ_3p30V_27C Liberty tables at input slew 0.4 ns and load 1 fF, written by char/characterise.py
     specify
-        (A => Y) = (0.178, 0.430);
-        (A => Y_N) = (0.006, 0.122);
+        (A => Y) = (0.209, 0.364);
+        (A => Y_N) = (-0.055, 0.152);
     endspecify
 endmodule

@@ -6,9 +6,9 @@ module fscl2cmos (A, A_N, Y);
 
     assign Y = A;
 
-    // Delays of the typ_3p30V_27C Liberty tables at input slew 0.05 ns and load 2.5 fF, written by char/characterise.py
+    // Delays of the typ_3p30V_27C Liberty tables at input slew 0.05 ns and load 4 fF, written by char/characterise.py
     specify
-        (A => Y) = (1.538, 1.450);
-        (A_N => Y) = (1.538, 1.450);
+        (A => Y) = (1.554, 1.466);
+        (A_N => Y) = (1.554, 1.466);
     endspecify
 endmodule

@@ -92,12 +92,6 @@ def test_output_levels_take_the_worst_state_in_either_order():
         char.output_levels(cell, states)
 
 
-def test_largest_errors_in_either_order():
-    assert char.largest({0.1: 0.03, 0.2: 0.05, 0.3: 0.04}, 2) == [0.2, 0.3]
-    assert char.largest({0.3: 0.04, 0.2: 0.05, 0.1: 0.03}, 2) == [0.2, 0.3]
-    assert char.largest({}, 2) == []
-
-
 def test_functions_and_states():
     cell = char.Cell("and2", [], 1.0, pairs=[("A", "A_N"), ("B", "B_N")], outputs=[("Y", "A&B")])
     rows = list(char.states(cell))
