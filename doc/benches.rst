@@ -91,7 +91,7 @@ Restoration and swing
 ---------------------
 
 * A reference buf_x1, driven fully at 2.30 V and 1.65 V, gives the corner's own output levels VH and VL.
-* The device under test gets a differential input VID about (VH + VL) / 2, swept from -1.2 V to +1.2 V in 1 mV
+* The device under test gets a differential input VID about (VH + VL) / 2, swept from -1.2 V to +1.2 V in 2 mV
   steps.
 * The operating swing V_op is the lesser magnitude of V(Y) - V(Y_N) at VID = +(VH - VL) and -(VH - VL).
 * The input span V_sw lies between the points where the output reaches -0.8 V_op and +0.8 V_op, which are the
@@ -210,9 +210,10 @@ Toggle rate
 
 * A differential square wave between 1.65 V and 2.30 V, with edges of a twentieth of the period, drives a
   buf_x1, which drives the device under test.
-* One ngspice run loops over eleven frequencies: 100, 141, 200, 283, 400, 566 and 800 MHz, and 1.13, 1.6, 2.26
-  and 3.2 GHz. Each runs ten periods at a time step of a hundredth of the period, and the positive and negative
-  peaks of V(Y) - V(Y_N) are taken over the last two periods.
+* One ngspice run loops over up to eleven frequencies: 100, 141, 200, 283, 400, 566 and 800 MHz, and 1.13, 1.6,
+  2.26 and 3.2 GHz. Each runs ten periods at a time step of a hundredth of the period, and the positive and
+  negative peaks of V(Y) - V(Y_N) are taken over the last two periods. The loop stops after the first frequency
+  at which every output of the deck misses, since no figure needs a frequency above its own first miss.
 * fmax is the first frequency at which either peak falls inside +-400 mV, interpolated linearly in log
   frequency between that point and the one below.
 
@@ -272,6 +273,45 @@ cells give 653 MHz at the same point, because of their wiring capacitance. The t
 of and2_x1, the slower input, and for both translators, reading the held levels of cmos2fscl and the rails of
 fscl2cmos from the waveform as the bench does. Each long transient keeps only the cell under test with its
 driver, load and held input, to keep the test short.
+
+Cost
+----
+
+The benches run at nine points, and restore 30 times more for the mismatch row, so their cost is set at one
+point. At typ_3p30V_27C and 27 C, on one core, on the extracted cells of 5de6941 (the decks that signoff wrote,
+rerun on 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Before (s)
+     - After (s)
+     - Figures
+   * - restore
+     - sweep step 1 mV to 2 mV
+     - 3.35
+     - 1.99
+     - ratios +0.008% (``buf_x1_A_ratio`` 1.86113 to 1.86127), swings the same
+   * - dc
+     - none
+     - 1.5
+     - 1.5
+     - the same
+   * - toggle
+     - stop after the first frequency at which every output misses
+     - 40.8
+     - 22.4
+     - the same in every printed digit
+
+Over the nine points and the 30 samples of the sign-off run of fc867bf against that of 5de6941, only the
+restoration ratios moved, by at most 0.016% (``restore_and2_x1_B`` at the typical corner and -40 C, 2.3868 to
+2.3872); every swing, static, mirror and toggle figure was the same. Other changes were tried and not taken.
+A 5 mV sweep step took 1.10 s and moved the ratios by 0.05%. A toggle step of a fiftieth of the period took
+14.4 s with the stop and moved the toggle rates by up to 0.6%, where a step of a 200th moved them by 0.16%
+from today's. Six periods in place of ten doubled ``fscl2cmos_fmax_mhz`` (809 MHz against 414 MHz), because
+fscl2cmos drifts over several periods.
 
 Results
 -------

@@ -29,9 +29,16 @@ The stimulus and the measures follow signoff's arcs check, so that its fresh run
 * Every output has an arc from each pin of a pair (A and A_N), timed from that pin's own midpoint in the same
   run, and the specify blocks list the same paths, such as ``(A_N => Y)``. The complement's arc has the
   opposite sense.
-* The grid is 5 input slews (0.05 to 2.5 ns) by 5 loads (1 to 40 fF). The same process also runs every
-  midpoint between them. Where the centre of a grid cell is off the bilinear value of its corners by more than
-  2%, that midpoint's slew and load join the index, up to two of each, so most tables are 7 by 7.
+* The grid is 5 input slews (0.05, 0.15, 0.4, 1.0 and 2.5 ns) by 5 loads (1, 4, 10, 20 and 40 fF). Signoff's
+  arcs check simulates tables at their grid points, and the path check reads them between points. Until
+  fc867bf every midpoint was run as well, and up to two of each joined the index where a table bent by more
+  than 2%. On the 5 by 5 tables alone the path check kept the same three misses, each closer to ngspice
+  (and2_x1 through A rising, 0.832 to 0.878 at the fast corner), and no ratio moved by more than 0.06, so the
+  midpoints are no longer run. A corner of buf_x1 now takes 4.8 s on one core, and one of and2_x1 16.6 s.
+* ngspice's largest time step is 20 ps, and its own error control refines every edge. With the earlier bound
+  of a twentieth of the input ramp, at most 10 ps, a corner of buf_x1 took 20.4 s on one core against 10.4 s
+  now, and and2_x1 85 s against 36 s; on the 5 by 5 grid of buf_x1 at the typical corner the tables moved by at
+  most 0.18% in delay and 0.30% in slew (runs of 2026-12-20 on 1e3ca62's netlists).
 * Every transient must end within 5% of the output's settled level. A run that does not is an error, because
   its energy would be cut short.
 * Pin capacitance is the charge that the input source gives over the transient, divided by the level swing,
