@@ -3,43 +3,162 @@ CI time
 
 ``.ci/run`` runs ``make check``, which runs the set-up when a Debian package or the Python environment is
 missing and prints the time of each step. Each step runs under ``make -j2``, so the cells build two at a time.
-The table is from ``.ci/run`` on 2026-12-20 in a fresh clone of main at commit 5de6941 (the eight row cells
+The table is from ``.ci/run`` on 2026-12-20 in a fresh clone of main at commit 22057df (the eight row cells
 of build step 2, the block and the path check), with an empty HOME and the run held to two cores by
 ``taskset -c 0,1`` while other runs used the other cores. The Debian packages had been installed by an earlier
-run on the machine, so the environment step timed only the Python environment. The machine was faster than
-the one of the run of 7baafe1 (30 minutes, ``unit`` 292 s, ``gds`` 330 s, ``char`` 481 s, ``signoff`` 645 s).
+run on the machine, so the environment step timed only the Python environment. The same machine ran 5de6941
+in 18 minutes, before the cuts below. The run of 7baafe1, on a slower machine, took 30 minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Seconds
+     - 5de6941 (s)
+     - 22057df (s)
    * - environment (Python environment)
      - 16
-   * - unit: generator build, its 28 tests and the Python tests (the bench tests run the decks on schematics)
+     - 25
+   * - unit: generator build, its 28 tests and the Python tests on two workers
      - 181
+     - 124
    * - gds: eight cells and the site LEF; and2_x1 takes most of it
      - 145
+     - 185
    * - check-template
      - 1
+     - 0
    * - check-solver
      - 14
+     - 19
    * - extract
      - 4
-   * - check-wiring: the pair capacitance table
+     - 6
+   * - check-wiring
      - 1
-   * - char: Liberty at three corners, one ngspice process for each cell and corner, and the 24 chains of the
-       path check in the same pool (about 125 s of it on two cores)
+     - 0
+   * - char: Liberty at three corners and the 24 chains of the path check, in one pool
      - 378
-   * - check-paths: OpenSTA on the 24 chains and the comparison
+     - 142
+   * - check-paths
+     - 1
      - 1
    * - block
      - 13
+     - 14
    * - pending
      - 0
-   * - signoff run: every check, with the three faults; the spec benches run every cell at nine points
+     - 0
+   * - signoff run: every check, with the three faults
      - 332
+     - 287
    * - total
      - 1086 (18 minutes)
+     - 803 (13 minutes)
 
-The step 3 cells, the studies and the ao21 fault are not built yet, and each adds its time here when it lands.
+The cuts, each with its figures in the notes named: ngspice's largest step of 20 ps in characterisation and in
+the chains, and the 5 by 5 grid without midpoints (``characterisation.rst``); the 2 mV restoration sweep and a
+toggle loop that stops after every output misses (``benches.rst``); the Python tests on two workers. The gds
+step moved by 40 s between the runs with no change to the generator.
+
+Sign-off share
+--------------
+
+Each group of checks was also run alone on two cores on 2026-12-20 (``signoff run signoff/dustack.toml --only
+...``): the drawn and models groups in the clone of 22057df, the spec check in a copy of the clone of fc867bf,
+whose benches are the same, and each logic cell alone in a scratch copy of the clone of 22057df whose
+configuration lists only that cell (``--only logic,arcs,drc,lvs,pex``). The bench runs are summed from the
+folders of the run of 22057df, from each deck's writing to its post script's log, in core-seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Seconds on two cores
+     - Ours to shorten
+   * - drc, abutment, lvs, pex, lef, original, routed, rebuilt
+     - 32
+     - no: the kit's decks on our layouts
+   * - liberty, logic, arcs
+     - 15
+     - no: fresh runs of our tables
+   * - one logic cell alone (drc, lvs, pex, logic, arcs)
+     - 18 to 19, the same for buf_x1 and and2_x1
+     - no
+   * - spec: the restore, dc and toggle benches at nine points and 30 samples
+     - 218 (toggle 244 to 265, restore 125 to 177, dc 13 core-seconds)
+     - yes: our decks
+   * - faults, within the whole run
+     - 56
+     - the patch builds are ours
+
+The whole run overlaps its checks, so its parts add up to more than its 287 s. The benches are the part we can
+shorten, and the toggle deck is most of it.
+
+Forecast
+--------
+
+Units measured on this machine on 2026-12-20. A figure on one core is halved where the step runs two at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - Measured
+     - Two cores
+   * - pair run of characterisation, three corners, 5 by 5
+     - 4.8 s a corner for buf_x1, 16.6 s for and2_x1's two pairs, on one core
+     - 7 s (one-level), 12 s (two-level)
+   * - chain input, fanout 1 and 4, three corners
+     - fanout 1: 1.5 s (buf_x1), 3.0 s (and2_x1); fanout 4: 13 s, 28 s; one core a corner
+     - 22 s (one-level), 46 s (two-level), 9 s (the translator path)
+   * - bench point, typ_3p30V_27C, 27 C
+     - restore 2.0 s, dc 1.5 s, toggle 22.4 s on one core
+     - 218 s for the nine points and 30 samples
+   * - logic cell in the sign-off (drawn and models checks)
+     - 18 to 19 s alone
+     - about 15 s in the whole run
+   * - cell rebuild in a fault copy
+     - buf_x1 about 20 s; and2_x1 155 s on one core
+     - the same: one cell builds on one core
+   * - study point, typ_3p30V_27C, 27 C, 2.5 ns allowed a stage
+     - 23-stage cascade of buf_x1: fanout 1 9.7 s, 3 41 s, 5 99 s; 39-stage ring about 40 s (the chains' rate
+       of 0.012 core-seconds a cell and nanosecond, not run)
+     - 675 s (cascade) and 180 s (ring) for nine points
+
+The forecast adds to the run of 22057df. Three-level cells are taken at 1.5 times and2_x1 in every unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Growth
+     - Seconds
+   * - gds: and3_x1, ao21_x1, oa21_x1 at 240 s each on one core, buf_x2 and tie (560 s at the generator's budget
+       of 6 minutes a cell)
+     - 380
+   * - check-solver and extract for five cells
+     - 23
+   * - char: buf_x2 (1 pair), nine three-level pairs at 18 s, tie, the AO and OA side states
+     - 180
+   * - chains: buf_x2 (22 s) and nine three-level inputs at 69 s
+     - 643
+   * - block
+     - 10
+   * - sign-off: five cells at 15 s, abutment of 13 row cells (about 90 s against 34 s), the benches with the
+       step 3 cells (toggle three times, restore twice its deck), the ao21 fault's rebuild (240 s) and check
+     - 704
+   * - step 4: bias_ref's layout, its tail-error and settling benches, rail drop in the routed block
+     - 93
+   * - studies: cascade (675 s), ring (180 s), power against frequency (about 90 s), supply spikes (about 45 s)
+     - 990
+   * - run of 22057df
+     - 803
+   * - total
+     - 3826 (64 minutes)
+
+The forecast misses the hour by 4 minutes, and two units make it miss: the fanout-4 chains of the three-level
+cells (643 s) and the 23-stage cascade (675 s). Both run windows of a fixed time a stage (2.0 ns at fanout 4,
+2.5 ns in the cascade) that cover the slowest stage measured so far by 1.5 to 3.5 times. Windows tied to each
+cell's own stage delay, which the fanout 1 chain gives first, would take about 300 s off the chains and 380 s
+off the cascade, for 52 minutes. The gds row rests on the placement stage of the three-level cells, which is
+not built yet: at the generator's budget it adds another 180 s. Each landing from now on checks its measured
+run against this table and says so in its closing note.

@@ -148,6 +148,16 @@ where the part is not built yet.
        PMOS arrangement.
      - the unit tests ``Budget.TotalJustPastTheLimitStops`` and ``Budget.SpentTotalLeavesNoOutput``; the gds step
        in ``ci.rst``
+   * - 15
+     - Counted by its units, the CI run would reach 69 to 88 minutes with the step 3 cells, before the path
+       check, the ao21 fault and the studies.
+     - high
+     - ngspice's largest step of 20 ps and the 5 by 5 grid took a pair run of characterisation to a quarter or
+       less, the chains run in the characteriser's pool, the restoration sweep takes 2 mV steps, the toggle
+       loop stops after every output misses, and the Python tests run on two workers. The run of 22057df took
+       13 minutes on two cores where 5de6941 took 18 on the same machine.
+     - the forecast by unit in ``ci.rst``: 64 minutes for steps 3 and 4 and the studies at today's windows, 52
+       with chain and cascade windows tied to the stage delay; each landing checks its run against it
    * - 16
      - A skewed characterisation drive cannot pass signoff's arcs check, and the true-pin arcs left STA short on
        every rising edge of a chain, by up to 45%.
