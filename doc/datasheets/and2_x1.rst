@@ -1,7 +1,7 @@
 and2_x1
 =======
 
-Figures of ``and2_x1`` after extraction, from the sign-off run of 2026-12-20 on commit 1e3ca62
+Figures of ``and2_x1`` after extraction, from the sign-off run of 2026-12-21 on commit 61e2c6a
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays). Written by
 ``char/datasheet.py``.
@@ -27,9 +27,9 @@ the same netlists (the DC states) and from ``make check-paths`` (the delays). Wr
      - 2.34 / 2.11 / 1.91
      - 2.39 / 2.15 / 1.94
      - 45.4
-     - 320 / 300 (STA 284 / 309)
+     - 320 / 301 (STA 287 / 313)
      - 758 / 734 (STA 769 / 825)
-     - 547 / 357 (STA 656 / 368)
+     - 548 / 357 (STA 662 / 362)
      - 1063 / 863 (STA 1220 / 968)
      - 733 / 710 / 675
      - 581 / 566 / 537
@@ -39,10 +39,10 @@ the same netlists (the DC states) and from ``make check-paths`` (the delays). Wr
      - 2.34 / 2.11 / 1.88
      - 2.39 / 2.14 / 1.90
      - 43.7
-     - 385 / 365 (STA 378 / 421)
-     - 927 / 897 (STA 1101 / 1168)
-     - 687 / 467 (STA 804 / 502)
-     - 1325 / 1099 (STA 1529 / 1279)
+     - 386 / 365 (STA 387 / 432)
+     - 927 / 897 (STA 1102 / 1168)
+     - 687 / 467 (STA 805 / 504)
+     - 1325 / 1098 (STA 1529 / 1280)
      - 729 / 705 / 664
      - 581 / 563 / 531
    * - fast_3p60V_m40C
@@ -51,9 +51,9 @@ the same netlists (the DC states) and from ``make check-paths`` (the delays). Wr
      - 2.33 / 2.10 / 1.91
      - 2.38 / 2.14 / 1.94
      - 46.3
-     - 275 / 257 (STA 229 / 244)
-     - 644 / 623 (STA 598 / 641)
-     - 457 / 284 (STA 558 / 288)
+     - 276 / 257 (STA 242 / 258)
+     - 645 / 623 (STA 598 / 641)
+     - 457 / 284 (STA 570 / 285)
      - 897 / 706 (STA 1031 / 780)
      - 734 / 712 / 679
      - 579 / 565 / 538

@@ -1,7 +1,7 @@
 buf_x1
 ======
 
-Figures of ``buf_x1`` after extraction, from the sign-off run of 2026-12-20 on commit 1e3ca62
+Figures of ``buf_x1`` after extraction, from the sign-off run of 2026-12-21 on commit 61e2c6a
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays). Written by
 ``char/datasheet.py``.
@@ -22,7 +22,7 @@ the same netlists (the DC states) and from ``make check-paths`` (the delays). Wr
      - 20.0 / 20.0 / 20.1
      - 2.06 / 1.86 / 1.69
      - 45.4
-     - 227 / 232 (STA 254 / 262)
+     - 227 / 232 (STA 255 / 261)
      - 585 / 590 (STA 659 / 682)
      - 729 / 724 / 706
    * - slow_3p00V_125C
@@ -30,15 +30,15 @@ the same netlists (the DC states) and from ``make check-paths`` (the delays). Wr
      - 19.9 / 20.0 / 20.0
      - 2.05 / 1.86 / 1.66
      - 43.7
-     - 284 / 290 (STA 359 / 370)
-     - 711 / 717 (STA 894 / 927)
+     - 284 / 290 (STA 361 / 372)
+     - 711 / 717 (STA 896 / 929)
      - 728 / 719 / 693
    * - fast_3p60V_m40C
      - 557 / 627 / 738
      - 20.1 / 20.1 / 20.1
      - 2.05 / 1.86 / 1.69
      - 46.3
-     - 191 / 195 (STA 200 / 205)
+     - 191 / 195 (STA 202 / 206)
      - 500 / 504 (STA 532 / 549)
      - 727 / 724 / 709
 

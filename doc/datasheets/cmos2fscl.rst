@@ -1,7 +1,7 @@
 cmos2fscl
 =========
 
-Figures of ``cmos2fscl`` after extraction, from the sign-off run of 2026-12-20 on commit 1e3ca62
+Figures of ``cmos2fscl`` after extraction, from the sign-off run of 2026-12-21 on commit 61e2c6a
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays). Written by
 ``char/datasheet.py``.
@@ -20,14 +20,14 @@ the same netlists (the DC states) and from ``make check-paths`` (the delays). Wr
      - 543 / 612 / 715
      - 19.9 / 19.9 / 19.8
      - 54.7
-     - 123 / 326 (STA 216 / 572)
-     - 309 / 657 (STA 513 / 916)
+     - 123 / 326 (STA 217 / 572)
+     - 308 / 657 (STA 513 / 917)
      - 485 / 518 / 545
    * - slow_3p00V_125C
      - 539 / 600 / 680
      - 19.7 / 19.6 / 19.5
      - 48.7
-     - 179 / 344 (STA 289 / 656)
+     - 179 / 344 (STA 290 / 656)
      - 443 / 736 (STA 649 / 1082)
      - 453 / 478 / 496
    * - fast_3p60V_m40C
@@ -35,7 +35,7 @@ the same netlists (the DC states) and from ``make check-paths`` (the delays). Wr
      - 20.1 / 20.0 / 20.0
      - 63.4
      - 92 / 296 (STA 167 / 475)
-     - 249 / 598 (STA 420 / 774)
+     - 249 / 598 (STA 420 / 773)
      - 520 / 559 / 583
 
 The tail current is what the cell's supply gives and neither load takes, the mean of its input states.

@@ -1,7 +1,7 @@
 fscl2cmos
 =========
 
-Figures of ``fscl2cmos`` after extraction, from the sign-off run of 2026-12-20 on commit 1e3ca62
+Figures of ``fscl2cmos`` after extraction, from the sign-off run of 2026-12-21 on commit 61e2c6a
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays). Written by
 ``char/datasheet.py``.
@@ -16,18 +16,18 @@ the same netlists (the DC states) and from ``make check-paths`` (the delays). Wr
      - Toggle rate of A (MHz), -40 / 27 / 125 C
    * - typ_3p30V_27C
      - 40.9
-     - 1494 / 1286 (STA 1480 / 1393)
+     - 1494 / 1286 (STA 1479 / 1393)
      - 1531 / 1343 (STA 1519 / 1432)
      - 421 / 414 / 401
    * - slow_3p00V_125C
      - 40.3
      - 1619 / 1348 (STA 1542 / 1439)
-     - 1668 / 1420 (STA 1592 / 1488)
+     - 1667 / 1420 (STA 1592 / 1488)
      - 593 / 568 / 430
    * - fast_3p60V_m40C
      - 41.6
      - 1389 / 1287 (STA 1399 / 1395)
-     - 1420 / 1336 (STA 1433 / 1429)
+     - 1420 / 1336 (STA 1432 / 1429)
      - 401 / 342 / 304
 
 The static current is the cell's own VDD current, the larger of its input states, without the bias reference's current.
