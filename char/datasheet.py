@@ -20,13 +20,17 @@ class DatasheetError(RuntimeError):
 
 # FIGURES OF THE RUNS
 
-def read_figures(path):
+def read_json(path, target):
     try:
         return json.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise DatasheetError(f"{path} is missing; run make char first") from None
+        raise DatasheetError(f"{path} is missing; run make {target} first") from None
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path} is garbled: {error}") from None
+
+
+def read_figures(path):
+    return read_json(path, "char")
 
 
 def read_values(path):
@@ -79,12 +83,7 @@ def bench_figure(spec_folder, bench, corner, temp, name):
 
 def read_paths(path):
     """Stage delays of the path check: {corner: {cell/pin/foN: {edge: {"sta": s, "spice": s}}}}."""
-    try:
-        return json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{path} is missing; run make check-paths first") from None
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path} is garbled: {error}") from None
+    return read_json(path, "check-paths")
 
 
 def path_delay(paths, corner, cell, pin, fanout):
