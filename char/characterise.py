@@ -693,11 +693,13 @@ def main(argv=None):
             paths = chains.chains(cells)
         except chains.PathError as error:
             raise CharError(str(error)) from None
-        # Longest first: the cells by their pair count, then the chains by fanout
-        jobs = [("cell", cell, corner, args.netlists, args.work) for cell in sorted(cells, key=lambda c: -len(c.pairs))
-                for corner in all_corners]
-        jobs += [("chain", chain, corner, cells, args.netlists, args.work)
-                 for chain in sorted(paths, key=lambda c: -c.fanout) for corner in all_corners]
+        # Longest first: the chains of the highest fanout, the cells by their pair count, then the other chains
+        chain_jobs = [("chain", chain, corner, cells, args.netlists, args.work)
+                      for chain in sorted(paths, key=lambda c: -c.fanout) for corner in all_corners]
+        longest = [job for job in chain_jobs if job[1].fanout == max(chains.FANOUTS)]
+        jobs = longest + [("cell", cell, corner, args.netlists, args.work)
+                          for cell in sorted(cells, key=lambda c: -len(c.pairs)) for corner in all_corners]
+        jobs += [job for job in chain_jobs if job not in longest]
         results = {corner.name: {} for corner in all_corners}
         delays = {corner.name: {} for corner in all_corners}
         with ProcessPoolExecutor(max(1, min(args.jobs, len(jobs)))) as pool:
