@@ -24,13 +24,14 @@ def two_states(table: dict[str, np.ndarray], name: str) -> tuple[int, int]:
     return int(np.argmin(table["v-sweep"])), int(np.argmax(table["v-sweep"]))
 
 
-def buffer(folder: Path) -> dict[str, float]:
-    table = read_table(folder / "dc.txt", ("v-sweep", "supply_a", "vy", "vy_n", "load_y_a", "load_y_n_a"))
-    two_states(table, "dc.txt")
+def buffer(folder: Path, cell: str = "buf_x1", name: str = "dc.txt", scale: float = 1.0) -> dict[str, float]:
+    """A buffer's figures; scale is its current against buf_x1's."""
+    table = read_table(folder / name, ("v-sweep", "supply_a", "vy", "vy_n", "load_y_a", "load_y_n_a"))
+    two_states(table, name)
 
     # STATIC CURRENT
     supply = table["supply_a"]
-    spread_pct = spread(supply, "buf_x1")
+    spread_pct = spread(supply, cell)
 
     # VL-SIDE LOAD
     low_on_y = table["vy"] < table["vy_n"]
@@ -39,12 +40,26 @@ def buffer(folder: Path) -> dict[str, float]:
     if np.min(np.abs(table["vy"] - table["vy_n"])) < 0.1:
         raise PostError("the output is within 100 mV of balance in one state")
     vl_load = np.where(low_on_y, table["load_y_a"], table["load_y_n_a"])
-    error = np.abs(1e6 * vl_load - (ISS2_UA - ISS1_UA))
+    error = np.abs(1e6 * vl_load - scale * (ISS2_UA - ISS1_UA))
 
     # TAIL: what the supply gives and neither load takes leaves through the tail
     tail = supply - table["load_y_a"] - table["load_y_n_a"]
-    return {"buf_x1_spread_pct": spread_pct, "buf_x1_vl_error_ua": float(error.max()),
-            "buf_x1_tail_ua": float(1e6 * tail.mean())}
+    return {f"{cell}_spread_pct": spread_pct, f"{cell}_vl_error_ua": float(error.max()),
+            f"{cell}_tail_ua": float(1e6 * tail.mean())}
+
+
+def tie(folder: Path) -> dict[str, float]:
+    table = read_table(folder / "dc_tie.txt", ("v-sweep", "supply_a", "vy", "vy_n", "load_y_a", "load_y_n_a"))
+    if len(table["v-sweep"]) != 1:
+        raise PostError(f"dc_tie.txt holds {len(table['v-sweep'])} states, not the tie's one")
+    if not table["vy"][0] - table["vy_n"][0] > 0.1:
+        raise PostError(f"the tie gives Y {table['vy'][0]:.4f} V and Y_N {table['vy_n'][0]:.4f} V, not Y high by "
+                        "100 mV or more")
+    supply = table["supply_a"]
+    tail = supply - table["load_y_a"] - table["load_y_n_a"]
+    error = abs(1e6 * table["load_y_n_a"][0] - (ISS2_UA - ISS1_UA))
+    return {"tie_spread_pct": spread(supply, "tie"), "tie_vl_error_ua": float(error),
+            "tie_tail_ua": float(1e6 * tail.mean())}
 
 
 def and2(folder: Path) -> dict[str, float]:
@@ -103,7 +118,8 @@ def fscl2cmos(folder: Path) -> dict[str, float]:
 
 
 def figures(folder: Path) -> dict[str, float]:
-    return buffer(folder) | and2(folder) | cmos2fscl(folder) | fscl2cmos(folder)
+    return (buffer(folder) | and2(folder) | cmos2fscl(folder) | fscl2cmos(folder)
+            | buffer(folder, "buf_x2", "dc_buf_x2.txt", 2.0) | tie(folder))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-dc: supply current of buf_x1, and2_x1 and the two translators in each input state, and the currents of the FSCL loads
+dc: supply current of buf_x1, and2_x1, the two translators, buf_x2 and the tie in each input state, and the currents of the FSCL loads
 
 * BIAS FIXTURE
 vbias_supply BIAS_VDD 0 {vdd}
@@ -95,6 +95,32 @@ bfscl2cmos_in_n FSCL2CMOS_IN_N 0 v='2.30 - 0.65*V(FSCL2CMOS_STATE)'
 xfscl2cmos_driver FSCL2CMOS_IN FSCL2CMOS_IN_N FSCL2CMOS_A FSCL2CMOS_A_N VDD VSS VBN VBP buf_x1
 xfscl2cmos FSCL2CMOS_A FSCL2CMOS_A_N FSCL2CMOS_Y VDD_FSCL2CMOS VSS VBN VBP fscl2cmos
 
+* BUF_X2 UNDER TEST
+* Its loads are two unit loads in parallel, so each replica is too.
+vbuf_x2_supply VDD_BUF_X2 0 {vdd}
+xbuf_x2_driver STATE_A STATE_A_N BUF_X2_A BUF_X2_A_N VDD VSS VBN VBP buf_x1
+xbuf_x2 BUF_X2_A BUF_X2_A_N BUF_X2_Y BUF_X2_Y_N VDD_BUF_X2 VSS VBN VBP buf_x2
+xbuf_x2_load BUF_X2_Y BUF_X2_Y_N BUF_X2_LOAD_Y BUF_X2_LOAD_Y_N VDD VSS VBN VBP buf_x1
+ebuf_x2_replica_y BUF_X2_COPY_Y 0 BUF_X2_Y 0 1
+vbuf_x2_replica_y BUF_X2_COPY_Y BUF_X2_SOURCE_Y 0
+xbuf_x2_replica_y VSS VSS BUF_X2_SOURCE_Y VDD sg13_hv_pmos w=0.5u l=0.6u m=2
+ebuf_x2_replica_y_n BUF_X2_COPY_Y_N 0 BUF_X2_Y_N 0 1
+vbuf_x2_replica_y_n BUF_X2_COPY_Y_N BUF_X2_SOURCE_Y_N 0
+xbuf_x2_replica_y_n VSS VSS BUF_X2_SOURCE_Y_N VDD sg13_hv_pmos w=0.5u l=0.6u m=2
+
+* TIE UNDER TEST
+* The tie has one state, which a sweep of a source of its own over one point writes as a table.
+vtie_supply VDD_TIE 0 {vdd}
+vtie_state TIE_STATE 0 0
+xtie TIE_Y TIE_Y_N VDD_TIE VSS VBN VBP tie
+xtie_load TIE_Y TIE_Y_N TIE_LOAD_Y TIE_LOAD_Y_N VDD VSS VBN VBP buf_x1
+etie_replica_y TIE_COPY_Y 0 TIE_Y 0 1
+vtie_replica_y TIE_COPY_Y TIE_SOURCE_Y 0
+xtie_replica_y VSS VSS TIE_SOURCE_Y VDD sg13_hv_pmos w=0.5u l=0.6u
+etie_replica_y_n TIE_COPY_Y_N 0 TIE_Y_N 0 1
+vtie_replica_y_n TIE_COPY_Y_N TIE_SOURCE_Y_N 0
+xtie_replica_y_n VSS VSS TIE_SOURCE_Y_N VDD sg13_hv_pmos w=0.5u l=0.6u
+
 .control
 dc vstate 0 1 1
 let supply_a = -i(vdut_supply)
@@ -105,6 +131,12 @@ let load_y_n_a = i(vreplica_y_n)
 set wr_singlescale
 set wr_vecnames
 wrdata dc.txt supply_a vy vy_n load_y_a load_y_n_a
+let supply_a = -i(vbuf_x2_supply)
+let vy = v(BUF_X2_Y)
+let vy_n = v(BUF_X2_Y_N)
+let load_y_a = i(vbuf_x2_replica_y)
+let load_y_n_a = i(vbuf_x2_replica_y_n)
+wrdata dc_buf_x2.txt supply_a vy vy_n load_y_a load_y_n_a
 dc vand2_state_a 0 1 1 vand2_state_b 0 1 1
 let state_a = v(AND2_STATE_A)
 let state_b = v(AND2_STATE_B)
@@ -128,6 +160,13 @@ let supply_a = -i(vfscl2cmos_supply)
 let vy = v(FSCL2CMOS_Y)
 let rail = v(VDD_FSCL2CMOS)
 wrdata dc_fscl2cmos.txt supply_a vy rail
+dc vtie_state 0 0 1
+let supply_a = -i(vtie_supply)
+let vy = v(TIE_Y)
+let vy_n = v(TIE_Y_N)
+let load_y_a = i(vtie_replica_y)
+let load_y_n_a = i(vtie_replica_y_n)
+wrdata dc_tie.txt supply_a vy vy_n load_y_a load_y_n_a
 .endc
 
 .end

@@ -50,6 +50,36 @@ def and2(folder: Path, sweep: np.ndarray, drive: float) -> dict[str, float]:
     return values
 
 
+def buf_x2(folder: Path, sweep: np.ndarray, drive: float) -> dict[str, float]:
+    table = read_table(folder / "restore_buf_x2.txt", ("v-sweep", "vout"))
+    if not np.array_equal(table["v-sweep"], sweep):
+        raise PostError("restore_buf_x2.txt and restore.txt hold different sweeps")
+    swing = operating_swing(sweep, table["vout"], drive)
+    ratio, _ = restoration(sweep, table["vout"], swing)
+    return {"buf_x2_A_ratio": ratio, "buf_x2_swing_mv": 1e3 * swing}
+
+
+def tie(folder: Path, sweep: np.ndarray, drive: float) -> dict[str, float]:
+    """The tie's swing as B of an and2_x1 sees it, and that and2_x1's swing and ratio from A."""
+    table = read_table(folder / "restore_tie.txt", ("v-sweep", "tie", "and2_vout"))
+    if not np.array_equal(table["v-sweep"], sweep):
+        raise PostError("restore_tie.txt and restore.txt hold different sweeps")
+    held = table["tie"]
+    if np.ptp(held) > 1e-3:
+        raise PostError(f"the tie's output moved by {np.ptp(held) * 1e3:.2f} mV during the sweep")
+    if not held.min() > 0:
+        raise PostError(f"the tie gives V(Y) - V(Y_N) = {held.min() * 1e3:+.1f} mV, not Y high")
+    vout = table["and2_vout"]
+    low, high = np.interp([-drive, drive], sweep, vout)
+    if not low < 0 < high:
+        raise PostError(f"and2_x1 with B on the tie gives {low * 1e3:+.1f} mV and {high * 1e3:+.1f} mV at the input "
+                        "levels of A, not Y = A")
+    swing = operating_swing(sweep, vout, drive)
+    ratio, _ = restoration(sweep, vout, swing)
+    return {"tie_swing_mv": 1e3 * float(held.min()), "tie_and2_x1_swing_mv": 1e3 * swing,
+            "tie_and2_x1_A_ratio": ratio}
+
+
 def cmos2fscl(folder: Path) -> dict[str, float]:
     table = read_table(folder / "restore_cmos2fscl.txt", ("v-sweep", "vout"))
     if sorted(table["v-sweep"]) != [0.0, 1.0]:
@@ -65,7 +95,7 @@ def cmos2fscl(folder: Path) -> dict[str, float]:
 
 def figures(folder: Path) -> dict[str, float]:
     values, sweep, drive = buffer(folder)
-    return values | and2(folder, sweep, drive) | cmos2fscl(folder)
+    return values | and2(folder, sweep, drive) | cmos2fscl(folder) | buf_x2(folder, sweep, drive) | tie(folder, sweep, drive)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-restore: DC transfer of buf_x1 and and2_x1, the two states of cmos2fscl, and the operating swings
+restore: DC transfer of buf_x1, buf_x2 and and2_x1, the two states of cmos2fscl, the tie, and the operating swings
 
 * BIAS FIXTURE
 vbias_supply BIAS_VDD 0 {vdd}
@@ -45,6 +45,17 @@ bcmos2fscl_a CMOS2FSCL_A 0 v='{vdd}*V(CMOS2FSCL_STATE)'
 xcmos2fscl CMOS2FSCL_A CMOS2FSCL_Y CMOS2FSCL_Y_N VDD VSS VBN VBP cmos2fscl
 xcmos2fscl_load CMOS2FSCL_Y CMOS2FSCL_Y_N CMOS2FSCL_LOAD CMOS2FSCL_LOAD_N VDD VSS VBN VBP buf_x1
 
+* BUF_X2 UNDER TEST
+xbuf_x2 A A_N BUF_X2_Y BUF_X2_Y_N VDD VSS VBN VBP buf_x2
+xbuf_x2_load BUF_X2_Y BUF_X2_Y_N BUF_X2_LOAD BUF_X2_LOAD_N VDD VSS VBN VBP buf_x1
+
+* TIE UNDER TEST
+* The tie holds B of an and2_x1 high while A is swept, so its swing is the one that a pair input sees, and the
+* and2_x1 shows whether that input is fully switched.
+xtie TIE_Y TIE_Y_N VDD VSS VBN VBP tie
+xtie_and2 A A_N TIE_Y TIE_Y_N TIE_AND2_Y TIE_AND2_Y_N VDD VSS VBN VBP and2_x1
+xtie_and2_load TIE_AND2_Y TIE_AND2_Y_N TIE_LOAD TIE_LOAD_N VDD VSS VBN VBP buf_x1
+
 .control
 dc vid -1.2 1.2 2m
 let vout = v(Y) - v(Y_N)
@@ -57,6 +68,11 @@ let a_vout = v(AND2_A_Y) - v(AND2_A_Y_N)
 let b_vout = v(AND2_B_Y) - v(AND2_B_Y_N)
 let off_vout = v(AND2_OFF_Y) - v(AND2_OFF_Y_N)
 wrdata restore_and2_x1.txt a_vout b_vout off_vout
+let vout = v(BUF_X2_Y) - v(BUF_X2_Y_N)
+wrdata restore_buf_x2.txt vout
+let tie = v(TIE_Y) - v(TIE_Y_N)
+let and2_vout = v(TIE_AND2_Y) - v(TIE_AND2_Y_N)
+wrdata restore_tie.txt tie and2_vout
 dc vcmos2fscl_state 0 1 1
 let vout = v(CMOS2FSCL_Y) - v(CMOS2FSCL_Y_N)
 wrdata restore_cmos2fscl.txt vout

@@ -70,6 +70,10 @@ def figures(folder: Path) -> dict[str, float]:
     # FSCL2CMOS
     output = same_frequencies(folder, "toggle_fscl2cmos.txt", ("high_v", "low_v", "rail_v"), frequency)
     values["fscl2cmos_fmax_mhz"] = rail_fmax(frequency, output["high_v"], output["low_v"], output["rail_v"]) / 1e6
+
+    # BUF_X2
+    strong = same_frequencies(folder, "toggle_buf_x2.txt", ("positive_v", "negative_v"), frequency)
+    values["buf_x2_fmax_mhz"] = swing_fmax(frequency, strong["positive_v"], strong["negative_v"]) / 1e6
     return values
 
 

@@ -1,4 +1,4 @@
-toggle: highest input frequency at which buf_x1, and2_x1 and cmos2fscl still swing 400 mV and fscl2cmos reaches its rails
+toggle: highest input frequency at which buf_x1, and2_x1, cmos2fscl and buf_x2 still swing 400 mV and fscl2cmos reaches its rails
 
 * BIAS FIXTURE
 vbias_supply BIAS_VDD 0 {vdd}
@@ -61,6 +61,11 @@ xfscl2cmos FSCL2CMOS_A FSCL2CMOS_A_N FSCL2CMOS_Y VDD VSS FSCL2CMOS_VBN FSCL2CMOS
 xfscl2cmos_load_p FSCL2CMOS_LOAD FSCL2CMOS_Y VDD VDD sg13_hv_pmos w=2u l=0.4u
 xfscl2cmos_load_n FSCL2CMOS_LOAD FSCL2CMOS_Y VSS VSS sg13_hv_nmos w=1u l=0.45u
 
+* BUF_X2 UNDER TEST
+xbuf_x2_driver IN_A IN_A_N BUF_X2_A BUF_X2_A_N VDD VSS VBN VBP buf_x1
+xbuf_x2 BUF_X2_A BUF_X2_A_N BUF_X2_Y BUF_X2_Y_N VDD VSS VBN VBP buf_x2
+xbuf_x2_load BUF_X2_Y BUF_X2_Y_N BUF_X2_LOAD BUF_X2_LOAD_N VDD VSS VBN VBP buf_x1
+
 * FREQUENCY LOOP
 * Each frequency runs ten periods with edges of a twentieth of the period and a step of a hundredth, and the
 * peaks of V(Y) - V(Y_N) are taken over the last two. fscl2cmos needs the ten periods, because its off-side
@@ -76,6 +81,7 @@ echo frequency_hz positive_v negative_v > toggle.txt
 echo frequency_hz a_positive_v a_negative_v b_positive_v b_negative_v > toggle_and2_x1.txt
 echo frequency_hz held_positive_v held_negative_v > toggle_cmos2fscl.txt
 echo frequency_hz high_v low_v rail_v > toggle_fscl2cmos.txt
+echo frequency_hz positive_v negative_v > toggle_buf_x2.txt
 foreach frequency 100e6 141e6 200e6 283e6 400e6 566e6 800e6 1.13e9 1.6e9 2.26e9 3.2e9
   let period = 1/$frequency
   let edge = period/20
@@ -101,10 +107,15 @@ foreach frequency 100e6 141e6 200e6 283e6 400e6 566e6 800e6 1.13e9 1.6e9 2.26e9 
   let low = vecmin(v(FSCL2CMOS_Y) + 10*(time lt $start))
   let rail = vecmax(v(VDD))
   echo $frequency $&high $&low $&rail >> toggle_fscl2cmos.txt
+  let buf_x2 = v(BUF_X2_Y) - v(BUF_X2_Y_N)
+  let x2_positive = vecmax(buf_x2 - 10*(time lt $start))
+  let x2_negative = vecmin(buf_x2 + 10*(time lt $start))
+  echo $frequency $&x2_positive $&x2_negative >> toggle_buf_x2.txt
   let reached = (positive ge 0.4) and (negative le -0.4)
   let reached = reached or ((a_positive ge 0.4) and (a_negative le -0.4))
   let reached = reached or ((b_positive ge 0.4) and (b_negative le -0.4))
   let reached = reached or ((high ge 0.9*rail) and (low le 0.1*rail))
+  let reached = reached or ((x2_positive ge 0.4) and (x2_negative le -0.4))
   set reached = "$&reached"
   let translated = v(CMOS2FSCL_Y) - v(CMOS2FSCL_Y_N)
   linearize translated
@@ -121,6 +132,7 @@ echo end >> toggle.txt
 echo end >> toggle_and2_x1.txt
 echo end >> toggle_cmos2fscl.txt
 echo end >> toggle_fscl2cmos.txt
+echo end >> toggle_buf_x2.txt
 .endc
 
 .end

@@ -11,6 +11,7 @@ module dustack_block (a1, a0, b1, b0, gt, eq, lt, VDD, VSS, VBN, VBP);
     wire t1_p, t1_n, t2_p, t2_n;
     wire gt_p, gt_n, eq_p, eq_n, lt_p, lt_n;
     wire gtb_p, gtb_n, eqb_p, eqb_n, ltb_p, ltb_n;
+    wire one_p, one_n;
 
     // INPUT TRANSLATORS
     cmos2fscl in_a1 (.A(a1), .Y(a1_p), .Y_N(a1_n));
@@ -27,7 +28,7 @@ module dustack_block (a1, a0, b1, b0, gt, eq, lt, VDD, VSS, VBN, VBP);
     // BIT EQUALITY, NOR FROM SWAPPED INPUTS
     and2_x1 nor_e1 (.A(g1_n), .A_N(g1_p), .B(l1_n), .B_N(l1_p), .Y(e1_p), .Y_N(e1_n));
     and2_x1 nor_e0 (.A(g0_n), .A_N(g0_p), .B(l0_n), .B_N(l0_p), .Y(e0_p), .Y_N(e0_n));
-    buf_x1 buf_e1 (.A(e1_p), .A_N(e1_n), .Y(e1b_p), .Y_N(e1b_n));
+    buf_x2 buf_e1 (.A(e1_p), .A_N(e1_n), .Y(e1b_p), .Y_N(e1b_n));  // drives both low-bit gates
 
     // LOW BIT DECIDES WHEN HIGH BITS ARE EQUAL
     and2_x1 and_t1 (.A(e1b_p), .A_N(e1b_n), .B(g0_p), .B_N(g0_n), .Y(t1_p), .Y_N(t1_n));
@@ -39,8 +40,10 @@ module dustack_block (a1, a0, b1, b0, gt, eq, lt, VDD, VSS, VBN, VBP);
     and2_x1 or_lt (.A(l1_n), .A_N(l1_p), .B(t2_n), .B_N(t2_p), .Y(lt_n), .Y_N(lt_p));
 
     // OUTPUT DRIVERS AND TRANSLATORS
+    // eq passes an and2_x1 whose B is held high by the tie
+    tie one (.Y(one_p), .Y_N(one_n));
     buf_x1 buf_gt (.A(gt_p), .A_N(gt_n), .Y(gtb_p), .Y_N(gtb_n));
-    buf_x1 buf_eq (.A(eq_p), .A_N(eq_n), .Y(eqb_p), .Y_N(eqb_n));
+    and2_x1 buf_eq (.A(eq_p), .A_N(eq_n), .B(one_p), .B_N(one_n), .Y(eqb_p), .Y_N(eqb_n));
     buf_x1 buf_lt (.A(lt_p), .A_N(lt_n), .Y(ltb_p), .Y_N(ltb_n));
     fscl2cmos out_gt (.A(gtb_p), .A_N(gtb_n), .Y(gt));
     fscl2cmos out_eq (.A(eqb_p), .A_N(eqb_n), .Y(eq));

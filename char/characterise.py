@@ -305,10 +305,24 @@ def dc_states(cell, values, vdd):
     return out
 
 
+def constant(function):
+    return not re.search(r"[A-Za-z_]", function)
+
+
 def output_levels(cell, dc):
-    """Each output's settled low and high over the input states."""
+    """Each output's settled low and high over the input states; a constant output's one level as both."""
     levels = {}
+    fixed = {pin: evaluate(function, {}) for pin, function in cell.outputs if constant(function)}
+    for pin, value in fixed.items():
+        settled = [s["levels"][pin] for s in dc]
+        levels[pin] = (min(settled), max(settled))
+    ones = [levels[pin][0] for pin, value in fixed.items() if value]
+    zeros = [levels[pin][1] for pin, value in fixed.items() if not value]
+    if ones and zeros and not min(ones) > max(zeros):
+        raise CharError(f"a constant 1 output sits at {min(ones):.4f} V, not above a constant 0 at {max(zeros):.4f} V")
     for pin, function in cell.outputs:
+        if pin in fixed:
+            continue
         highs = [s["levels"][pin] for s in dc if evaluate(function, s["state"])]
         lows = [s["levels"][pin] for s in dc if not evaluate(function, s["state"])]
         if not highs or not lows:
@@ -500,7 +514,8 @@ def liberty_cell(cell, corner, results):
 
     dc = results["dc"]
     lines.append(f"    cell_leakage_power : {fmt(np.mean([s['power'] for s in dc]) * 1e9, 7)};")
-    for state in dc:
+    # A cell without inputs has one state, which cell_leakage_power gives
+    for state in dc if cell.pairs else []:
         lines += ["    leakage_power () {", f'      when : "{when(state["state"])}";',
                   f"      value : {fmt(state['power'] * 1e9, 7)};", "    }"]
 
@@ -713,7 +728,7 @@ def main(argv=None):
             raise CharError("no typical corner to take the specify delays from")
         libraries = {c.name: liberty(c, [cell.at(c) for cell in cells], results[c.name]) for c in all_corners}
         models = {cell.name: (verilog(cell, specify(cell, {c: results[c][cell.name] for c in results}, typical))
-                              if not cell.physical else plain_verilog(cell)) for cell in cells}
+                              if cell.pairs else plain_verilog(cell)) for cell in cells}
     except CharError as error:
         print(f"char: {error}; nothing written", file=sys.stderr)
         return 1

@@ -86,9 +86,9 @@ def read_paths(path):
     return read_json(path, "check-paths")
 
 
-def path_delay(paths, corner, cell, pin, fanout):
+def path_delay(paths, corner, cell, pin, fanout, into=""):
     """ngspice and STA stage delays of one input at one fanout, rise and fall, as the datasheet prints them."""
-    key = f"{cell}/{pin}/fo{fanout}"
+    key = f"{cell}/{pin}/fo{fanout}" + (f"_into_{into}" if into else "")
     try:
         edges = paths[corner][key]
         values = {edge: (edges[edge]["spice"], edges[edge]["sta"]) for edge in ("rise", "fall")}
@@ -170,6 +170,8 @@ class Sheet:
     toggle: dict = field(default_factory=dict)   # input: spec row, or bench figure as "bench.name"
     load: str = "fanout {n}"      # what loads the output in the path check's chains
     transfer: bool = False        # the restore bench's transfer curve
+    beside: str = ""              # the one-drive cell that a double drive is timed into and set beside
+    extra: dict = field(default_factory=dict)    # column: spec row or bench figure, at each temperature
 
 
 FANOUTS = (1, 4)
@@ -180,6 +182,8 @@ SHEETS = {
                      toggle={"A": "toggle.and2_x1_A_fmax_mhz", "B": "toggle.and2_x1_B_fmax_mhz"}),
     "cmos2fscl": Sheet(("A",), toggle={"A": "toggle.cmos2fscl_fmax_mhz"}, load="into {n} buf_x1"),
     "fscl2cmos": Sheet(("A",), swing=False, toggle={"A": "toggle.fscl2cmos_fmax_mhz"}, load="into {n} cmos2fscl"),
+    "buf_x2": Sheet(("A",), restore=("A",), toggle={"A": "toggle.buf_x2_fmax_mhz"}, beside="buf_x1"),
+    "tie": Sheet((), extra={"Swing of an and2_x1 with B on the tie (mV)": "restore.tie_and2_x1_swing_mv"}),
 }
 
 
@@ -207,12 +211,17 @@ def datasheet(cell, figures, paths, values, spec_folder, transfer_name, run):
     for pin in sheet.inputs:
         label = f" from {pin}" if len(sheet.inputs) > 1 else ""
         heads += [f"Delay{label}, {sheet.load.format(n=n)}, rise / fall (ps)" for n in FANOUTS]
+        if sheet.beside:
+            heads += [f"Delay{label}, into {n} {sheet.beside}, rise / fall (ps)" for n in FANOUTS]
+            heads.append(f"{sheet.beside} at fanout {FANOUTS[-1]}, rise / fall (ps)")
     heads += [f"Toggle rate of {pin} (MHz), -40 / 27 / 125 C" for pin in sheet.toggle]
+    heads += [f"{head}, -40 / 27 / 125 C" for head in sheet.extra]
     lines = [cell, "=" * len(cell), "",
              f"Figures of ``{cell}`` after extraction, from the sign-off run of {date} on commit {commit}",
              "(``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on",
-             "the same netlists (the DC states) and from ``make check-paths`` (the delays). Written by",
-             "``char/datasheet.py``.", "",
+             "the same netlists (the DC states)" + (" and from ``make check-paths`` (the delays)." if sheet.inputs
+                                                   else "."),
+             "Written by ``char/datasheet.py``.", "",
              ".. list-table::", "   :header-rows: 1", ""]
     lines += [("   * - " if index == 0 else "     - ") + head for index, head in enumerate(heads)]
     for corner in corners:
@@ -225,7 +234,11 @@ def datasheet(cell, figures, paths, values, spec_folder, transfer_name, run):
         row.append(f"{static_current(data['states']) * 1e6:.1f}")
         for pin in sheet.inputs:
             row += [path_delay(paths, corner, cell, pin, fanout) for fanout in FANOUTS]
+            if sheet.beside:
+                row += [path_delay(paths, corner, cell, pin, fanout, sheet.beside) for fanout in FANOUTS]
+                row.append(path_delay(paths, corner, sheet.beside, pin, FANOUTS[-1]))
         row += [per_temperature(values, spec_folder, entry, corner, 0) for entry in sheet.toggle.values()]
+        row += [per_temperature(values, spec_folder, entry, corner, 0) for entry in sheet.extra.values()]
         lines += [("   * - " if index == 0 else "     - ") + text for index, text in enumerate(row)]
     notes = []
     if sheet.swing:
@@ -233,11 +246,15 @@ def datasheet(cell, figures, paths, values, spec_folder, transfer_name, run):
                      "input states.")
     notes.append("The static current is the cell's own VDD current, the larger of its input states, without the "
                  "bias reference's current.")
-    notes.append("A delay is the stage delay of the path check's chain of extracted cells in ngspice, rising and "
-                 "falling, from the crossing of the input pair (or a CMOS input's midpoint) to that of the output "
-                 "pair (or a CMOS output's midpoint), with each output loaded by the inputs named. STA is OpenSTA's "
-                 "delay of the same stage on the committed Liberty, whose arcs from both pins of a pair take the "
-                 "later net.")
+    if sheet.inputs:
+        notes.append("A delay is the stage delay of the path check's chain of extracted cells in ngspice, rising and "
+                     "falling, from the crossing of the input pair (or a CMOS input's midpoint) to that of the output "
+                     "pair (or a CMOS output's midpoint), with each output loaded by the inputs named. STA is "
+                     "OpenSTA's delay of the same stage on the committed Liberty, whose arcs from both pins of a pair "
+                     "take the later net.")
+    if not sheet.inputs:
+        notes.append("The tie has no inputs. Its swing is V(Y) - V(Y_N) while it holds B of an and2_x1 high, and the "
+                     "and2_x1's own swing from A shows that B is fully switched.")
     if sheet.toggle and sheet.swing:
         notes.append("The toggle rate is the highest input frequency at which the output still swings 400 mV "
                      "each way.")

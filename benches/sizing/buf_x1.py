@@ -18,14 +18,15 @@ ISS2_UA = 22.5      # source current: 2.25 um against the fixture's 2 um PMOS di
 
 
 PAIR = {}  # pair finger width in place of the schematic's, from --pair
+CELL = {"name": "buf_x1", "scale": 1}   # the buffer sized, and its currents against buf_x1's
 
 
 def flat_cell(tag: str, a: str, a_n: str, y: str, y_n: str, probes: bool = False) -> str:
-    return spice.flat("buf_x1", tag, {"A": a, "A_N": a_n, "Y": y, "Y_N": y_n}, probe_loads=probes, widths=PAIR)
+    return spice.flat(CELL["name"], tag, {"A": a, "A_N": a_n, "Y": y, "Y_N": y_n}, probe_loads=probes, widths=PAIR)
 
 
 def levels(process, vdd, temp):
-    """Output levels of buf_x1 driven by its own levels, by fixed-point iteration."""
+    """Output levels of the buffer driven by its own levels, by fixed-point iteration."""
     high, low = 2.4, 1.7
     for _ in range(8):
         deck = (spice.header(process, vdd, temp) + spice.fixture() + "\n" + flat_cell("u", "A", "AN", "Y", "YN", True) +
@@ -54,7 +55,7 @@ def transfer(process, vdd, temp, high, low):
 
 
 def chain_delay(process, vdd, temp, fanout, high, low, stages=8):
-    """Delay per stage of a buf_x1 chain at a fanout, between the crossings of stages 3 and 6."""
+    """Delay per stage of a chain of the buffer at a fanout, between the crossings of stages 3 and 6."""
     deck = spice.header(process, vdd, temp) + spice.fixture() + "\n"
     deck += f"VIN IN 0 pulse({low} {high} 1n 50p 50p 15n 30n)\nVINN INN 0 pulse({high} {low} 1n 50p 50p 15n 30n)\n"
     deck += flat_cell("s0", "IN", "INN", "Y0", "YN0")
@@ -78,7 +79,7 @@ def point(args):
     deck_low = v
     vl_load = 1e6 * abs(deck_low["i(vuxpl2)"])
     return dict(corner=corner, temp=temp, vh=high, vl=low, swing=op * 1e3, ratio=ratio, half=half,
-                vl_load=vl_load, vl_error=vl_load - (ISS2_UA - ISS1_UA), ivdd=-1e6 * v["i(vdd)"],
+                vl_load=vl_load, vl_error=vl_load - CELL["scale"] * (ISS2_UA - ISS1_UA), ivdd=-1e6 * v["i(vdd)"],
                 fo1=chain_delay(process, vdd, temp, 1, high, low), fo5=chain_delay(process, vdd, temp, 5, high, low))
 
 

@@ -41,6 +41,10 @@ class Stage:
     begin: Point
     end: Point
     count: int
+    load: str = ""               # the cell whose inputs load the output, where it is not the same cell
+
+    def key(self, fanout):
+        return f"{self.cell}/{self.pin}/fo{fanout}" + (f"_into_{self.load}" if self.load else "")
 
 
 @dataclass
@@ -129,14 +133,39 @@ def translator_path(fscl, to_cmos, from_cmos, fanout):
     return chain
 
 
+def drive_path(unit, strong, pair, fanout):
+    """Two unit stages into the strong cell, whose output pair drives fanout unit cells, the first of which
+    closes the path with one more."""
+    chain = Chain(f"{strong.name}_{pair[0]}_into_{unit.name}_fo{fanout}", fanout, (unit.name, strong.name),
+                  driven=(unit.name, unit.pairs[0][0]))
+    true, complement = unit.pairs[0]
+    add = chain.instances.append
+    add(Instance("b1", unit.name, {true: "in", complement: "in_n", "Y": "n1", "Y_N": "n1_n"}))
+    add(Instance("b2", unit.name, {true: "n1", complement: "n1_n", "Y": "n2", "Y_N": "n2_n"}))
+    add(Instance("d", strong.name, {pair[0]: "n2", pair[1]: "n2_n", "Y": "m", "Y_N": "m_n",
+                                    **side_pins(strong, pair)}))
+    for extra in range(1, fanout):
+        add(Instance(f"lb{extra}", unit.name, {true: "m", complement: "m_n", "Y": f"lb{extra}",
+                                                "Y_N": f"lb{extra}_n"}))
+    add(Instance("b3", unit.name, {true: "m", complement: "m_n", "Y": "n3", "Y_N": "n3_n"}))
+    add(Instance("b4", unit.name, {true: "n3", complement: "n3_n", "Y": "n4", "Y_N": "n4_n"}))
+    chain.stages.append(Stage(strong.name, pair[0], Point(("n2", "n2_n"), ("b2/Y", "b2/Y_N")),
+                              Point(("m", "m_n"), ("d/Y", "d/Y_N")), 1, load=unit.name))
+    return chain
+
+
 def chains(cells):
-    """Every path that the check times, from the characteriser's cell descriptions."""
+    """Every path that the check times, from the characteriser's cell descriptions. A cell of twice the drive is
+    also timed into the inputs of its one-drive version."""
     by_name = {cell.name: cell for cell in cells if not cell.physical}
     out = []
     for cell in by_name.values():
         if is_fscl(cell):
+            unit = by_name.get(cell.name.replace("_x2", "_x1")) if cell.name.endswith("_x2") else None
             for pair in cell.pairs:
                 out += [like_chain(cell, pair, fanout) for fanout in FANOUTS]
+                if unit is not None:
+                    out += [drive_path(unit, cell, pair, fanout) for fanout in FANOUTS]
     if all(name in by_name for name in TRANSLATORS):
         out += [translator_path(*(by_name[name] for name in TRANSLATORS), fanout) for fanout in FANOUTS]
     elif any(name in by_name for name in TRANSLATORS[1:]):
@@ -276,8 +305,7 @@ def measure(chain, data):
             end = point_times(chain, stage.end, traces, time)
         except PathError as error:
             raise PathError(f"{chain.name}, {stage.cell} {stage.pin}: {error}") from None
-        out[f"{stage.cell}/{stage.pin}/fo{chain.fanout}"] = {
-            edge: (end[edge] - begin[edge]) / stage.count for edge in ("rise", "fall")}
+        out[stage.key(chain.fanout)] = {edge: (end[edge] - begin[edge]) / stage.count for edge in ("rise", "fall")}
     return out
 
 
@@ -333,6 +361,5 @@ def sta_delays(chain, arrivals):
     out = {}
     for stage in chain.stages:
         begin, end = point_arrival(stage.begin, arrivals), point_arrival(stage.end, arrivals)
-        out[f"{stage.cell}/{stage.pin}/fo{chain.fanout}"] = {
-            edge: (end[edge] - begin[edge]) / stage.count for edge in ("rise", "fall")}
+        out[stage.key(chain.fanout)] = {edge: (end[edge] - begin[edge]) / stage.count for edge in ("rise", "fall")}
     return out

@@ -158,7 +158,7 @@ def main(argv=None):
         spice = read_spice(args.chains)
         listed = read_pending(args.pending)
         paths = chains.chains(cells)
-        expected = {f"{stage.cell}/{stage.pin}/fo{chain.fanout}" for chain in paths for stage in chain.stages}
+        expected = {stage.key(chain.fanout) for chain in paths for stage in chain.stages}
         sta = {}
         for corner in spice:
             found = set(spice[corner])

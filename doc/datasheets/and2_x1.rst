@@ -1,10 +1,10 @@
 and2_x1
 =======
 
-Figures of ``and2_x1`` after extraction, from the sign-off run of 2026-12-21 on commit 61e2c6a
+Figures of ``and2_x1`` after extraction, from the sign-off run of 2026-12-21 on commit 67c982e
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
-the same netlists (the DC states) and from ``make check-paths`` (the delays). Written by
-``char/datasheet.py``.
+the same netlists (the DC states) and from ``make check-paths`` (the delays).
+Written by ``char/datasheet.py``.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ the same netlists (the DC states) and from ``make check-paths`` (the delays). Wr
      - 548 / 357 (STA 662 / 362)
      - 1063 / 863 (STA 1220 / 968)
      - 733 / 710 / 675
-     - 581 / 566 / 537
+     - 582 / 566 / 537
    * - slow_3p00V_125C
      - 578 / 649 / 749
      - 19.9 / 20.0 / 20.0
@@ -43,8 +43,8 @@ the same netlists (the DC states) and from ``make check-paths`` (the delays). Wr
      - 927 / 897 (STA 1102 / 1168)
      - 687 / 467 (STA 805 / 504)
      - 1325 / 1098 (STA 1529 / 1280)
-     - 729 / 705 / 664
-     - 581 / 563 / 531
+     - 729 / 704 / 663
+     - 582 / 563 / 532
    * - fast_3p60V_m40C
      - 556 / 626 / 737
      - 20.1 / 20.1 / 20.1
@@ -55,8 +55,8 @@ the same netlists (the DC states) and from ``make check-paths`` (the delays). Wr
      - 645 / 623 (STA 598 / 641)
      - 457 / 284 (STA 570 / 285)
      - 897 / 706 (STA 1031 / 780)
-     - 734 / 712 / 679
-     - 579 / 565 / 538
+     - 734 / 712 / 678
+     - 580 / 565 / 538
 
 The tail current is what the cell's supply gives and neither load takes, the mean of its input states.
 The static current is the cell's own VDD current, the larger of its input states, without the bias reference's current.

@@ -1,10 +1,10 @@
 buf_x1
 ======
 
-Figures of ``buf_x1`` after extraction, from the sign-off run of 2026-12-21 on commit 61e2c6a
+Figures of ``buf_x1`` after extraction, from the sign-off run of 2026-12-21 on commit 67c982e
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
-the same netlists (the DC states) and from ``make check-paths`` (the delays). Written by
-``char/datasheet.py``.
+the same netlists (the DC states) and from ``make check-paths`` (the delays).
+Written by ``char/datasheet.py``.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ the same netlists (the DC states) and from ``make check-paths`` (the delays). Wr
      - 45.4
      - 227 / 232 (STA 255 / 261)
      - 585 / 590 (STA 659 / 682)
-     - 729 / 724 / 706
+     - 730 / 724 / 706
    * - slow_3p00V_125C
      - 579 / 650 / 751
      - 19.9 / 20.0 / 20.0

@@ -1,10 +1,10 @@
 fscl2cmos
 =========
 
-Figures of ``fscl2cmos`` after extraction, from the sign-off run of 2026-12-21 on commit 61e2c6a
+Figures of ``fscl2cmos`` after extraction, from the sign-off run of 2026-12-21 on commit 67c982e
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
-the same netlists (the DC states) and from ``make check-paths`` (the delays). Written by
-``char/datasheet.py``.
+the same netlists (the DC states) and from ``make check-paths`` (the delays).
+Written by ``char/datasheet.py``.
 
 .. list-table::
    :header-rows: 1

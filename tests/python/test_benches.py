@@ -45,11 +45,14 @@ def transfer(positive: float, negative: float, scale: float, shift: float = 0.0)
 
 
 def write_transfer(folder: Path, positive: float, negative: float, scale: float, high=2.30, low=1.70,
-                   gate: dict[str, np.ndarray] | None = None, translator=((0, -0.61), (1, 0.65))) -> Path:
-    """A restore.txt of the transfer above, a restore_and2_x1.txt of the columns in gate, and a
-    restore_cmos2fscl.txt of the (state, V(Y) - V(Y_N)) rows in translator.
+                   gate: dict[str, np.ndarray] | None = None, translator=((0, -0.61), (1, 0.65)),
+                   tie: dict[str, np.ndarray] | None = None) -> Path:
+    """A restore.txt of the transfer above, a restore_and2_x1.txt of the columns in gate, a
+    restore_cmos2fscl.txt of the (state, V(Y) - V(Y_N)) rows in translator, a restore_buf_x2.txt that follows
+    buf_x1 and a restore_tie.txt of the columns in tie.
 
-    Without gate, both steering copies of and2_x1 follow buf_x1 and the copy with B low sits at -0.65 V.
+    Without gate, both steering copies of and2_x1 follow buf_x1 and the copy with B low sits at -0.65 V. Without
+    tie, the tie holds 0.65 V and the and2_x1 on it follows buf_x1.
     """
     y = transfer(positive, negative, scale)
     rows = "".join(f"{a:.4f} {b:.10e} {high} {low}\n" for a, b in zip(SWEEP, y))
@@ -61,6 +64,11 @@ def write_transfer(folder: Path, positive: float, negative: float, scale: float,
     (folder / "restore_and2_x1.txt").write_text(" v-sweep a_vout b_vout off_vout\n" + rows)
     rows = "".join(f"{state:.8e} {vout:.8e}\n" for state, vout in translator)
     (folder / "restore_cmos2fscl.txt").write_text(" v-sweep         vout\n" + rows)
+    rows = "".join(f"{a:.4f} {b:.10e}\n" for a, b in zip(SWEEP, y))
+    (folder / "restore_buf_x2.txt").write_text(" v-sweep vout\n" + rows)
+    tie = {"tie": np.full_like(SWEEP, 0.65), "and2_vout": y, **(tie or {})}
+    rows = "".join(f"{a:.4f} {b:.10e} {c:.10e}\n" for a, b, c in zip(SWEEP, tie["tie"], tie["and2_vout"]))
+    (folder / "restore_tie.txt").write_text(" v-sweep tie and2_vout\n" + rows)
     return folder
 
 
@@ -234,6 +242,52 @@ def test_restore_cmos2fscl_missing_fails(tmp_path):
     assert done.returncode != 0 and "restore_cmos2fscl.txt is missing" in done.stderr and " = " not in done.stdout
 
 
+# RESTORE, BUF_X2 AND TIE
+
+def test_restore_buf_x2_and_tie_match_hand_calculation(tmp_path):
+    # buf_x2 follows 0.6 tanh(x / 0.1) as buf_x1 does; the and2_x1 on the tie gets 0.4 tanh(x / 0.1) from A; the
+    # reference's levels drive both by 0.2 V
+    swing, ratio = tanh_ratio(0.6, 0.1, 0.2)
+    weak = 0.4 * np.tanh(SWEEP / 0.1)
+    values = restore.figures(write_transfer(tmp_path, 0.6, 0.6, 0.1, high=1.90, low=1.70,
+                                            tie={"tie": np.full_like(SWEEP, 0.62), "and2_vout": weak}))
+    assert values["buf_x2_A_ratio"] == pytest.approx(ratio, rel=1e-3)
+    assert values["buf_x2_swing_mv"] == pytest.approx(1e3 * swing, abs=0.01)
+    weak_swing, weak_ratio = tanh_ratio(0.4, 0.1, 0.2)
+    assert values["tie_swing_mv"] == pytest.approx(620, abs=1e-6)
+    assert values["tie_and2_x1_swing_mv"] == pytest.approx(1e3 * weak_swing, abs=0.01)
+    assert values["tie_and2_x1_A_ratio"] == pytest.approx(weak_ratio, rel=1e-3)
+
+
+def test_restore_tie_either_side_of_400_mv(tmp_path):
+    under = restore.figures(write_transfer(tmp_path / "under", 0.6, 0.6, 0.1, tie={"tie": np.full_like(SWEEP, 0.3999)}))
+    over = restore.figures(write_transfer(tmp_path / "over", 0.6, 0.6, 0.1, tie={"tie": np.full_like(SWEEP, 0.4001)}))
+    assert under["tie_swing_mv"] < 400 < over["tie_swing_mv"]
+
+
+@pytest.mark.parametrize("tie, message", [
+    ({"tie": 0.65 + 0.002 * (SWEEP > 0)}, "the tie's output moved by 2.00 mV"),
+    ({"tie": np.full_like(SWEEP, -0.65)}, "not Y high"),
+    ({"and2_vout": -0.6 * np.tanh(SWEEP / 0.1)}, "and2_x1 with B on the tie gives +600.0 mV and -600.0 mV"),
+    ({"and2_vout": np.full_like(SWEEP, -0.6)}, "not Y = A"),
+], ids=["moving", "inverted", "inverted_and2", "blocked_and2"])
+def test_restore_tie_bad_table_fails(tmp_path, tie, message):
+    done = post("restore", write_transfer(tmp_path, 0.6, 0.6, 0.1, tie=tie))
+    assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
+
+
+@pytest.mark.parametrize("name", ["restore_buf_x2.txt", "restore_tie.txt"])
+def test_restore_buf_x2_and_tie_missing_or_other_sweep_fails(tmp_path, name):
+    folder = write_transfer(tmp_path, 0.6, 0.6, 0.1)
+    table = (folder / name).read_text().splitlines()
+    (folder / name).write_text("\n".join(table[:-1]) + "\n")
+    done = post("restore", folder)
+    assert done.returncode != 0 and "different sweeps" in done.stderr and " = " not in done.stdout
+    (folder / name).unlink()
+    done = post("restore", folder)
+    assert done.returncode != 0 and f"{name} is missing" in done.stderr and " = " not in done.stdout
+
+
 def test_missing_run_folder_fails(tmp_path):
     for name in BENCHES:
         done = post(name, tmp_path)
@@ -342,6 +396,35 @@ def test_dc_translators_bad_table_fails(case, message):
     assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
 
 
+# DC, BUF_X2 AND TIE
+
+def test_dc_buf_x2_and_tie_match_hand_calculation():
+    # buf_x2 draws 88 and 92 uA, spread 4 / 90; its VL loads carry 5.6 and 3.6 uA against twice 2.5 uA, 1.4 uA
+    # off at most; its tail takes 88 - 5.6 - 45.2 = 37.2 uA and 92 - 45.2 - 3.6 = 43.2 uA, 40.2 uA on average.
+    # The tie has one state and no spread; its VL load carries 2.7 uA, and its tail takes 45 - 22.4 - 2.7 = 19.9 uA
+    values = dc.figures(CASES / "dc_hand")
+    assert values["buf_x2_spread_pct"] == pytest.approx(4.4444, abs=1e-4)
+    assert values["buf_x2_vl_error_ua"] == pytest.approx(1.4, abs=1e-9)
+    assert values["buf_x2_tail_ua"] == pytest.approx(40.2, abs=1e-9)
+    assert values["tie_spread_pct"] == 0
+    assert values["tie_vl_error_ua"] == pytest.approx(0.2, abs=1e-9)
+    assert values["tie_tail_ua"] == pytest.approx(19.9, abs=1e-9)
+
+
+@pytest.mark.parametrize("case, value", [("dc_buf_x2_spread_over", 5.0667), ("dc_buf_x2_spread_under", 4.9556)])
+def test_dc_buf_x2_either_side_of_the_limit(case, value):
+    assert dc.figures(CASES / case)["buf_x2_spread_pct"] == pytest.approx(value, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("dc_tie_two_states", "holds 2 states, not the tie's one"), ("dc_tie_low", "not Y high by 100 mV or more"),
+    ("dc_tie_missing", "dc_tie.txt is missing"),
+])
+def test_dc_tie_bad_table_fails(case, message):
+    done = post("dc", CASES / case)
+    assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
+
+
 # TOGGLE
 
 @pytest.mark.parametrize("case", ["toggle_hand", "toggle_negative_binds"])
@@ -435,6 +518,24 @@ def test_toggle_translators_bad_table_fails(case, message):
     assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
 
 
+# TOGGLE, BUF_X2
+
+def test_toggle_buf_x2_reads_its_own_table():
+    # Each case table of buf_x2 is that of buf_x1, so the toggle rates agree
+    for case in ("toggle_hand", "toggle_negative_binds", "toggle_lowest_reaches"):
+        values = toggle.figures(CASES / case)
+        assert values["buf_x2_fmax_mhz"] == pytest.approx(values["buf_x1_fmax_mhz"], abs=1e-9)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("toggle_buf_x2_frequencies", "toggle_buf_x2.txt and toggle.txt hold different frequencies"),
+    ("toggle_buf_x2_missing", "toggle_buf_x2.txt is missing"),
+])
+def test_toggle_buf_x2_bad_table_fails(case, message):
+    done = post("toggle", CASES / case)
+    assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
+
+
 # SECOND SIMULATIONS ON THE SCHEMATIC
 
 @pytest.fixture(scope="module")
@@ -448,6 +549,18 @@ def test_restore_agrees_with_the_sizing_run(restore_typical):
     swing, ratio, _ = sizing.transfer("tt", 3.3, 27, high, low)
     assert restore_typical["buf_x1_swing_mv"] == pytest.approx(1e3 * swing, rel=0.005)
     assert restore_typical["buf_x1_A_ratio"] == pytest.approx(ratio, rel=0.005)
+
+
+def test_restore_buf_x2_agrees_with_the_sizing_run(restore_typical):
+    # The buf_x2 sizing run is buf_x1's on the cell of twice the current
+    sizing.CELL.update(name="buf_x2", scale=2)
+    try:
+        high, low, _ = sizing.levels("tt", 3.3, 27)
+        swing, ratio, _ = sizing.transfer("tt", 3.3, 27, high, low)
+    finally:
+        sizing.CELL.update(name="buf_x1", scale=1)
+    assert restore_typical["buf_x2_swing_mv"] == pytest.approx(1e3 * swing, rel=0.005)
+    assert restore_typical["buf_x2_A_ratio"] == pytest.approx(ratio, rel=0.005)
 
 
 def test_restore_and2_agrees_with_the_sizing_run(restore_typical):

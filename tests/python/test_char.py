@@ -92,6 +92,27 @@ def test_output_levels_take_the_worst_state_in_either_order():
         char.output_levels(cell, states)
 
 
+def test_constant_outputs_in_either_order():
+    cell = char.Cell("tie", [], 1.0, outputs=[("Y", "1"), ("Y_N", "0")])
+    dc = [{"state": {}, "levels": {"Y": 2.30, "Y_N": 1.65}}]
+    assert char.output_levels(cell, dc) == {"Y": (2.30, 2.30), "Y_N": (1.65, 1.65)}
+    swapped = char.Cell("tie", [], 1.0, outputs=[("Y_N", "0"), ("Y", "1")])
+    assert char.output_levels(swapped, dc) == {"Y": (2.30, 2.30), "Y_N": (1.65, 1.65)}
+    dc[0]["levels"] = {"Y": 1.65, "Y_N": 2.30}
+    with pytest.raises(char.CharError, match="constant 1 output sits at 1.6500 V, not above a constant 0 at 2.3000"):
+        char.output_levels(cell, dc)
+
+
+def test_cell_without_inputs_has_one_state_and_no_when():
+    cell = char.Cell("tie", ["Y", "Y_N", "VDD", "VSS", "VBN", "VBP"], 1.0, outputs=[("Y", "1"), ("Y_N", "0")])
+    assert list(char.states(cell)) == [{}]
+    results = {"dc": [{"state": {}, "levels": {"Y": 2.3, "Y_N": 1.65}, "power": 1.5e-4, "ivdd": 45e-6}],
+               "points": [], "measured": [], "slews": [0.05], "loads": [0.001]}
+    text = "\n".join(char.liberty_cell(cell, char.corners()[0], results))
+    assert 'function : "1";' in text and 'function : "0";' in text
+    assert "when" not in text and "timing" not in text and "cell_leakage_power : 150000;" in text
+
+
 def test_functions_and_states():
     cell = char.Cell("and2", [], 1.0, pairs=[("A", "A_N"), ("B", "B_N")], outputs=[("Y", "A&B")])
     rows = list(char.states(cell))

@@ -45,6 +45,18 @@ def test_every_input_of_a_like_cell_gets_both_fanouts_and_the_translators_one_pa
                      "buf_x1_A_fo4", "translators_fo1", "translators_fo4"]
 
 
+def test_double_drive_is_timed_into_its_unit_cell():
+    strong = buffer("buf_x2")
+    paths = chains.chains([buffer(), strong])
+    assert sorted(chain.name for chain in paths if "buf_x2" in chain.name) == [
+        "buf_x2_A_fo1", "buf_x2_A_fo4", "buf_x2_A_into_buf_x1_fo1", "buf_x2_A_into_buf_x1_fo4"]
+    drive = next(chain for chain in paths if chain.name == "buf_x2_A_into_buf_x1_fo4")
+    assert [stage.key(4) for stage in drive.stages] == ["buf_x2/A/fo4_into_buf_x1"]
+    text = chains.verilog(drive, [buffer(), strong])
+    assert text.count("buf_x2 ") == 1 and text.count("buf_x1 ") == 4 + 3
+    assert not [chain for chain in chains.chains([strong]) if "into" in chain.name]
+
+
 def test_one_translator_alone_fails():
     with pytest.raises(PathError, match="needs buf_x1, cmos2fscl as well"):
         chains.chains([translators()[1]])

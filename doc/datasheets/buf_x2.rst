@@ -1,0 +1,60 @@
+buf_x2
+======
+
+Figures of ``buf_x2`` after extraction, from the sign-off run of 2026-12-21 on commit 67c982e
+(``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
+the same netlists (the DC states) and from ``make check-paths`` (the delays).
+Written by ``char/datasheet.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Operating swing (mV), -40 / 27 / 125 C
+     - Tail current (uA), -40 / 27 / 125 C
+     - Restoration of A, -40 / 27 / 125 C
+     - Static current (uA)
+     - Delay, fanout 1, rise / fall (ps)
+     - Delay, fanout 4, rise / fall (ps)
+     - Delay, into 1 buf_x1, rise / fall (ps)
+     - Delay, into 4 buf_x1, rise / fall (ps)
+     - buf_x1 at fanout 4, rise / fall (ps)
+     - Toggle rate of A (MHz), -40 / 27 / 125 C
+   * - typ_3p30V_27C
+     - 568 / 640 / 751
+     - 40.1 / 40.1 / 40.1
+     - 2.06 / 1.86 / 1.69
+     - 90.9
+     - 213 / 208 (STA 245 / 243)
+     - 573 / 566 (STA 636 / 653)
+     - 187 / 184 (STA 230 / 235)
+     - 330 / 326 (STA 383 / 391)
+     - 585 / 590 (STA 659 / 682)
+     - 894 / 872 / 816
+   * - slow_3p00V_125C
+     - 579 / 650 / 751
+     - 39.9 / 39.9 / 39.9
+     - 2.05 / 1.86 / 1.66
+     - 87.5
+     - 266 / 259 (STA 340 / 340)
+     - 693 / 684 (STA 858 / 883)
+     - 234 / 231 (STA 330 / 337)
+     - 405 / 401 (STA 525 / 537)
+     - 711 / 717 (STA 896 / 929)
+     - 892 / 865 / 797
+   * - fast_3p60V_m40C
+     - 557 / 627 / 738
+     - 40.3 / 40.3 / 40.3
+     - 2.05 / 1.86 / 1.69
+     - 92.6
+     - 180 / 175 (STA 195 / 193)
+     - 491 / 485 (STA 518 / 530)
+     - 156 / 154 (STA 180 / 183)
+     - 280 / 277 (STA 307 / 312)
+     - 500 / 504 (STA 532 / 549)
+     - 892 / 873 / 822
+
+The tail current is what the cell's supply gives and neither load takes, the mean of its input states.
+The static current is the cell's own VDD current, the larger of its input states, without the bias reference's current.
+A delay is the stage delay of the path check's chain of extracted cells in ngspice, rising and falling, from the crossing of the input pair (or a CMOS input's midpoint) to that of the output pair (or a CMOS output's midpoint), with each output loaded by the inputs named. STA is OpenSTA's delay of the same stage on the committed Liberty, whose arcs from both pins of a pair take the later net.
+The toggle rate is the highest input frequency at which the output still swings 400 mV each way.
