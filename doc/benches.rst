@@ -313,29 +313,64 @@ A 5 mV sweep step took 1.10 s and moved the ratios by 0.05%. A toggle step of a 
 from today's. Six periods in place of ten doubled ``fscl2cmos_fmax_mhz`` (809 MHz against 414 MHz), because
 fscl2cmos drifts over several periods.
 
+buf_x2 and tie
+--------------
+
+Each bench has a group of its own for buf_x2 and for the tie, after every earlier group, so the mismatch draws
+of buf_x1 stay as they were.
+
+* restore: buf_x2 sits on the swept nets A, A_N and drives a buf_x1, and the post script gives
+  ``buf_x2_A_ratio`` and ``buf_x2_swing_mv`` as for buf_x1. The tie holds B of an and2_x1 high while A of that
+  and2_x1 is swept. ``tie_swing_mv`` is V(Y) - V(Y_N) of the tie, the swing that B sees, and
+  ``tie_and2_x1_swing_mv`` and ``tie_and2_x1_A_ratio`` are that and2_x1's swing and ratio from A. The post
+  script fails when the tie's output moves by more than 1 mV along the sweep, when Y is not above Y_N, or when
+  the and2_x1 does not give Y = A.
+* dc: buf_x2 has its own supply, a driver buf_x1 on the state sources of buf_x1 and replicas of its two unit
+  loads in parallel. ``buf_x2_vl_error_ua`` is taken against 2 (Iss2 - Iss1) = 5 uA. The tie has its own supply
+  and one state, which a one-point sweep of a source of its own writes as a table. Its spread is over that one
+  state and reads 0, and the post script fails when the table holds another number of states or when Y is not
+  100 mV above Y_N. Both print their tail current.
+* toggle: buf_x2 is driven by a buf_x1 of its own and drives a buf_x1, and ``buf_x2_fmax_mhz`` is read as for
+  buf_x1. The loop's stop counts buf_x2 among the outputs.
+
+On the schematic buf_x2 gives buf_x1's figures in every digit at DC, because its devices are buf_x1's in
+parallel. The tie's swing lies 9 to 18 mV above buf_x1's over the nine points of the run below, because its tail
+works at the VL level and not at the pair's common source, so its drain sits higher. The and2_x1 on the tie
+reaches the swing that it reaches with B on the reference's levels (638.6 mV at the typical corner and 27 C).
+
 Results
 -------
 
-The full sign-off run of 2026-12-20 at commit aa311ed (``signoff run signoff/dustack.toml``, every cell
-extracted) met every row of the four logic cells at every corner and temperature. The least and greatest value
-of each row over its nine points, from that run's ``spec/values.csv``:
+The full sign-off run of 2026-12-21 at commit 82b3a83 (``signoff run signoff/dustack.toml``, every cell
+extracted) met every row of the six logic cells and the tie at every corner and temperature. The least and
+greatest value of each row over its nine points, from that run's ``spec/values.csv``:
 
-==========================  =========  ===============================  =========  ===============================
-Row                         Least      At                               Greatest   At
-==========================  =========  ===============================  =========  ===============================
-restore_buf_x1_A            1.662      slow_3p00V_125C, 125 C           2.056      typ_3p30V_27C, -40 C
-restore_and2_x1_A           1.881      slow_3p00V_125C, 125 C           2.340      slow_3p00V_125C, -40 C
-restore_and2_x1_B           1.902      slow_3p00V_125C, 125 C           2.387      slow_3p00V_125C, -40 C
-swing_buf_x1 (mV)           556.7      fast_3p60V_m40C, -40 C           751.1      typ_3p30V_27C, 125 C
-swing_and2_x1 (mV)          555.7      fast_3p60V_m40C, -40 C           749.5      typ_3p30V_27C, 125 C
-swing_cmos2fscl (mV)        539.0      slow_3p00V_125C, -40 C           717.6      fast_3p60V_m40C, 125 C
-static_buf_x1 (%)           0          fast_3p60V_m40C, -40 C           0.0002     typ_3p30V_27C, 27 C
-static_and2_x1 (%)          0.0006     fast_3p60V_m40C, -40 C           0.034      slow_3p00V_125C, 125 C
-static_cmos2fscl (%)        0.006      fast_3p60V_m40C, -40 C           0.050      slow_3p00V_125C, 125 C
-static_fscl2cmos (%)        0.000005   slow_3p00V_125C, -40 C           0.0028     fast_3p60V_m40C, 125 C
-mirror_buf_x1 (uA)          0.016      slow_3p00V_125C, 125 C           0.578      fast_3p60V_m40C, -40 C
-toggle_buf_x1 (MHz)         692.9      slow_3p00V_125C, 125 C           729.0      typ_3p30V_27C, -40 C
-==========================  =========  ===============================  =========  ===============================
+====================  =========  ======================  =========  ======================
+Row                   Least      At                      Greatest   At
+====================  =========  ======================  =========  ======================
+restore_buf_x1_A      1.662      slow_3p00V_125C, 125 C  2.056      typ_3p30V_27C, -40 C
+restore_buf_x2_A      1.662      slow_3p00V_125C, 125 C  2.056      typ_3p30V_27C, -40 C
+restore_and2_x1_A     1.881      slow_3p00V_125C, 125 C  2.341      slow_3p00V_125C, -40 C
+restore_and2_x1_B     1.902      slow_3p00V_125C, 125 C  2.388      slow_3p00V_125C, -40 C
+swing_buf_x1 (mV)     556.7      fast_3p60V_m40C, -40 C  751.1      typ_3p30V_27C, 125 C
+swing_buf_x2 (mV)     556.7      fast_3p60V_m40C, -40 C  751.1      typ_3p30V_27C, 125 C
+swing_and2_x1 (mV)    555.7      fast_3p60V_m40C, -40 C  749.5      typ_3p30V_27C, 125 C
+swing_cmos2fscl (mV)  539.0      slow_3p00V_125C, -40 C  717.6      fast_3p60V_m40C, 125 C
+swing_tie (mV)        569.4      fast_3p60V_m40C, -40 C  765.1      slow_3p00V_125C, 125 C
+static_buf_x1 (%)     0          fast_3p60V_m40C, -40 C  0.0002     typ_3p30V_27C, 27 C
+static_buf_x2 (%)     0          fast_3p60V_m40C, -40 C  0.00004    typ_3p30V_27C, 27 C
+static_and2_x1 (%)    0.0006     fast_3p60V_m40C, -40 C  0.034      slow_3p00V_125C, 125 C
+static_cmos2fscl (%)  0.006      fast_3p60V_m40C, -40 C  0.050      slow_3p00V_125C, 125 C
+static_fscl2cmos (%)  0.000005   slow_3p00V_125C, -40 C  0.0028     fast_3p60V_m40C, 125 C
+static_tie (%)        0          every point             0          every point
+mirror_buf_x1 (uA)    0.016      slow_3p00V_125C, 125 C  0.578      fast_3p60V_m40C, -40 C
+toggle_buf_x1 (MHz)   692.5      slow_3p00V_125C, 125 C  729.5      typ_3p30V_27C, -40 C
+====================  =========  ======================  =========  ======================
+
+The restore and dc rows of buf_x2 equal buf_x1's after extraction too, since they are DC figures and the two
+cells differ only in their wiring capacitance. The and2_x1 with B on the tie swung 555.7 mV at the least
+(fast_3p60V_m40C, -40 C), and its ratio from A was at least 1.881 (slow_3p00V_125C, 125 C), as with B on the
+reference. buf_x2 toggles at 797 to 894 MHz where buf_x1 toggles at 693 to 730 MHz, each into one buf_x1.
 
 Over the 30 mismatch samples the buf_x1 ratio lay between 1.782 and 1.977. The tables below are older: each
 names its own run.

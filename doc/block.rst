@@ -4,7 +4,9 @@ First block
 ``block/dustack_block.v`` is a two-bit magnitude comparator built from every row cell. Its CMOS inputs a1, a0
 (a) and b1, b0 (b) enter through cmos2fscl, and its CMOS outputs gt (a > b), eq (a == b) and lt (a < b) leave
 through fscl2cmos. Between them the logic is FSCL: and2_x1 as AND, as NOR of the complements and as OR (both
-input pairs and the output pair swapped, ``doc/or_from_and.rst``), and buf_x1 as fanout and output drivers.
+input pairs and the output pair swapped, ``doc/or_from_and.rst``), buf_x1 as output drivers and buf_x2 on the
+net that feeds both low-bit gates. The tie holds B of the and2_x1 that drives eq, so that every row cell is
+placed and routed.
 
 .. list-table::
    :header-rows: 1
@@ -52,9 +54,9 @@ rail-drop bench stays on the pending list (``dustack:spec:rail_drop_block*``).
 Results
 -------
 
-From ``make block`` on 2026-12-20 with the flow as mended after commit fd88d89 (the utilisation no longer
-counts fill_3 as a cell), on two cores
-(``taskset -c 2,3``), and ``signoff run signoff/dustack.toml --only routed`` on its output.
+From ``make block`` on 2026-12-21 at commit 82b3a83, with buf_x2 and the tie placed, and
+``signoff run signoff/dustack.toml`` on its output (the routed check). The flow ran with its two threads and
+was not held to two cores.
 
 .. list-table::
    :header-rows: 1
@@ -66,13 +68,13 @@ counts fill_3 as a cell), on two cores
    * - Core
      - 96.00 by 57.96 um (5,564 um2), six rows
    * - Cells
-     - 22 logic cells (4 cmos2fscl, 11 and2_x1, 4 buf_x1, 3 fscl2cmos), 20 taps, 109 fill (6 fill_2, 6 fill_3,
-       97 fill_4)
+     - 23 logic cells (4 cmos2fscl, 12 and2_x1, 2 buf_x1, 1 buf_x2, 3 fscl2cmos, 1 tie), 20 taps, 101 fill
+       (9 fill_2, 13 fill_3, 79 fill_4)
    * - Utilisation
-     - 51.8% logic cells, 65.2% with the taps
+     - 55.6% logic cells, 68.9% with the taps
    * - Routed wire length
-     - 1,483 um (575 um Metal2, 907 um Metal3)
+     - 1,440 um (608 um Metal2, 829 um Metal3, 2 um Metal4)
    * - Flow time
-     - 22 s (0.4 minutes), of which detailed routing is 21 s
+     - 16 s
    * - Routed check
-     - DRC clean in the kit's KLayout deck, LVS matches (242 devices), every row cell used as drawn
+     - DRC clean in the kit's KLayout deck, LVS matches (249 devices), every row cell used as drawn

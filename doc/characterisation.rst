@@ -45,6 +45,11 @@ The stimulus and the measures follow signoff's arcs check, so that its fresh run
   for each edge.
 * Leakage is the power of every port's source in each input state. The fixture draws from a source of its own,
   because bias_ref is a cell of its own and a row cell must not carry its power.
+* The tie has no inputs. Its outputs have the functions "1" and "0" and no arcs, its one state gives
+  ``cell_leakage_power`` alone, and its Verilog model has no specify block. The characteriser fails when the
+  constant 1 output does not sit above the constant 0 output. Signoff's logic and liberty checks judge the tie,
+  and its arcs check simulates nothing of it ("no Liberty arc to simulate: tie"), so the tie's leakage figure is
+  not compared there. The dc bench measures the same supply current for the static_tie row.
 
 An FSCL cell draws a flat supply current, so the supplies give almost nothing beyond the static power when it
 switches. A timer adds C VDD\ :sup:`2` for every rising output as the load's switching energy, so the internal

@@ -231,6 +231,12 @@ channel, which Y, Y_N and the VDD stripes' way to the rail share. The total of 3
 and a half times and3_x1's 86 million (3.7 million of them in stage 2), so a cell can spend one routing query at
 the full per-query limit before it stops.
 
+The step 3 cells buf_x2 and tie were built with the generator and schematics of commit 82b3a83, on one core
+each (cores 4 and 5). buf_x2 (four fingers a pair device, two tail fingers, two of every PMOS) is 29 sites wide,
+least by the cut, in 16 queries, 16.3 million units and 13 s. The tie (two sources, two loads and the tail) is
+17 sites wide, least by the cut, in 17 queries, 2.5 million units and 2 s. It is as wide as buf_x1, since its
+PMOS band is buf_x1's.
+
 buf_x1 is least by the cut: at 15 and 16 sites no placement passes it. The first generator proved 16 sites too
 narrow by excluding placements with routing queries, at 30 queries in all; the cut now does it in the placement
 query. Its layout changed with the model (97 wire nodes where it had 103) and again with the balance stage (120),
@@ -291,6 +297,12 @@ cmos2fscl  Y     2.768     0.545      0.452      1.29        miss: ratio 1.29, Y
 cmos2fscl  Y_N   2.146     0.155      0.141
 fscl2cmos  A     1.267     0.096      0.000      1.01        met
 fscl2cmos  A_N   1.279     0.069      0.000
+buf_x2     A     2.524     0.306      0.000      1.14        miss: A to VBN 0.306 fF, A_N to VBN 0.327 fF
+buf_x2     A_N   2.211     0.327      0.008
+buf_x2     Y     5.080     0.257      0.227      1.19        miss: Y_N to VBN 0.512 fF
+buf_x2     Y_N   4.266     0.512      0.218
+tie        Y     1.541     0.059      0.145      1.28        miss: ratio 1.28
+tie        Y_N   1.973     0.273      0.148
 tap        none
 fill_2     none
 fill_4     none
@@ -304,6 +316,9 @@ buf_x1 and fscl2cmos meet the aim. The misses:
   finds no routing of its placement at the balance weights or at half of them (tried on the same day), so the
   balance stage changes nothing. Y keeps 10 Metal1 nodes beside a bias line, 0.55 fF to VBN and 0.45 fF to VBP.
   The kick that this puts on the bias lines of its row is not measured yet.
+* buf_x2's pairs are balanced within 1.19, but its wider NMOS band puts A, A_N and Y_N a little over 0.3 fF
+  from VBN (0.51 fF on Y_N). The tie's nets never switch, so its ratio of 1.28 moves no edge, and its coupling
+  to the bias lines is that of a constant.
 
 The same measure on earlier buf_x1 layouts, for comparison:
 

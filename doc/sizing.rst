@@ -45,3 +45,10 @@ Choices
 
 The table in ``sizing_buf_x1.rst`` is written by ``benches/sizing/buf_x1.py``. Its delays are per stage of a
 buf_x1 chain without wiring, a guide for the cascade rows that the extracted benches will judge.
+
+buf_x2 is buf_x1 with every device doubled as parallel copies: two unit tails on VBN (the tail of review case
+R3), sources, loads and pair devices of twice the multiplier. The current doubles and every node keeps its
+voltage, so VBN, the mirror ratio and the output levels stay as they are. ``benches/sizing/buf_x2.py`` runs
+buf_x1's sizing measures on buf_x2 at the nine points and sets buf_x1's fixed-point levels beside them
+(``sizing_buf_x2.rst``). The levels agree to the printed 0.001 mV at every point, against a spread of 173 mV in
+VH and 48 mV in VL over the points, and the least ratio is buf_x1's 1.662 at the slow corner and 125 C.
