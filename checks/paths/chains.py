@@ -63,10 +63,6 @@ class Chain:
         return window, START + 2 * window
 
 
-def pair_of(cell):
-    return [pair for pair in cell.pairs if len(pair) == 2]
-
-
 def is_fscl(cell):
     """A cell whose every input is a pair and whose outputs are one pair."""
     return (bool(cell.pairs) and all(len(pair) == 2 for pair in cell.pairs)
