@@ -26,7 +26,8 @@ def ratio(args):
     process, vdd, _ = spice.CORNERS[corner]
     body = (ROOT / "benches" / "restore.sp").read_text().split("\n", 1)[1]
     deck = (f"restore on a schematic\n.lib cornerMOShv.lib mos_{process}\n.temp {temp}\n.param vdd={vdd}\n"
-            + Path(schematic).read_text() + spice.subckt("and2_x1") + spice.subckt("cmos2fscl") + body)
+            + Path(schematic).read_text()
+            + "".join(spice.subckt(cell) for cell in spice.instantiated(body) if cell != "buf_x1") + body)
     return corner, temp, restore_post().figures(spice.run_folder(deck))["buf_x1_A_ratio"]
 
 
