@@ -685,6 +685,7 @@ GROUPS = {
     "and2_x1_B": ("xhold", "xand2_b_driver", "xand2_b", "xand2_b_load"),
     "cmos2fscl": ("bcmos2fscl_a", "xcmos2fscl", "xcmos2fscl_load"),
     "fscl2cmos": ("xfscl2cmos_driver", "xfscl2cmos", "xfscl2cmos_load_p", "xfscl2cmos_load_n"),
+    "buf_x2": ("xbuf_x2_driver", "xbuf_x2", "xbuf_x2_load"),
 }
 
 
