@@ -3,11 +3,11 @@ CI time
 
 ``.ci/run`` runs ``make check``, which runs the set-up when a Debian package or the Python environment is
 missing and prints the time of each step. Each step runs under ``make -j2``, so the cells build two at a time.
-The table is from ``.ci/run`` on 2026-12-20 in a fresh clone of main at commit 22057df (the eight row cells
-of build step 2, the block and the path check), with an empty HOME and the run held to two cores by
-``taskset -c 0,1`` while other runs used the other cores. The Debian packages had been installed by an earlier
-run on the machine, so the environment step timed only the Python environment. The same machine ran 5de6941
-in 18 minutes, before the cuts below. The run of 7baafe1, on a slower machine, took 30 minutes.
+The table is from ``.ci/run`` in fresh clones of main, with an empty HOME and each run held to two cores by
+``taskset -c 0,1`` while other runs used the other cores: 5de6941 (the eight row cells of build step 2, the
+block and the path check) and 22057df (the same after the cuts below) on 2026-12-20, and 55d2a00 (buf_x2 and
+the tie added) on 2026-12-21. The Debian packages had been installed by an earlier run on the machine, so the
+environment step timed only the Python environment. The run of 7baafe1, on a slower machine, took 30 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -15,45 +15,59 @@ in 18 minutes, before the cuts below. The run of 7baafe1, on a slower machine, t
    * - Step
      - 5de6941 (s)
      - 22057df (s)
+     - 55d2a00 (s)
    * - environment (Python environment)
      - 16
      - 25
+     - 16
    * - unit: generator build, its 28 tests and the Python tests on two workers
      - 181
      - 124
-   * - gds: eight cells and the site LEF; and2_x1 takes most of it
+     - 115
+   * - gds: the row cells and the site LEF; and2_x1 takes most of it
      - 145
      - 185
+     - 193
    * - check-template
      - 1
+     - 0
      - 0
    * - check-solver
      - 14
      - 19
+     - 28
    * - extract
      - 4
      - 6
+     - 8
    * - check-wiring
      - 1
      - 0
-   * - char: Liberty at three corners and the 24 chains of the path check, in one pool
+     - 0
+   * - char: Liberty at three corners and the chains of the path check, in one pool
      - 378
      - 142
+     - 213
    * - check-paths
      - 1
      - 1
+     - 2
    * - block
      - 13
      - 14
+     - 21
    * - pending
+     - 0
      - 0
      - 0
    * - signoff run: every check, with the three faults
      - 332
      - 287
+     - 438
    * - total
      - 1086 (18 minutes)
      - 803 (13 minutes)
+     - 1034 (17 minutes)
 
 The cuts, each with its figures in the notes named: ngspice's largest step of 20 ps in characterisation and in
 the chains, and the 5 by 5 grid without midpoints (``characterisation.rst``); the 2 mV restoration sweep and a
@@ -162,3 +176,12 @@ cell's own stage delay, which the fanout 1 chain gives first, would take about 3
 off the cascade, for 52 minutes. The gds row rests on the placement stage of the three-level cells, which is
 not built yet: at the generator's budget it adds another 180 s. Each landing from now on checks its measured
 run against this table and says so in its closing note.
+
+The landing of buf_x2 and the tie (55d2a00) took 231 s more than 22057df. The forecast's units give about 90 s
+for these two cells (a pair run, a chain input and its drive path, two cells in the sign-off, a fifth of the
+bench growth). The units that ran over are the toggle deck and the characterisation pool. The toggle deck's
+nine runs took 453 core-seconds against 244, because buf_x2 toggles faster than the other cells and the loop's
+stop moved up one frequency, so every group now runs 1.13 GHz too. The pool took 71 s more for about 45 s of
+added runs, as the two cores idle at its end. At the measured rates the forecast for the rest of steps 3 and 4
+and the studies is 67 minutes, and 56 with the windows tied to the stage delay: the toggle groups of the nine
+three-level inputs take about 325 s where the table gives 243 s.
