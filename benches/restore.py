@@ -8,6 +8,21 @@ from measure import operating_swing, restoration  # noqa: E402
 from post import PostError, main, read_table  # noqa: E402
 
 
+def steering(sweep: np.ndarray, vout: np.ndarray, drive: float) -> tuple[float, float]:
+    """Operating swing and full-span ratio of one transfer curve."""
+    swing = operating_swing(sweep, vout, drive)
+    ratio, _ = restoration(sweep, vout, swing)
+    return swing, ratio
+
+
+def on_the_sweep(folder: Path, name: str, columns: tuple[str, ...], sweep: np.ndarray) -> dict[str, np.ndarray]:
+    """A table of a cell that shares restore.txt's sweep."""
+    table = read_table(folder / name, ("v-sweep", *columns))
+    if not np.array_equal(table["v-sweep"], sweep):
+        raise PostError(f"{name} and restore.txt hold different sweeps")
+    return table
+
+
 def buffer(folder: Path) -> tuple[dict[str, float], np.ndarray, float]:
     """buf_x1's figures, with the sweep and the reference's swing VH - VL that the other cells share."""
     table = read_table(folder / "restore.txt", ("v-sweep", "vout", "vh", "vl"))
@@ -18,15 +33,12 @@ def buffer(folder: Path) -> tuple[dict[str, float], np.ndarray, float]:
     if not drive > 0:
         raise PostError(f"the reference gives VH {high[0]:.4f} V at or below VL {low[0]:.4f} V")
 
-    swing = operating_swing(table["v-sweep"], table["vout"], drive)
-    ratio, _ = restoration(table["v-sweep"], table["vout"], swing)
+    swing, ratio = steering(table["v-sweep"], table["vout"], drive)
     return {"buf_x1_A_ratio": ratio, "buf_x1_swing_mv": 1e3 * swing}, table["v-sweep"], drive
 
 
 def and2(folder: Path, sweep: np.ndarray, drive: float) -> dict[str, float]:
-    table = read_table(folder / "restore_and2_x1.txt", ("v-sweep", "a_vout", "b_vout", "off_vout"))
-    if not np.array_equal(table["v-sweep"], sweep):
-        raise PostError("restore_and2_x1.txt and restore.txt hold different sweeps")
+    table = on_the_sweep(folder, "restore_and2_x1.txt", ("a_vout", "b_vout", "off_vout"), sweep)
 
     # STEERING INPUTS
     values, swings = {}, []
@@ -36,8 +48,7 @@ def and2(folder: Path, sweep: np.ndarray, drive: float) -> dict[str, float]:
         if not low < 0 < high:
             raise PostError(f"and2_x1 from {pin} gives {low * 1e3:+.1f} mV and {high * 1e3:+.1f} mV at the input "
                             "levels, not both output states")
-        swing = operating_swing(sweep, vout, drive)
-        values[f"and2_x1_{pin}_ratio"], _ = restoration(sweep, vout, swing)
+        swing, values[f"and2_x1_{pin}_ratio"] = steering(sweep, vout, drive)
         swings.append(swing)
 
     # B HELD LOW
@@ -51,19 +62,14 @@ def and2(folder: Path, sweep: np.ndarray, drive: float) -> dict[str, float]:
 
 
 def buf_x2(folder: Path, sweep: np.ndarray, drive: float) -> dict[str, float]:
-    table = read_table(folder / "restore_buf_x2.txt", ("v-sweep", "vout"))
-    if not np.array_equal(table["v-sweep"], sweep):
-        raise PostError("restore_buf_x2.txt and restore.txt hold different sweeps")
-    swing = operating_swing(sweep, table["vout"], drive)
-    ratio, _ = restoration(sweep, table["vout"], swing)
+    table = on_the_sweep(folder, "restore_buf_x2.txt", ("vout",), sweep)
+    swing, ratio = steering(sweep, table["vout"], drive)
     return {"buf_x2_A_ratio": ratio, "buf_x2_swing_mv": 1e3 * swing}
 
 
 def tie(folder: Path, sweep: np.ndarray, drive: float) -> dict[str, float]:
     """The tie's swing as B of an and2_x1 sees it, and that and2_x1's swing and ratio from A."""
-    table = read_table(folder / "restore_tie.txt", ("v-sweep", "tie", "and2_vout"))
-    if not np.array_equal(table["v-sweep"], sweep):
-        raise PostError("restore_tie.txt and restore.txt hold different sweeps")
+    table = on_the_sweep(folder, "restore_tie.txt", ("tie", "and2_vout"), sweep)
     held = table["tie"]
     if np.ptp(held) > 1e-3:
         raise PostError(f"the tie's output moved by {np.ptp(held) * 1e3:.2f} mV during the sweep")
@@ -74,8 +80,7 @@ def tie(folder: Path, sweep: np.ndarray, drive: float) -> dict[str, float]:
     if not low < 0 < high:
         raise PostError(f"and2_x1 with B on the tie gives {low * 1e3:+.1f} mV and {high * 1e3:+.1f} mV at the input "
                         "levels of A, not Y = A")
-    swing = operating_swing(sweep, vout, drive)
-    ratio, _ = restoration(sweep, vout, swing)
+    swing, ratio = steering(sweep, vout, drive)
     return {"tie_swing_mv": 1e3 * float(held.min()), "tie_and2_x1_swing_mv": 1e3 * swing,
             "tie_and2_x1_A_ratio": ratio}
 
@@ -95,7 +100,8 @@ def cmos2fscl(folder: Path) -> dict[str, float]:
 
 def figures(folder: Path) -> dict[str, float]:
     values, sweep, drive = buffer(folder)
-    return values | and2(folder, sweep, drive) | cmos2fscl(folder) | buf_x2(folder, sweep, drive) | tie(folder, sweep, drive)
+    return (values | and2(folder, sweep, drive) | cmos2fscl(folder) | buf_x2(folder, sweep, drive)
+            | tie(folder, sweep, drive))
 
 
 if __name__ == "__main__":
