@@ -8,6 +8,11 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 PYTHON ?= .venv/bin/python
+# Workers of every parallel step: the cores that this process may use, or JOBS=N on the command line.
+# nproc would follow the OMP_NUM_THREADS exported above, so it runs without it
+ifndef JOBS
+JOBS := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+endif
 BUILD := build
 GENERATOR := $(BUILD)/generator/dustack-gen
 TEMPLATE := template/dustack.toml
@@ -59,7 +64,7 @@ $(GENERATOR): $(SETUP_DONE) generator/CMakeLists.txt $(wildcard generator/src/*)
 	@mkdir -p $(BUILD)
 	@grep -qsx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/generator' $(BUILD)/generator/CMakeCache.txt || rm -rf $(BUILD)/generator
 	cmake -S generator -B $(BUILD)/generator -DCMAKE_BUILD_TYPE=Release -DDUSTACK_PYTHON=$(abspath $(PYTHON)) > $(BUILD)/generator.cmake.log
-	cmake --build $(BUILD)/generator -j 2 > $(BUILD)/generator.build.log
+	cmake --build $(BUILD)/generator -j $(JOBS) > $(BUILD)/generator.build.log
 
 # CELLS
 # The generator writes each cell's LEF beside its GDS, and the site LEF comes with them
@@ -98,7 +103,7 @@ char: $(LIBS) $(MODELS) $(CHAINS)
 $(LIBS) $(MODELS) $(CHAINS) &: $(NETLISTS) $(wildcard char/*.py) checks/paths/chains.py char/cells.toml \
         signoff/dustack.toml signoff/dustack.limits.toml $(foreach cell,$(ROW_CELLS),cells/$(cell)/$(cell).v) \
         $(ROW_CELLS:%=lef/%.lef)
-	$(PYTHON) char/characterise.py --cells $(ROW_CELLS)
+	$(PYTHON) char/characterise.py --jobs $(JOBS) --cells $(ROW_CELLS)
 
 # Committed Liberty and Verilog views are refreshed from the built ones
 lib: $(LIBS) $(MODELS)
@@ -109,7 +114,7 @@ lib: $(LIBS) $(MODELS)
 # BLOCK
 # The first placed and routed block, on the committed views; its GDS holds the cells as built in build/gds
 BLOCK := $(BUILD)/block
-BLOCK_THREADS ?= 2
+BLOCK_THREADS ?= $(JOBS)
 TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 block: $(BLOCK)/dustack_block.gds
@@ -145,7 +150,7 @@ check-paths: $(CHAINS)
 # TESTS AND SIGN-OFF
 unit: $(SETUP_DONE) $(GENERATOR)
 	cd $(BUILD)/generator && ctest --output-on-failure
-	$(PYTHON) -m pytest -q -n 2 tests/python
+	$(PYTHON) -m pytest -q -n $(JOBS) tests/python
 
 # The datasheets of every logic cell are refreshed from the last sign-off run, characterisation and path check
 datasheet:
@@ -153,9 +158,10 @@ datasheet:
 
 # Each step prints its own time for the CI budget in doc/ci.rst. The build steps do nothing after a plain make.
 check:
+	@echo "check: $(JOBS) workers"
 	@for step in environment unit gds check-template check-solver extract check-wiring char check-paths block pending signoff; do \
 	    start=$$(date +%s); \
-	    $(MAKE) -j2 --no-print-directory $$step || exit 1; \
+	    $(MAKE) -j$(JOBS) --no-print-directory $$step || exit 1; \
 	    echo "step $$step: $$(( $$(date +%s) - start )) s"; \
 	done
 
