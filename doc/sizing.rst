@@ -52,3 +52,9 @@ voltage, so VBN, the mirror ratio and the output levels stay as they are. ``benc
 buf_x1's sizing measures on buf_x2 at the nine points and sets buf_x1's fixed-point levels beside them
 (``sizing_buf_x2.rst``). The levels agree to the printed 0.001 mV at every point, against a spread of 173 mV in
 VH and 48 mV in VL over the points, and the least ratio is buf_x1's 1.662 at the slow corner and 125 C.
+
+and2_x1 and and3_x1 keep buf_x1's output section and put two and three pairs in series gating on the unit tail,
+every level unshifted. Their sizing notes are ``sizing_and2_x1.rst`` and ``sizing_and3_x1.rst``, written by
+``benches/sizing/and2_x1.py`` and ``benches/sizing/and3_x1.py``. and3_x1 keeps and2_x1's pairs of three fingers
+of 1.6 um, which give it a least ratio of 1.851 (input C) at the slow corner and 125 C against the goal of 1.8.
+Its tail node stays at 1.083 V or more over every input state, corner and temperature.

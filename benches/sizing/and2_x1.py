@@ -44,35 +44,38 @@ class SizingError(RuntimeError):
 
 # SCHEMATIC
 
-def pair_size(text: str) -> tuple[int, float]:
-    """Fingers and finger width of the pairs, which must agree over the four pair devices."""
-    sizes = set()
+def pair_size(text: str, pairs: tuple[str, ...] = PAIRS) -> tuple[int, float]:
+    """Fingers and finger width of the pairs, which must agree over every pair device."""
+    sizes = {}
     for line in text.splitlines():
         words = line.split()
-        if words and words[0] in PAIRS:
+        if words and words[0] in pairs:
             width = float(re.search(r"\bw=([0-9.]+)u", line).group(1))
             fingers = re.search(r"\bm=(\d+)", line)
-            sizes.add((int(fingers.group(1)) if fingers else 1, width))
-    if len(sizes) != 1:
-        raise SizingError(f"the pair devices differ or are missing: {sorted(sizes)}")
-    return sizes.pop()
+            sizes[words[0]] = (int(fingers.group(1)) if fingers else 1, width)
+    missing = [name for name in pairs if name not in sizes]
+    if missing or len(set(sizes.values())) != 1:
+        raise SizingError(f"the pair devices differ or are missing: sizes {sorted(set(sizes.values()))}, "
+                          f"missing {missing}")
+    return sizes.popitem()[1]
 
 
-def variant(fingers: int, width: float, folder: Path) -> Path:
+def variant(fingers: int, width: float, folder: Path, schematic: Path = SCHEMATIC,
+            pairs: tuple[str, ...] = PAIRS) -> Path:
     """A copy of the schematic with every pair device at the given fingers and width."""
     lines = []
-    for line in SCHEMATIC.read_text().splitlines():
-        if line.split()[:1] and line.split()[0] in PAIRS:
+    for line in schematic.read_text().splitlines():
+        if line.split()[:1] and line.split()[0] in pairs:
             line = re.sub(r"\s+m=\d+", "", line)
             line = re.sub(r"\bw=[0-9.]+u", f"w={width}u", line) + (f" m={fingers}" if fingers > 1 else "")
         lines.append(line)
-    path = folder / f"and2_x1_{fingers}x{width}.cdl"
+    path = folder / f"{schematic.stem}_{fingers}x{width}.cdl"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
 def cell(schematic: Path, nets: dict[str, str] | None = None) -> str:
-    return spice.flat("and2_x1", "u", {**PORTS, **(nets or {})}, schematic)
+    return spice.flat(schematic.stem, "u", {**PORTS, **(nets or {})}, schematic)
 
 
 # STEP 1: EQUATION (6)
@@ -96,15 +99,15 @@ def equation6(process, vdd, temp, high, low, fingers, width):
 
 # STEP 3: RESTORATION AND STATES
 
-def transfer(schematic, process, vdd, temp, high, low, swept):
-    """Full-span ratio of one input pair, the other held at its enabling level (high), about the common mode."""
-    held = "B" if swept == "A" else "A"
+def transfer(schematic, process, vdd, temp, high, low, swept, pins="AB"):
+    """Full-span ratio of one input pair, the others held at their enabling level (high), about the common mode."""
+    held = "".join(f"V{pin} {pin} 0 {high}\nV{pin}N {pin}_N 0 {low}\n" for pin in pins if pin != swept)
+    nets = {name: name for pin in pins for name in (pin, f"{pin}_N")}
     drive = high - low
     span = 1.5 * drive
-    deck = (spice.header(process, vdd, temp) + spice.fixture() + "\n" + cell(schematic) +
+    deck = (spice.header(process, vdd, temp) + spice.fixture() + "\n" + cell(schematic, nets) +
             f"VCM CM 0 {(high + low) / 2}\nVID ID 0 0\n"
-            f"E{swept} {swept} 0 vol='V(CM)+V(ID)/2'\nE{swept}N {swept}_N 0 vol='V(CM)-V(ID)/2'\n"
-            f"V{held} {held} 0 {high}\nV{held}N {held}_N 0 {low}\n"
+            f"E{swept} {swept} 0 vol='V(CM)+V(ID)/2'\nE{swept}N {swept}_N 0 vol='V(CM)-V(ID)/2'\n" + held +
             f".control\ndc VID {-span:.4f} {span:.4f} 0.0005\nwrdata transfer.txt v(Y)-v(Y_N)\n.endc\n.end\n")
     data = np.loadtxt(spice.run_folder(deck, RUNS) / "transfer.txt")
     x, y = data[:, 0], data[:, 1]
