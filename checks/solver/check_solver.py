@@ -160,8 +160,11 @@ def free_tracks(problem):
     return len(channel), len(above), len(below)
 
 
-def placement_model(problem, width_range, exclusions=()):
-    """Finger columns and flips with the column-density cut; the width is a variable where the range is open."""
+def placement_model(problem, width_range, exclusions=(), implied=True):
+    """Finger columns and flips with the column-density cut; the width is a variable where the range is open.
+
+    With implied, the model also states the bounds on Activ islands that every placement keeps.
+    """
     model = cp_model.CpModel()
     lo_width, hi_width = width_range
     width = model.NewIntVar(lo_width, hi_width, "width")
@@ -175,6 +178,8 @@ def placement_model(problem, width_range, exclusions=()):
         if spans:
             model.Add(spans <= width - 1 - 2 * problem.edge)
 
+    joined_left = [[] for _ in range(count)]    # literals that share a finger's left or right column
+    joined_right = [[] for _ in range(count)]
     for i in range(count):
         for j in range(i + 1, count):
             a, b = problem.fingers[i], problem.fingers[j]
@@ -197,9 +202,13 @@ def placement_model(problem, width_range, exclusions=()):
                                 model.AddBoolOr([shared.Not(), flip[first] if not flip_first else flip[first].Not(),
                                                  flip[second] if not flip_second else flip[second].Not()])
                     ways.append(shared)
+                    joined_right[first].append(shared)
+                    joined_left[second].append(shared)
             model.AddBoolOr(ways)
             if a["device"] == b["device"]:
                 model.Add(x[i] < x[j])
+    if implied:
+        island_ends(model, problem, width, flip, joined_left, joined_right)
 
     # EXCLUSIONS: a whole placement, or every placement with these NMOS columns and flips
     for _, ex_x, ex_flip, by in exclusions:
@@ -298,9 +307,52 @@ def placement_model(problem, width_range, exclusions=()):
     return model, width, x, flip
 
 
-def least_placement_width(problem, limit):
+def island_ends(model, problem, width, flip, joined_left, joined_right):
+    """Implied constraints on the Activ islands of each band.
+
+    Islands of a band stand apart by the break, so their count is bounded by the width. Within a class of fingers
+    of equal width, the sides that share a column pair up at their net, so a net with an odd count of sides ends
+    at least one island.
+    """
+    free = {}
+    for i, f in enumerate(problem.fingers):
+        free[i, "left"], free[i, "right"] = model.NewBoolVar(""), model.NewBoolVar("")
+        for side, joins in (("left", joined_left[i]), ("right", joined_right[i])):
+            model.AddBoolOr(joins + [free[i, side]])
+            for join in joins:
+                model.AddImplication(join, free[i, side].Not())
+    for kind in ("n", "p"):
+        members = [i for i, f in enumerate(problem.fingers) if f["kind"] == kind]
+        if not members:
+            continue
+        spans = sum(problem.fingers[i]["span"] for i in members)
+        for side in ("left", "right"):
+            model.Add(problem.gap * (sum(free[i, side] for i in members) - 1) <= width - 1 - 2 * problem.edge - spans)
+        for w in {problem.fingers[i]["w_nm"] for i in members}:
+            group = [i for i in members if problem.fingers[i]["w_nm"] == w]
+            sides = {}
+            for i in group:
+                for net in (problem.fingers[i]["source"], problem.fingers[i]["drain"]):
+                    sides[net] = sides.get(net, 0) + 1
+            for net, number in sides.items():
+                if number % 2 == 0:
+                    continue
+                ending = []
+                for i in group:
+                    for side, position in (("left", 0), ("right", 1)):
+                        for flipped in (False, True):
+                            if band_nets(problem, i, flipped)[position] != net:
+                                continue
+                            here = model.NewBoolVar("")
+                            model.AddImplication(here, free[i, side])
+                            model.AddImplication(here, flip[i] if flipped else flip[i].Not())
+                            ending.append(here)
+                model.AddBoolOr(ending)
+
+
+def least_placement_width(problem, limit, implied=True):
     hi = problem.min_width + 4 * len(problem.fingers) + 8
-    model, width, _, _ = placement_model(problem, (problem.min_width, hi))
+    model, width, _, _ = placement_model(problem, (problem.min_width, hi), implied=implied)
     model.Minimize(width)
     outcome = run(model, limit, keep=[("width", width)])
     return outcome

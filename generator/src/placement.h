@@ -41,6 +41,16 @@ std::vector<int> net_spans(const Problem& p, const Placement& placement);
 // The largest difference of those spans within a differential pair
 int pair_gap(const Problem& p, const Placement& placement);
 
+// The least number of Activ islands that a band's fingers can form. Fingers share a column only with equal width,
+// so each class of equal width forms islands of its own, and an island is a trail through the class's diffusion
+// graph (nets as vertices, fingers as edges). A connected part of that graph needs one trail for each two nets of
+// odd degree, and at least one.
+int least_islands(const Problem& p, char kind);
+
+// A finger's column x is held in order literals (x >= c), so that every constraint is a clause or a
+// pseudo-Boolean bound over literals: the column-density cut, the spread, the NMOS load and the pair gap count
+// literals. The query also states two things that every placement keeps: a band of width W holds no more islands
+// than its spans and breaks allow, and every net of odd degree in a class of equal width ends an island.
 class PlaceModel : public Model {
 public:
     PlaceModel(const Problem& p, int width, const Exclusions& excluded, std::optional<int> spread_bound, Budget& budget,
@@ -50,11 +60,23 @@ public:
     int spread();
 
 private:
+    struct Terminal {
+        std::size_t finger;
+        int offset;       // column past x, where side is 0
+        int side;         // 0: x + offset; 1: the source column; 2: the drain column
+    };
     const Problem& p_;
-    std::vector<z3::expr> x_, flip_;
-    z3::expr spread_;
-    z3::expr left(std::size_t i);
-    z3::expr right(std::size_t i);
+    std::vector<int> low_, high_;                  // column range of each finger
+    std::vector<std::vector<z3::expr>> at_least_;  // at_least_[i][c - low_[i] - 1]: x_i >= c
+    std::vector<z3::expr> flip_;
+    int named_ = 0;
+    z3::expr ge(std::size_t i, int c);
+    z3::expr le(std::size_t i, int c);
+    z3::expr at(std::size_t i, int c);
+    z3::expr before(const Terminal& t, int c);     // the terminal's column <= c
+    z3::expr after(const Terminal& t, int c);      // the terminal's column >= c
+    z3::expr fresh();
+    z3::expr named(const z3::expr& value);
 };
 
 }  // namespace dustack

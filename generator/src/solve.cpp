@@ -325,9 +325,11 @@ Solution solve(const Problem& problem, const SolveOptions& options) {
         int gap = record.gap_before;
         Exclusions tried;
         tried.placements.push_back(placement);
-        for (int count = 0; gap > 0 && count < options.balance_placements; ++count) {
-            PlaceModel place(problem, width, tried, std::nullopt, step, true, std::nullopt, gap - 1);
-            log.push_back(place.check(width, "placement", "gap", gap - 1, tried.size()));
+        // Once the gap is 0, further placements of gap 0 are tried, as they may route with a better balance
+        for (int count = 0; count < options.balance_placements; ++count) {
+            const int bound = std::max(0, gap - 1);
+            PlaceModel place(problem, width, tried, std::nullopt, step, true, std::nullopt, bound);
+            log.push_back(place.check(width, "placement", "gap", bound, tried.size()));
             if (place.result() != z3::sat) break;
             const Placement at = place.placement();
             tried.placements.push_back(at);

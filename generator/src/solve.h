@@ -17,7 +17,7 @@ struct SolveOptions {
     int spread_steps = 4;               // placement steps towards the least spread
     int router_rounds = 150;            // negotiation rounds of the router
     int repair_rounds = 8;              // unsatisfiable cores dropped while z3 repairs the router's last round
-    int balance_placements = 8;         // placements with a smaller pair gap tried at the least width
+    int balance_placements = 8;         // placements of a smaller pair gap, or of gap 0, tried at the least width
     Weights weights;                    // cost of a Metal1 node beside a bias or rail line, over other wire
 };
 

@@ -1,9 +1,12 @@
+#include <algorithm>
 #include <fstream>
+#include <numeric>
 
 #include <gtest/gtest.h>
 
 #include "cdl.h"
 #include "kit.h"
+#include "placement.h"
 #include "problems.h"
 #include "problem.h"
 #include "row_template.h"
@@ -72,4 +75,56 @@ TEST(Problem, BiasGateFollowsItsLine) {
     const auto path = scratch("vbn_on_track_1.toml");
     std::ofstream(path) << text;
     EXPECT_EQ(tail_tracks(RowTemplate::load(path, rules)), (std::vector<int>{6, 7, 8, 9, 10, 11}));
+}
+
+// ISLANDS
+
+// Fingers of one width share columns along a trail of their diffusion graph, one island a trail. buf_x1's NMOS
+// fingers (Y_N and Y each on two, S1 on five, VSS on the tail) leave S1 and VSS odd: one island. Its PMOS band
+// has two widths, the sources (Y, VDD, Y_N) and the loads (Y, VSS, Y_N), one island each. and2_x1 leaves Y_N,
+// N2, N1 and VSS odd (3, 9, 7 and 1 sides): two islands. In and3_x1 Y_N, Y, N3, N2, N1 and VSS are odd: three.
+TEST(Islands, LeastIslandsOfTheCells) {
+    EXPECT_EQ(least_islands(cell_problem("buf_x1"), 'n'), 1);
+    EXPECT_EQ(least_islands(cell_problem("buf_x1"), 'p'), 2);
+    EXPECT_EQ(least_islands(cell_problem("and2_x1"), 'n'), 2);
+    EXPECT_EQ(least_islands(cell_problem("and3_x1"), 'n'), 3);
+    EXPECT_EQ(least_islands(problem_of("unequal_widths.cdl", "two"), 'n'), 2);
+}
+
+// Three fingers of 1.6 um meet at N, each with a port on its other side: N has three sides and P, Q and R one
+// each, so no single chain holds them and the row needs two islands. The spans (3 x 2 columns) and the closing
+// column with an edge column on each side give the span bound of 9 sites, and the break adds 2 columns: 11.
+// Without the break 9 and 10 sites have no placement, which the placement query must find without a routing.
+TEST(Islands, OddEndsTakeABreak) {
+    const Problem p = problem_of("star.cdl", "star");
+    EXPECT_EQ(p.min_width, 9);
+    EXPECT_EQ(least_islands(p, 'n'), 2);
+    for (int width : {9, 10, 11}) {
+        Budget budget;
+        PlaceModel place(p, width, Exclusions{}, std::nullopt, budget);
+        EXPECT_EQ(place.check(width, "placement", "place", -1, 0).result, width < 11 ? "unsat" : "sat") << width;
+    }
+    const Solution s = solve(p, SolveOptions{});
+    EXPECT_EQ(s.width, 11);
+    EXPECT_EQ(s.least, "cut");
+}
+
+// The column literals read back as the columns: fingers of the star placed at 11 sites keep their spans apart or
+// shared, and the two islands leave exactly one break of two columns
+TEST(Islands, PlacementReadsBackFromTheColumnLiterals) {
+    const Problem p = problem_of("star.cdl", "star");
+    Budget budget;
+    PlaceModel place(p, 11, Exclusions{}, std::nullopt, budget);
+    ASSERT_EQ(place.check(11, "placement", "place", -1, 0).result, "sat");
+    const Placement at = place.placement();
+    std::vector<int> columns = at.x;
+    std::sort(columns.begin(), columns.end());
+    const int gaps = (columns[1] - columns[0] - 2) + (columns[2] - columns[1] - 2);
+    EXPECT_EQ(gaps, 2);
+    EXPECT_GE(columns[0], 1);
+    EXPECT_LE(columns[2] + 2, 9);
+    EXPECT_EQ(place.spread(), [&] {
+        const std::vector<int> spans = net_spans(p, at);
+        return std::accumulate(spans.begin(), spans.end(), 0);
+    }());
 }

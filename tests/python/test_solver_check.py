@@ -64,6 +64,39 @@ def test_cut_rejects_the_crowded_placement(tmp_path):
     assert check_solver.least_placement_width(problem, 60.0).values["width"] == 35
 
 
+@pytest.mark.parametrize("cdl, cell, width", [("star.cdl", "star", 11), ("two_level.cdl", "two_level", 11),
+                                               ("unequal_widths.cdl", "two", 9), ("crowded.cdl", "crowded", 35)])
+def test_island_bounds_cut_no_placement(tmp_path, cdl, cell, width):
+    # The island count and the odd ends are implied by the finger constraints, so the least width is the same
+    # with and without them; the star needs them least, as its two islands come from parity alone
+    problem_path, _ = generate(tmp_path, cdl, cell, problem_only=True)
+    problem = check_solver.read_problem(problem_path)
+    for implied in (True, False):
+        outcome = check_solver.least_placement_width(problem, 60.0, implied=implied)
+        assert outcome.status == "OPTIMAL" and outcome.values["width"] == width, implied
+
+
+def test_star_is_two_columns_past_its_span_bound(tmp_path):
+    # Three fingers meet at N with a port on each other side: N and the ports are odd, so two islands and one
+    # break of two columns, 11 sites where the spans give 9; 10 is just short
+    problem_path, _ = generate(tmp_path, "star.cdl", "star", problem_only=True)
+    problem = check_solver.read_problem(problem_path)
+    assert problem.min_width == 9
+    assert check_solver.placement_at(problem, 10, (), 60.0).status == "INFEASIBLE"
+    assert check_solver.placement_at(problem, 11, (), 60.0).status == "OPTIMAL"
+
+
+def test_islands_bound_the_fingers_apart(tmp_path):
+    # The star's fingers each apart take 3 x 2 columns and two breaks of 2: 13 sites hold them, 12 do not
+    problem_path, _ = generate(tmp_path, "star.cdl", "star", problem_only=True)
+    problem = check_solver.read_problem(problem_path)
+    for width, status in ((12, "INFEASIBLE"), (13, "OPTIMAL")):
+        model, _, x, _ = check_solver.placement_model(problem, (width, width))
+        model.Add(x[1] >= x[0] + 4)
+        model.Add(x[2] >= x[1] + 4)
+        assert check_solver.run(model, 60.0).status == status, width
+
+
 def test_just_past_the_deterministic_limit_fails(tmp_path):
     problem_path, record_path = generate(tmp_path, "two_level.cdl", "two_level")
     problem = check_solver.read_problem(problem_path)
