@@ -2,12 +2,77 @@ CI time
 =======
 
 ``.ci/run`` runs ``make check``, which runs the set-up when a Debian package or the Python environment is
-missing and prints the time of each step. Each step runs under ``make -j2``, so the cells build two at a time.
-The table is from ``.ci/run`` in fresh clones of main, with an empty HOME and each run held to two cores by
-``taskset -c 0,1`` while other runs used the other cores: 5de6941 (the eight row cells of build step 2, the
-block and the path check) and 22057df (the same after the cuts below) on 2026-12-20, and 55d2a00 (buf_x2 and
-the tie added) on 2026-12-21. The Debian packages had been installed by an earlier run on the machine, so the
-environment step timed only the Python environment. The run of 7baafe1, on a slower machine, took 30 minutes.
+missing and prints the time of each step. Every step takes its number of workers from the machine: ``make -jN``
+for the cells, the generator build and the extraction, N workers of pytest, N ngspice processes in the
+characteriser's pool (one thread each) and N threads in OpenROAD, where N is what ``nproc`` gives for the cores
+that the run may use. ``make check JOBS=2`` sets N by hand. The sign-off run chooses its own parallelism.
+
+Machines of the same kind differ about twofold in speed, so every table below names the machine by its speed
+reference: the toggle deck of the sign-off at typ_3p30V_27C and 27 C (``spec/toggle/typ_3p30V_27C_temp_27`` of
+the sign-off folder) run alone with ngspice on one idle core.
+
+All cores and two cores
+-----------------------
+
+``.ci/run`` of 047c25d in two fresh clones on 2026-12-21, with an empty HOME, on one machine with 8 cores whose
+speed reference is 93 s: first on all 8 cores with nothing else running, then held to two cores by ``taskset -c
+0,1`` while other runs (generator builds and a characterisation) used cores 2 to 7. The Debian packages had
+been installed by an earlier run on the machine, so the environment step timed only the Python environment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 8 cores (s)
+     - 2 cores (s)
+     - Limit on more workers
+   * - environment
+     - 35
+     - 39
+     - the Python environment installs on one core
+   * - unit
+     - 208
+     - 315
+     - one worker runs the toggle deck of the typical corner and then a long transient of the same deck, about
+       twice the speed reference
+   * - gds
+     - 295
+     - 373
+     - and2_x1 builds on one core in about 290 s at this commit, and every other cell is done before it
+   * - check-template, check-solver, extract, check-wiring
+     - 50
+     - 51
+     - the solver check runs its cells one after another
+   * - char
+     - 100
+     - 449
+     - none: 45 runs of 5 to 60 s each
+   * - check-paths, block, pending
+     - 24
+     - 48
+     - OpenROAD's steps on a block of 22 cells gain little from threads
+   * - signoff
+     - 333
+     - 859
+     - its own
+   * - total
+     - 1045 (17 minutes)
+     - 2133 (36 minutes)
+     -
+
+On all cores the run takes 49% of the run on two cores. The characterisation gains the full factor of four,
+the sign-off 2.6 and the unit tests 1.5. The gds step is held by one cell, so it gains only 21%.
+
+Earlier runs
+------------
+
+The runs below were held to two cores by ``taskset -c 0,1`` while other runs used the other cores, in fresh
+clones of main with an empty HOME, on a machine about 1.8 times as fast as the one above: the nine toggle decks
+of the sign-off took 453 core-seconds in the run of 55d2a00 there and 800 in the two-core run of 047c25d here,
+each from the deck's writing to its post script's log. The runs are 5de6941
+(the eight row cells of build step 2, the block and the path check) and 22057df (the same after the cuts below)
+on 2026-12-20, and 55d2a00 (buf_x2 and the tie added) on 2026-12-21. Every step ran under ``make -j2``. The run
+of 7baafe1, on a slower machine, took 30 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -185,3 +250,43 @@ stop moved up one frequency, so every group now runs 1.13 GHz too. The pool took
 added runs, as the two cores idle at its end. At the measured rates the forecast for the rest of steps 3 and 4
 and the studies is 67 minutes, and 56 with the windows tied to the stage delay: the toggle groups of the nine
 three-level inputs take about 325 s where the table gives 243 s.
+
+Forecast on a slow machine
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On a machine with the speed reference of 93 s every unit above takes about twice as long. The table restates
+the growth at twice the units, added to the two-core run of 047c25d there (2133 s), which already holds buf_x2
+and the tie. The gds row uses the placement stage of 07b02da as measured on that machine, one cell alone on one
+core: and2_x1 106 s and and3_x1 124 s, every row cell 369 s in all, with ao21_x1 and oa21_x1 taken at and3_x1's
+time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Growth on two cores at the slow rate
+     - Seconds
+   * - gds: every cell at 07b02da and the two AO and OA cells, 619 s on one core, against 373 s today
+     - -63
+   * - check-solver and extract for three cells
+     - 28
+   * - char: nine three-level pairs, the AO and OA side states
+     - 340
+   * - chains: nine three-level inputs at 138 s
+     - 1242
+   * - block
+     - 20
+   * - sign-off: the three cells, abutment of 13 row cells, the benches with the step 3 cells, the ao21 fault
+     - 1350
+   * - step 4: bias_ref and its benches
+     - 186
+   * - studies: cascade (1350 s), ring (360 s), power against frequency and supply spikes
+     - 1980
+   * - two-core run of 047c25d
+     - 2133
+   * - total
+     - 7216 (120 minutes)
+
+On two cores of a slow machine the forecast is twice the hour. The windows tied to the stage delay take about
+600 s off the chains and 760 s off the cascade, which leaves 97 minutes, so the units that must fall besides are
+the studies and the sign-off's benches, together about 3330 s, by about two thirds. On all eight cores of the
+same machine the measured run took 49% of the two-core run, and at that ratio the forecast is 59 minutes.
