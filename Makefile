@@ -37,7 +37,7 @@ LIBS := $(CORNERS:%=$(BUILD)/lib/dustack_%.lib)
 MODELS := $(ROW_CELLS:%=$(BUILD)/verilog/%.v)
 
 .PHONY: all setup environment generator gds lef extract char lib datasheet check check-template check-solver check-paths
-.PHONY: check-wiring unit block
+.PHONY: check-wiring unit block study
 .PHONY: signoff pending clean FORCE
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -146,6 +146,21 @@ check-wiring: $(NETLISTS)
 # OpenSTA on the committed Liberty against the ngspice chains of the extracted cells
 check-paths: $(CHAINS)
 	$(PYTHON) checks/paths/check_paths.py --chains $(CHAINS) --lib lib --work $(BUILD)/paths $(ROW_CELLS)
+
+# STUDY CELLS
+# The schematics of template/study, each built with the row cells' limits into build/study/NAME/ and held to the
+# solver check; make check does not run them
+STUDY := $(basename $(notdir $(wildcard template/study/*.cdl)))
+
+study: $(STUDY:%=$(BUILD)/study/%/solver.txt)
+
+$(BUILD)/study/%/solver.txt: template/study/%.cdl $(TEMPLATE) $(GENERATOR) checks/solver/check_solver.py
+	@mkdir -p $(@D)
+	cell=$$(awk 'toupper($$1) == ".SUBCKT" { print $$2; exit }' $<); \
+	$(GENERATOR) --cell $$cell --cdl $< --template $(TEMPLATE) --kit $(KIT) --gds $(@D)/$$cell.gds \
+	    --lef $(@D)/$$cell.lef --solver $(@D) --rlimit $(RLIMIT) --total $(TOTAL) --seed $(SEED) && \
+	$(PYTHON) checks/solver/check_solver.py --solver $(@D) $$cell > $@.part; status=$$?; cat $@.part; \
+	[ $$status -eq 0 ] && mv $@.part $@
 
 # TESTS AND SIGN-OFF
 unit: $(SETUP_DONE) $(GENERATOR)

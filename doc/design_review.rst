@@ -168,3 +168,25 @@ where the part is not built yet.
        and fast corners, listed in ``signoff/pending`` (``characterisation.rst``).
      - the path check ``checks/paths`` (``make check-paths``), on every cell, input, fanout 1 and 4 and corner,
        and its tests ``tests/python/test_paths.py``
+   * - 17
+     - Mirror symmetry breaking would make a proof by exclusion rest on placements that the CP-SAT check finds
+       again, and constraints kept across widths would cut placements that are their own mirror at another width.
+     - medium
+     - The placement encoding cuts no mirror image and keeps nothing from one width to the next: every width is a
+       query of its own. Its speed comes from order literals of the columns and from two bounds that every
+       placement keeps, the islands a band can hold and an island end at every net of odd degree, which take
+       and3_x1's queries at 43 to 46 sites to 4 to 12 million units where 200 million gave no answer
+       (``generator.rst``). CP-SAT states the same bounds, written afresh.
+     - the unit tests ``Islands.LeastIslandsOfTheCells``, ``Islands.OddEndsTakeABreak`` (a least width that
+       rests on the odd ends alone) and ``test_island_bounds_cut_no_placement`` (the same least width with and
+       without the bounds on four cells); the solver check on every cell (``make check-solver``) and on the study
+       cells (``make study``)
+   * - 18
+     - A follower-fed level 1 would need about five fingers a side and a wide tail of its own to reach the
+       restoration goal, near 90 sites.
+     - medium
+     - Every level is unshifted. and3_x1's sizing run gives a least ratio of 1.851 (C, at slow_3p00V_125C and
+       125 C) with three fingers of 1.6 um on every pair device, over the goal of 1.8, and its tail node stays at
+       1.083 V or more (``sizing_and3_x1.rst``). The cell builds at 47 sites.
+     - the sizing run ``benches/sizing/and3_x1.py``, and the restore_and3_x1_A, _B and _C rows at every corner
+       and temperature

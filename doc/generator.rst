@@ -64,7 +64,8 @@ so a cell that would go past it stops with an error and leaves no view. A rebuil
    of every routing on the grid, which the crossing constraints of the routing query below state again.
    Of the placements that pass it, the search first lowers the load of the NMOS channel (the most nets without
    a PMOS terminal that cross one column), then the spread (the sum over nets of the column span of their
-   terminals), each in a few steps under a sixteenth of the per-query limit.
+   terminals), each in a few steps under a sixteenth of the per-query limit. The encoding is described under
+   "Placement encoding" below.
 2. Routing. The placements found on the way are routed in turn, the least spread first. A negotiated-congestion
    router (``router.cpp``, PathFinder's costs: history and the nets present on a node, 150 rounds) looks for a
    routing that keeps every rule of the grid model, and z3 decides that routing in the exact query, with its
@@ -99,6 +100,47 @@ PMOS contact and no pin, every net may leave it across the line without limit, a
 and such a net may take any column. Every rule of this grid follows from the whole grid whatever the PMOS
 fingers' columns, so where it has no routing, no placement with these NMOS columns has one.
 
+Placement encoding
+~~~~~~~~~~~~~~~~~~
+
+The column of each finger is held in order literals, one for each column c of its range, true where the finger
+starts at c or right of it. Every constraint of the placement is then a clause or a pseudo-Boolean bound over
+literals, which z3 decides without searching the integers:
+
+* Apart or shared. For two fingers of a band, a literal that puts one at least its span and the break right of
+  the other implies, column by column, the other's order literal; a literal that shares a column pins the two
+  columns to each other and forbids the flips whose facing nets differ.
+* Terminals. Whether a net's least terminal lies at or left of column c is an OR of the fingers' order literals
+  (a source or drain column through the finger's flip), and likewise its greatest terminal at or right of c. A
+  net crosses c where both hold and the two ends are apart.
+* Cut. The nets crossing a column are counted in one pseudo-Boolean bound against its free tracks, with the
+  tracks beyond a band added through a literal that may hold only where a crossing net has stripes of that band
+  on both sides. The NMOS load of the density steps is a count of the same literals.
+* Spread and pair gap. Each net's least and greatest terminal are integers tied to the same literals, so that
+  the spread and the gap of a pair are sums of integers. The spread bound is also stated as a count of the
+  columns that nets span, which z3 takes better on some cells and worse on others.
+
+The query also states two bounds that every placement keeps, because z3 does not find them itself and they
+decide the least width of the series-gated cells:
+
+* Islands. Islands of a band stand apart by the break, so a band of width W holds at most (W - 3 - S) / 2 + 1
+  islands, with S its fingers' spans (one edge column each side and the closing column).
+* Odd ends. Fingers share a column only with equal width and net, so within a class of equal width the sides
+  that share a column pair up at their net, and a net with an odd count of sides in the class ends at least
+  one island. and2_x1's NMOS band leaves Y_N, N2, N1 and VSS odd (3, 9, 7 and 1 sides), so it needs two
+  islands and one break more than the spans; and3_x1's leaves six nets odd, three islands and two breaks.
+
+Without them the placement queries of and2_x1 at 31 and 32 sites took 105 and 166 million units to come back
+unsatisfiable, and and3_x1 gave no answer at 43 sites within 200 million. With them each is unsatisfiable
+within 2 to 12 million units. The least islands of a band, from the odd nets of each connected part of each
+class, are given by ``least_islands`` and tested on the cells (``Islands.LeastIslandsOfTheCells``);
+``tests/cases/generator/star.cdl`` is a cell whose least width, 11 sites against a span bound of 9, rests on
+the odd ends alone (``Islands.OddEndsTakeABreak``).
+
+The search keeps no symmetry breaking beyond the order of a device's copies: neither the row's mirror image nor
+interchangeable pairs are cut, and every width is a query of its own, so nothing that holds at one width is
+carried to the next. No proof therefore rests on a mirrored exclusion (design review finding 17).
+
 ``proof.least`` of ``build/solver/CELL.z3.json`` records how the width is least, or that its proof is open:
 
 .. list-table::
@@ -125,12 +167,15 @@ it found no routing.
 Results
 -------
 
-Each cell was built alone with ``dustack-gen`` held to two cores by ``taskset -c 4,5`` on 2026-12-20 at commit
-c46604b, with the limits of the Makefile (200 million units a query, 300 million in all), while other runs used
-other cores. The study cells are ``template/study/and2_x1.cdl`` (buf_x1's output section over the pair A on the
-pair B on the unit tail, every pair two fingers of 1.6 um) and ``template/study/and3_x1.cdl`` (three levels).
-Units and wire include the balance stage. The three cells of build step 2 after buf_x1 were built the same way
-on cores 6 and 7 at commit b1c939d.
+Each cell was built alone on one core (``taskset``) on 2026-12-21, with the limits of the Makefile (200 million
+units a query, 300 million in all, seed 1), before the change of the placement encoding with the generator of
+70565b5 and after it with the generator of 07b02da, both on the machine whose speed reference is 93 s
+(``ci.rst``) while other runs used other cores. Units and seconds include the balance stage, and the seconds are
+the wall time of the whole run. The CP-SAT column is the solver check's time on the problem file of the run
+after, with the island bounds below. The study cells are ``template/study/and2_x1.cdl`` and
+``template/study/and3_x1.cdl`` (buf_x1's output section over two and three pairs of two fingers of 1.6 um) and
+``template/study/and2_x1_four_fingers.cdl`` (and2_x1 with four fingers of 1.3 um on every pair device, the width
+that the restoration goal once asked for). Every width below is the same before and after where both built.
 
 .. list-table::
    :header-rows: 1
@@ -138,109 +183,130 @@ on cores 6 and 7 at commit b1c939d.
    * - Cell
      - Width (sites)
      - Least by
-     - Units, placement
-     - Units, routing
-     - Queries
-     - Wire nodes
-     - Seconds
+     - Before: million units, placement / routing
+     - Before: seconds
+     - After: million units, placement / routing
+     - After: seconds
+     - CP-SAT deterministic seconds
    * - buf_x1
      - 17
      - cut
-     - 984,116
-     - 3,080,960
-     - 20
-     - 120
-     - 4.0
-   * - tap
-     - 8
-     - span
-     - 125
-     - 152,701
-     - 4
-     - 6
-     - 0.2
-   * - fill_2
-     - 2
-     - fixed
-     - 2
-     - 32,167
-     - 2
-     - 0
-     - 0.1
-   * - fill_4
-     - 4
-     - fixed
-     - 2
-     - 66,623
-     - 2
-     - 0
-     - 0.1
+     - 0.98 / 3.08
+     - 6.1
+     - 4.38 / 7.22
+     - 10.4
+     - 0.024
+   * - buf_x2
+     - 29
+     - cut
+     - 12.8 / 3.50
+     - 25.2
+     - 42.0 / 13.9
+     - 40.8
+     - 0.082
    * - and2_x1
      - 33
      - cut
-     - 318,285,480
-     - 9,539,204
-     - 28
-     - 211
-     - 323
+     - 318 / 9.54
+     - 383
+     - 81.6 / 15.5
+     - 106
+     - 0.300
+   * - and3_x1
+     - 47
+     - cut
+     - 200 / 0, no answer at 43
+     - 267
+     - 121 / 4.93
+     - 124
+     - 2.894
    * - cmos2fscl
      - 26
      - cut
-     - 4,868,025
-     - 7,785,708
-     - 37
-     - 159
-     - 27
+     - 4.87 / 7.79
+     - 30.0
+     - 8.82 / 5.54
+     - 31.5
+     - 0.048
    * - fscl2cmos
      - 29
      - cut
-     - 33,667,401
-     - 2,874,270
-     - 18
-     - 196
-     - 27
-   * - and2_x1 (study)
+     - 33.7 / 2.87
+     - 30.1
+     - 47.5 / 13.4
+     - 50.2
+     - 0.901
+   * - tie
+     - 17
+     - cut
+     - 0.32 / 2.21
+     - 5.5
+     - 1.08 / 5.49
+     - 5.7
+     - 0.008
+   * - tap
+     - 8
+     - span
+     - 0.00 / 0.15
+     - 0.4
+     - 0.00 / 0.15
+     - 0.3
+     - below 0.001
+   * - fill_2, fill_3, fill_4
+     - 2, 3, 4
+     - fixed
+     - 0.00 / 0.03 to 0.07
+     - 0.1
+     - 0.00 / 0.03 to 0.07
+     - 0.1
+     - below 0.001
+   * - and2_x1 (study, two fingers)
      - 23
      - span
-     - 23,262,379
-     - 6,708,079
-     - 24
-     - 148
-     - 30
-   * - and3_x1 (study)
+     - 23.3 / 6.71
+     - 57.8
+     - 15.0 / 10.8
+     - 21.8
+     - 0.166
+   * - and3_x1 (study, two fingers)
      - 31
      - span
-     - 82,600,423
-     - 3,693,025
-     - 14
-     - 263
-     - 65
+     - 82.6 / 3.69
+     - 106
+     - 71.1 / 3.36
+     - 94.0
+     - 1.129
+   * - and2_x1 (study, four fingers)
+     - 41
+     - cut
+     - 200 / 0, no answer at 39
+     - 359
+     - 120 / 4.22
+     - 168
+     - 0.455
 
-and2_x1 as drawn has three fingers of 1.6 um on every pair device, where the study had two, so it is ten sites
-wider than the study and least by the cut: the placement queries at 31 and 32 sites are unsatisfiable after 105
-and 166 million units (85 s and 171 s), which is most of its time. Its units in all (328 million) pass the
-total of 300 million only because the balance stage runs outside it. A fourth finger (the restoration goal's
-width) found no placement at 39 sites within one query's limit (``doc/sizing_and2_x1.rst``).
+The cells that the placement stage held back now build. and3_x1 (three levels, three fingers of 1.6 um on every
+pair device) is 47 sites wide, least by the cut: its placement queries at 43, 44, 45 and 46 sites are
+unsatisfiable after 4.7, 4.4, 12.3 and 9.8 million units, where the generator of 70565b5 gave no answer at 43
+after 200 million. The study's four-finger and2_x1 is 41 sites wide, least by the cut, with 39 and 40 sites
+unsatisfiable after 2.1 and 2.5 million units (the tail's 1.6 um fingers share no column with the 1.3 um pairs,
+so the tail is an island of its own). and2_x1 spends 3.4 million units on 31 and 32 sites where it spent 271
+million, and builds in 106 s where it took 383 s.
 
-Both study cells route at the finger-span bound, so their widths are least by construction. The placement stage
-takes nearly all the units. For and3_x1 the first placement query alone takes 17.8 million units (17 s), because
-at the span bound every NMOS finger must share its diffusion in one chain, and the steps towards a lower load
-and spread end unknown at a sixteenth of the limit more often than not. The router found and3_x1's routing on the
-second placement that it tried, after the least-spread one failed: a compact placement crowds the middle
-channel, which Y, Y_N and the VDD stripes' way to the rail share. The total of 300 million units is about three
-and a half times and3_x1's 86 million (3.7 million of them in stage 2), so a cell can spend one routing query at
-the full per-query limit before it stops.
+Most of what is left of a three-level cell's time is the steps towards a lower NMOS load and spread, each at a
+sixteenth of the per-query limit, which end unknown on and3_x1 (the second load step, all four spread steps and
+the pair-gap step, 72 s of its 124 s). The small
+cells take longer than before, by up to 20 s, because the balance stage now routes further placements of pair
+gap 0 once the gap has reached 0 (38 queries for buf_x1 where it ran 20). That is what kept buf_x1's pairs at
+no node beside a bias line and no rail imbalance (``Balance.BufferKeepsItsWidthAndEvensItsPairs``) after the
+new first placement came out with a gap of 0.
 
-The step 3 cells buf_x2 and tie were built with the generator and schematics of commit 82b3a83, on one core
-each (cores 4 and 5). buf_x2 (four fingers a pair device, two tail fingers, two of every PMOS) is 29 sites wide,
-least by the cut, in 16 queries, 16.3 million units and 13 s. The tie (two sources, two loads and the tail) is
-17 sites wide, least by the cut, in 17 queries, 2.5 million units and 2 s. It is as wide as buf_x1, since its
-PMOS band is buf_x1's.
-
-buf_x1 is least by the cut: at 15 and 16 sites no placement passes it. The first generator proved 16 sites too
-narrow by excluding placements with routing queries, at 30 queries in all; the cut now does it in the placement
-query. Its layout changed with the model (97 wire nodes where it had 103) and again with the balance stage (120),
-and the views and the Liberty files followed each time.
+To separate the two parts of the change, the generator of 07b02da was also run with the island bounds left out
+(a build of our own that is not committed). The order literals alone take and2_x1's queries at 31 and 32 sites
+to 5.8 and 4.4 million units, but and3_x1's query at 43 sites still gave no answer after 200 million units
+(313 s). CP-SAT behaves the same way: without the island bounds its least placement width of and2_x1 takes 5.6
+deterministic seconds instead of 0.3, and for and3_x1 it stops at its limit of 60 s with a placement of 47 sites
+that it has not proven least.
 
 Differential balance
 --------------------
@@ -331,20 +397,19 @@ Pairs balanced, S1 not weighted (*)    2.14 / 2.53   1.18         0.15        1.
 
 (*) The working tree between commits 3837b1e and c46604b, not committed, measured the same day.
 
-The study cells are not extracted. Their balance records from the runs in the table of results above:
+The study cells are not extracted. Their balance records from the runs after the change in the table of results
+above:
 
-=================  ==================  ====================  =================  ============================
-Cell               Beside a bias line  Rail imbalance        Largest wire diff  Wire of Y / Y_N (nodes)
-=================  ==================  ====================  =================  ============================
-and2_x1 (study)    9 to 2              11 to 0               13 to 12           32 / 20
-and3_x1 (study)    27 to 25            24 to 4               26 to 20           40 / 20
-=================  ==================  ====================  =================  ============================
+=============================  ==================  ====================  =================  ==========================
+Cell                           Beside a bias line  Rail imbalance        Largest wire diff  Wire of Y / Y_N (nodes)
+=============================  ==================  ====================  =================  ==========================
+and2_x1 (study, two fingers)   18 to 5             0 to 0                14 to 7            39 / 32
+and3_x1 (study, two fingers)   19 to 17            7 to 6                19 to 30           50 / 20
+and2_x1 (study, four fingers)  30 to 8             11 to 1               32 to 19           49 / 30
+=============================  ==================  ====================  =================  ==========================
 
-Both are misses. and2_x1 keeps B's wire at 11 nodes against 3 on B_N and Y's at 32 against 20. No placement of
-a smaller gap routed better among the five routed. and3_x1's pair-gap placement query ended unknown at a
-sixteenth of the limit, so only its first placement was routed again, and its pairs keep 25 nodes beside a bias
-line. At commit e851622, before S1 and the rails were weighted, it kept 8, so S1 and the pairs now compete for
-the free tracks. They will be taken up when these schematics become cells.
+All three are misses. The two-finger and3_x1's pair-gap placement query ended unknown at a sixteenth of the
+limit, so only its first placement was routed again, and its Y keeps 50 nodes of wire against 20 on Y_N.
 
 Chain figures
 ~~~~~~~~~~~~~
@@ -397,41 +462,18 @@ A proof recorded open, a solve that ends UNKNOWN or FEASIBLE or at its limit, a 
 disagreement fail with the cell and the reason. An exclusion of an NMOS part is not re-decided yet (no cell has
 one), and the check fails where it meets one. ``make check-solver`` runs it over every cell after ``make gds``.
 
-On 2026-12-20 the check passed for the four cells and the two study cells:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - z3 units in all
-     - CP-SAT deterministic seconds
-   * - buf_x1
-     - 1,494,388
-     - 0.024
-   * - tap
-     - 152,826
-     - below 0.001
-   * - fill_2
-     - 32,169
-     - below 0.001
-   * - fill_4
-     - 66,625
-     - below 0.001
-   * - and2_x1 (study)
-     - 17,288,106
-     - 0.169
-   * - and3_x1 (study)
-     - 71,889,400
-     - 1.150
-
-The six took 14 s of wall time in one run, for reference. CP-SAT finds the least placement width of and3_x1 in about
-a second where z3's placement queries take a minute.
+CP-SAT's placement model states the island bounds of the placement encoding as well, written afresh from the
+problem file: the islands of a band bounded by the width, and an island end at every net with an odd count of
+sides in a class of equal width. Both follow from the finger constraints, so they cut no placement, which
+``test_island_bounds_cut_no_placement`` shows on four test cells, each of the same least width with and without
+them. On 2026-12-21 the check passed on the records of every row cell and study cell in the table of results
+above, in the times given there.
 
 Open points
 -----------
 
-* The router finds no routing for most compact placements of and3_x1, and z3 does not decide them within the
-  limit when it searches alone. Where a cell's narrower widths hold such placements, the proof stays open with
-  that reason. No cell built so far needs it.
-* The placement queries of a three-level cell take about a minute on two cores, which the CI row for the step 3
-  cells (6 minutes for every cell) will feel. They are the part to speed up next.
+* The router finds no routing for most compact placements of a three-level cell, and z3 does not decide them
+  within the limit when it searches alone. Where a cell's narrower widths hold such placements, the proof stays
+  open with that reason. No cell built so far needs it: every width is least by the span or the cut.
+* The steps towards a lower NMOS load and spread end unknown on and3_x1, so its placement is the first that the
+  cut admits at 47 sites after one load step. Its pairs keep 25 nodes beside a bias line.

@@ -1,0 +1,16 @@
+.SUBCKT and2_x1 A A_N B B_N Y Y_N VDD VSS VBN VBP
+*.PININFO A:I A_N:I B:I B_N:I Y:O Y_N:O VDD:B VSS:B VBN:I VBP:I
+* OUTPUT SECTION
+XPS1 Y VBP VDD VDD sg13_hv_pmos w=2.25u l=1u
+XPS2 Y_N VBP VDD VDD sg13_hv_pmos w=2.25u l=1u
+XPL1 VSS VSS Y VDD sg13_hv_pmos w=0.5u l=0.6u
+XPL2 VSS VSS Y_N VDD sg13_hv_pmos w=0.5u l=0.6u
+* LEVEL 2
+XNA Y_N A N2 VSS sg13_hv_nmos w=1.3u l=0.45u m=4
+XNAN Y A_N N2 VSS sg13_hv_nmos w=1.3u l=0.45u m=4
+* LEVEL 1
+XNB N2 B N1 VSS sg13_hv_nmos w=1.3u l=0.45u m=4
+XNBN Y B_N N1 VSS sg13_hv_nmos w=1.3u l=0.45u m=4
+* TAIL
+XNT N1 VBN VSS VSS sg13_hv_nmos w=1.6u l=1.5u
+.ENDS
