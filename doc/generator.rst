@@ -343,48 +343,60 @@ interleaved order gives both outputs the same span at the same spread. A mirrore
 needs a diffusion break in each band, which is two sites more.
 
 Wiring capacitance of each pair, from ``make check-wiring`` (``checks/wiring/pair_caps.py`` on the extracted
-netlists; total wiring capacitance of the net, and the part of it to each bias line) on 2026-12-20, commit
-b1c939d. The aim is a ratio of 1.20 at most and 0.3 fF at most to each bias line.
+netlists; total wiring capacitance of the net, and the part of it to each bias line) on 2026-12-21, on the cells
+as the generator of 07b02da builds them. The aim is a ratio of 1.20 at most and 0.3 fF at most to each bias line.
 
-=========  ====  ========  =========  =========  ==========  ======================================================
+=========  ====  ========  =========  =========  ==========  ===============================================================
 Cell       Net   Total fF  To VBN fF  To VBP fF  Pair ratio  Aim
-=========  ====  ========  =========  =========  ==========  ======================================================
-buf_x1     A     1.162     0.144      0.003      1.02        met
-buf_x1     A_N   1.142     0.150      0.003
-buf_x1     Y     2.594     0.082      0.145      1.18        met
-buf_x1     Y_N   3.057     0.100      0.149
-and2_x1    A     2.104     0.282      0.003      1.23        miss: ratio 1.23
-and2_x1    A_N   1.709     0.231      0.003
-and2_x1    B     2.143     0.140      0.000      1.18        miss: B_N to VBN 0.383 fF
-and2_x1    B_N   1.816     0.383      0.000
-and2_x1    Y     4.082     0.246      0.153      1.41        miss: ratio 1.41
-and2_x1    Y_N   2.893     0.149      0.146
-cmos2fscl  Y     2.768     0.545      0.452      1.29        miss: ratio 1.29, Y to VBN 0.545 fF, Y to VBP 0.452 fF
-cmos2fscl  Y_N   2.146     0.155      0.141
-fscl2cmos  A     1.267     0.096      0.000      1.01        met
-fscl2cmos  A_N   1.279     0.069      0.000
-buf_x2     A     2.524     0.306      0.000      1.14        miss: A to VBN 0.306 fF, A_N to VBN 0.327 fF
-buf_x2     A_N   2.211     0.327      0.008
-buf_x2     Y     5.080     0.257      0.227      1.19        miss: Y_N to VBN 0.512 fF
-buf_x2     Y_N   4.266     0.512      0.218
-tie        Y     1.541     0.059      0.145      1.28        miss: ratio 1.28
-tie        Y_N   1.973     0.273      0.148
+=========  ====  ========  =========  =========  ==========  ===============================================================
+buf_x1     A     1.101     0.150      0.000      1.06        met
+buf_x1     A_N   1.164     0.144      0.000
+buf_x1     Y     2.879     0.079      0.145      1.12        met
+buf_x1     Y_N   2.572     0.122      0.147
+buf_x2     A     2.372     0.326      0.000      1.05        miss: A to VBN 0.326 fF, A_N to VBN 0.335 fF
+buf_x2     A_N   2.270     0.335      0.008
+buf_x2     Y     5.184     0.212      0.222      1.24        miss: ratio 1.24
+buf_x2     Y_N   4.174     0.152      0.219
+and2_x1    A     1.708     0.238      0.000      1.06        met
+and2_x1    A_N   1.807     0.232      0.000
+and2_x1    B     1.741     0.232      0.000      1.36        miss: ratio 1.36
+and2_x1    B_N   2.363     0.140      0.005
+and2_x1    Y     4.475     0.272      0.143      1.21        miss: ratio 1.21
+and2_x1    Y_N   3.700     0.232      0.158
+and3_x1    A     1.764     0.232      0.000      1.73        miss: ratio 1.73, A_N to VBN 0.315 fF
+and3_x1    A_N   3.043     0.315      0.003
+and3_x1    B     2.715     0.180      0.000      1.47        miss: ratio 1.47, B_N to VBN 0.501 fF
+and3_x1    B_N   1.843     0.501      0.000
+and3_x1    C     3.079     0.108      0.000      1.11        miss: C_N to VBN 0.302 fF
+and3_x1    C_N   2.767     0.302      0.000
+and3_x1    Y     8.612     0.394      0.349      1.07        miss: Y to VBN 0.394 fF, Y to VBP 0.349 fF, Y_N to VBP 1.639 fF
+and3_x1    Y_N   9.240     0.188      1.639
+cmos2fscl  Y     2.690     0.545      0.451      1.67        miss: ratio 1.67, Y to VBN 0.545 fF, Y to VBP 0.451 fF
+cmos2fscl  Y_N   1.614     0.073      0.190
+fscl2cmos  A     1.487     0.103      0.000      1.05        met
+fscl2cmos  A_N   1.561     0.089      0.000
+tie        Y     1.583     0.061      0.147      1.26        miss: ratio 1.26
+tie        Y_N   2.002     0.236      0.145
 tap        none
 fill_2     none
+fill_3     none
 fill_4     none
-=========  ====  ========  =========  =========  ==========  ======================================================
+=========  ====  ========  =========  =========  ==========  ===============================================================
 
-buf_x1 and fscl2cmos meet the aim. The misses:
+The ratios of the layouts before the change of the placement encoding (commit b1c939d, and 82b3a83 for buf_x2
+and the tie) were: buf_x1 A 1.02 and Y 1.18, and2_x1 A 1.23, B 1.18 and Y 1.41, cmos2fscl Y 1.29, fscl2cmos A
+1.01, buf_x2 A 1.14 and Y 1.19, the tie 1.28. buf_x1 and fscl2cmos meet the aim. The misses:
 
-* and2_x1 keeps a wire difference of 9 nodes between Y and Y_N, and 3 pair nodes beside a bias line (from 26),
-  so Y carries 1.41 times Y_N's wiring and B_N 0.38 fF to VBN. Its gap placements routed, but none better.
-* cmos2fscl's routing comes from z3's repair of the router's last round, not from the router, and the router
-  finds no routing of its placement at the balance weights or at half of them (tried on the same day), so the
-  balance stage changes nothing. Y keeps 10 Metal1 nodes beside a bias line, 0.55 fF to VBN and 0.45 fF to VBP.
-  The kick that this puts on the bias lines of its row is not measured yet.
-* buf_x2's pairs are balanced within 1.19, but its wider NMOS band puts A, A_N and Y_N a little over 0.3 fF
-  from VBN (0.51 fF on Y_N). The tie's nets never switch, so its ratio of 1.28 moves no edge, and its coupling
-  to the bias lines is that of a constant.
+* and2_x1's Y comes down from 1.41 to 1.21 and A from 1.23 to 1.06, with no pair node beside a bias line, but
+  B_N now carries 1.36 times B's wiring (2.36 against 1.74 fF).
+* and3_x1 misses on every pair but C. Y_N runs beside VBP and takes 1.64 fF to it, and A_N carries 1.73 times
+  A's wiring. Its placement is the first that the cut admits (the spread steps end unknown), and its pair-gap
+  step ended unknown too, so the balance stage routed only that placement.
+* cmos2fscl's Y carries 1.67 times Y_N's wiring, where the earlier layout carried 1.29, because the new first
+  placement leaves Y_N shorter. Y keeps 0.55 fF to VBN and 0.45 fF to VBP as before. Its routing comes from
+  z3's repair of the router's last round, so the balance stage changes little.
+* buf_x2's Y carries 1.24 times Y_N's wiring (1.19 before), and A and A_N a little over 0.3 fF to VBN. The tie's
+  nets never switch, so its ratio of 1.26 moves no edge, and its coupling to the bias lines is that of a constant.
 
 The same measure on earlier buf_x1 layouts, for comparison:
 
