@@ -299,24 +299,17 @@ PlaceModel::PlaceModel(const Problem& p, int width, const Exclusions& excluded, 
         gate_middle[f.gate].push_back({i, f.span / 2, 0});
     }
     // Literals "the least of the terminals <= c" and "the greatest >= c" for every column c, and one past each end
-    auto lowest = [&](const std::vector<Terminal>& terminals) {
+    auto reach = [&](const std::vector<Terminal>& terminals, bool least) {
         std::vector<z3::expr> out;
         for (int c = -1; c <= width; ++c) {
             z3::expr_vector any(ctx_);
-            for (const auto& t : terminals) any.push_back(before(t, c));
+            for (const auto& t : terminals) any.push_back(least ? before(t, c) : after(t, c));
             out.push_back(named(z3::mk_or(any)));
         }
         return out;
     };
-    auto highest = [&](const std::vector<Terminal>& terminals) {
-        std::vector<z3::expr> out;
-        for (int c = -1; c <= width; ++c) {
-            z3::expr_vector any(ctx_);
-            for (const auto& t : terminals) any.push_back(after(t, c));
-            out.push_back(named(z3::mk_or(any)));
-        }
-        return out;
-    };
+    auto lowest = [&](const std::vector<Terminal>& terminals) { return reach(terminals, true); };
+    auto highest = [&](const std::vector<Terminal>& terminals) { return reach(terminals, false); };
     auto column = [](const std::vector<z3::expr>& literals, int c) { return literals[c + 1]; };
 
     // SPREAD AND PAIR GAP: integer ends of each net's terminals, each tied to the column literals, because a sum
