@@ -12,10 +12,13 @@ def planned(target, cores=None, **variables):
         if cores is not None:
             os.sched_setaffinity(0, cores)
 
-    done = subprocess.run(["make", "-n", "--no-print-directory", target]
+    # -B plans every command of a built tree too, and the caller's make variables are kept out
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "JOBS")}
+    done = subprocess.run(["make", "-n", "-B", "--no-print-directory", target]
                           + [f"{name}={value}" for name, value in variables.items()],
                           cwd=ROOT, capture_output=True, text=True, timeout=60, preexec_fn=pin,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+                          env=dict(environment, OMP_NUM_THREADS="1"))
     assert done.returncode == 0, done.stderr
     return done.stdout
 
