@@ -1,3 +1,4 @@
+import itertools
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ from post import PostError, main, read_table  # noqa: E402
 
 ISS1_UA = 20.0      # fixture reference, mirrored 1:1 into the tail
 ISS2_UA = 22.5      # each PMOS source, 2.25 um against the fixture's 2 um diode
+STATE_COUNTS = {2: "four of two", 3: "eight of three"}
 
 
 def spread(supply: np.ndarray, cell: str) -> float:
@@ -62,28 +64,33 @@ def tie(folder: Path) -> dict[str, float]:
             "tie_tail_ua": float(1e6 * tail.mean())}
 
 
-def and2(folder: Path) -> dict[str, float]:
-    table = read_table(folder / "dc_and2_x1.txt",
-                       ("state_a", "state_b", "supply_a", "vy", "vy_n", "load_y_a", "load_y_n_a"))
-    states = sorted(zip(table["state_a"].tolist(), table["state_b"].tolist()))
-    if states != [(0.0, 0.0), (0.0, 1.0), (1.0, 0.0), (1.0, 1.0)]:
-        listed = ", ".join(f"({a:g}, {b:g})" for a, b in states)
-        raise PostError(f"dc_and2_x1.txt holds the states (A, B) = {listed}, not the four of two inputs")
+def state_text(state: tuple[float, ...]) -> str:
+    return "(" + ", ".join(f"{bit:g}" for bit in state) + ")"
+
+
+def and_gate(folder: Path, cell: str, inputs: str) -> dict[str, float]:
+    """An AND gate's figures over every input state, from a table with a state column for each input."""
+    columns = tuple(f"state_{pin.lower()}" for pin in inputs)
+    name = f"dc_{cell}.txt"
+    table = read_table(folder / name, (*columns, "supply_a", "vy", "vy_n", "load_y_a", "load_y_n_a"))
+    rows = [tuple(state) for state in np.column_stack([table[column] for column in columns]).tolist()]
+    pins = ", ".join(inputs)
+    if sorted(rows) != sorted(itertools.product((0.0, 1.0), repeat=len(inputs))):
+        listed = ", ".join(state_text(state) for state in sorted(rows))
+        raise PostError(f"{name} holds the states ({pins}) = {listed}, not the {STATE_COUNTS[len(inputs)]} inputs")
 
     # LOGIC
     output = table["vy"] - table["vy_n"]
-    expected = (table["state_a"] == 1) & (table["state_b"] == 1)
-    wrong = [f"({a:g}, {b:g})" for a, b, high, want in zip(table["state_a"], table["state_b"], output > 0, expected)
-             if high != want]
+    wrong = [state_text(state) for state, high in zip(rows, output > 0) if high != all(state)]
     if wrong:
-        raise PostError(f"and2_x1 gives Y = A & B wrong in the states (A, B) = {', '.join(wrong)}")
+        raise PostError(f"{cell} gives Y = {' & '.join(inputs)} wrong in the states ({pins}) = {', '.join(wrong)}")
     if np.min(np.abs(output)) < 0.1:
-        raise PostError("the output of and2_x1 is within 100 mV of balance in one state")
+        raise PostError(f"the output of {cell} is within 100 mV of balance in one state")
 
     # STATIC CURRENT AND TAIL
     supply = table["supply_a"]
     tail = supply - table["load_y_a"] - table["load_y_n_a"]
-    return {"and2_x1_spread_pct": spread(supply, "and2_x1"), "and2_x1_tail_ua": float(1e6 * tail.mean())}
+    return {f"{cell}_spread_pct": spread(supply, cell), f"{cell}_tail_ua": float(1e6 * tail.mean())}
 
 
 def cmos2fscl(folder: Path) -> dict[str, float]:
@@ -118,8 +125,8 @@ def fscl2cmos(folder: Path) -> dict[str, float]:
 
 
 def figures(folder: Path) -> dict[str, float]:
-    return (buffer(folder) | and2(folder) | cmos2fscl(folder) | fscl2cmos(folder)
-            | buffer(folder, "buf_x2", "dc_buf_x2.txt", 2.0) | tie(folder))
+    return (buffer(folder) | and_gate(folder, "and2_x1", "AB") | cmos2fscl(folder) | fscl2cmos(folder)
+            | buffer(folder, "buf_x2", "dc_buf_x2.txt", 2.0) | tie(folder) | and_gate(folder, "and3_x1", "ABC"))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-dc: supply current of buf_x1, and2_x1, the two translators, buf_x2 and the tie in each input state, and the currents of the FSCL loads
+dc: supply current of buf_x1, and2_x1, the two translators, buf_x2, the tie and and3_x1 in each input state, and the currents of the FSCL loads
 
 * BIAS FIXTURE
 vbias_supply BIAS_VDD 0 {vdd}
@@ -121,6 +121,34 @@ etie_replica_y_n TIE_COPY_Y_N 0 TIE_Y_N 0 1
 vtie_replica_y_n TIE_COPY_Y_N TIE_SOURCE_Y_N 0
 xtie_replica_y_n VSS VSS TIE_SOURCE_Y_N VDD sg13_hv_pmos w=0.5u l=0.6u
 
+* AND3_X1 UNDER TEST
+vand3_supply VDD_AND3 0 {vdd}
+xand3 AND3_A AND3_A_N AND3_B AND3_B_N AND3_C AND3_C_N AND3_Y AND3_Y_N VDD_AND3 VSS VBN VBP and3_x1
+xand3_load AND3_Y AND3_Y_N AND3_LOAD_Y AND3_LOAD_Y_N VDD VSS VBN VBP buf_x1
+eand3_replica_y AND3_COPY_Y 0 AND3_Y 0 1
+vand3_replica_y AND3_COPY_Y AND3_SOURCE_Y 0
+xand3_replica_y VSS VSS AND3_SOURCE_Y VDD sg13_hv_pmos w=0.5u l=0.6u
+eand3_replica_y_n AND3_COPY_Y_N 0 AND3_Y_N 0 1
+vand3_replica_y_n AND3_COPY_Y_N AND3_SOURCE_Y_N 0
+xand3_replica_y_n VSS VSS AND3_SOURCE_Y_N VDD sg13_hv_pmos w=0.5u l=0.6u
+
+* AND3_X1 STIMULUS
+* ngspice nests two sweep sources at most, so the outer one counts B and C as 2 B + C, from 0 to 3, and the
+* inner one sweeps A.
+vand3_state_a AND3_STATE_A 0 0
+vand3_state_bc AND3_STATE_BC 0 0
+band3_state_b AND3_STATE_B 0 v='u(V(AND3_STATE_BC) - 1.5)'
+band3_state_c AND3_STATE_C 0 v='V(AND3_STATE_BC) - 2*V(AND3_STATE_B)'
+band3_in_a AND3_IN_A 0 v='1.65 + 0.65*V(AND3_STATE_A)'
+band3_in_a_n AND3_IN_A_N 0 v='2.30 - 0.65*V(AND3_STATE_A)'
+band3_in_b AND3_IN_B 0 v='1.65 + 0.65*V(AND3_STATE_B)'
+band3_in_b_n AND3_IN_B_N 0 v='2.30 - 0.65*V(AND3_STATE_B)'
+band3_in_c AND3_IN_C 0 v='1.65 + 0.65*V(AND3_STATE_C)'
+band3_in_c_n AND3_IN_C_N 0 v='2.30 - 0.65*V(AND3_STATE_C)'
+xand3_driver_a AND3_IN_A AND3_IN_A_N AND3_A AND3_A_N VDD VSS VBN VBP buf_x1
+xand3_driver_b AND3_IN_B AND3_IN_B_N AND3_B AND3_B_N VDD VSS VBN VBP buf_x1
+xand3_driver_c AND3_IN_C AND3_IN_C_N AND3_C AND3_C_N VDD VSS VBN VBP buf_x1
+
 .control
 dc vstate 0 1 1
 let supply_a = -i(vdut_supply)
@@ -167,6 +195,16 @@ let vy_n = v(TIE_Y_N)
 let load_y_a = i(vtie_replica_y)
 let load_y_n_a = i(vtie_replica_y_n)
 wrdata dc_tie.txt supply_a vy vy_n load_y_a load_y_n_a
+dc vand3_state_a 0 1 1 vand3_state_bc 0 3 1
+let state_a = v(AND3_STATE_A)
+let state_b = v(AND3_STATE_B)
+let state_c = v(AND3_STATE_C)
+let supply_a = -i(vand3_supply)
+let vy = v(AND3_Y)
+let vy_n = v(AND3_Y_N)
+let load_y_a = i(vand3_replica_y)
+let load_y_n_a = i(vand3_replica_y_n)
+wrdata dc_and3_x1.txt state_a state_b state_c supply_a vy vy_n load_y_a load_y_n_a
 .endc
 
 .end

@@ -37,28 +37,42 @@ def buffer(folder: Path) -> tuple[dict[str, float], np.ndarray, float]:
     return {"buf_x1_A_ratio": ratio, "buf_x1_swing_mv": 1e3 * swing}, table["v-sweep"], drive
 
 
-def and2(folder: Path, sweep: np.ndarray, drive: float) -> dict[str, float]:
-    table = on_the_sweep(folder, "restore_and2_x1.txt", ("a_vout", "b_vout", "off_vout"), sweep)
+def and_gate(folder: Path, sweep: np.ndarray, drive: float, cell: str, inputs: str,
+             blocked: dict[str, str]) -> dict[str, float]:
+    """Ratios and swing of an AND gate from its copies on the sweep: one for each input, swept with the others
+    high, and blocked copies that sweep A with the held inputs named in blocked."""
+    table = on_the_sweep(folder, f"restore_{cell}.txt", (*(f"{pin.lower()}_vout" for pin in inputs), *blocked),
+                         sweep)
 
     # STEERING INPUTS
     values, swings = {}, []
-    for pin in "AB":
+    for pin in inputs:
         vout = table[f"{pin.lower()}_vout"]
         low, high = np.interp([-drive, drive], sweep, vout)
         if not low < 0 < high:
-            raise PostError(f"and2_x1 from {pin} gives {low * 1e3:+.1f} mV and {high * 1e3:+.1f} mV at the input "
+            raise PostError(f"{cell} from {pin} gives {low * 1e3:+.1f} mV and {high * 1e3:+.1f} mV at the input "
                             "levels, not both output states")
-        swing, values[f"and2_x1_{pin}_ratio"] = steering(sweep, vout, drive)
+        swing, values[f"{cell}_{pin}_ratio"] = steering(sweep, vout, drive)
         swings.append(swing)
 
-    # B HELD LOW
-    blocked = np.interp([-drive, drive], sweep, table["off_vout"])
-    if not np.all(blocked < 0):
-        raise PostError(f"and2_x1 with B low gives {blocked[0] * 1e3:+.1f} mV at A low and {blocked[1] * 1e3:+.1f} mV "
-                        "at A high, where Y must be low")
-    swings.append(float(np.min(np.abs(blocked))))
-    values["and2_x1_swing_mv"] = 1e3 * min(swings)
+    # BLOCKED COPIES
+    for column, held in blocked.items():
+        ends = np.interp([-drive, drive], sweep, table[column])
+        if not np.all(ends < 0):
+            raise PostError(f"{cell} with {held} gives {ends[0] * 1e3:+.1f} mV at A low and {ends[1] * 1e3:+.1f} mV "
+                            "at A high, where Y must be low")
+        swings.append(float(np.min(np.abs(ends))))
+    values[f"{cell}_swing_mv"] = 1e3 * min(swings)
     return values
+
+
+def and2(folder: Path, sweep: np.ndarray, drive: float) -> dict[str, float]:
+    return and_gate(folder, sweep, drive, "and2_x1", "AB", {"off_vout": "B low"})
+
+
+def and3(folder: Path, sweep: np.ndarray, drive: float) -> dict[str, float]:
+    blocked = {"off_b_vout": "B low and C high", "off_c_vout": "B high and C low", "off_bc_vout": "B and C low"}
+    return and_gate(folder, sweep, drive, "and3_x1", "ABC", blocked)
 
 
 def buf_x2(folder: Path, sweep: np.ndarray, drive: float) -> dict[str, float]:
@@ -101,7 +115,7 @@ def cmos2fscl(folder: Path) -> dict[str, float]:
 def figures(folder: Path) -> dict[str, float]:
     values, sweep, drive = buffer(folder)
     return (values | and2(folder, sweep, drive) | cmos2fscl(folder) | buf_x2(folder, sweep, drive)
-            | tie(folder, sweep, drive))
+            | tie(folder, sweep, drive) | and3(folder, sweep, drive))
 
 
 if __name__ == "__main__":

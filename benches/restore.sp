@@ -1,4 +1,4 @@
-restore: DC transfer of buf_x1, buf_x2 and and2_x1, the two states of cmos2fscl, the tie, and the operating swings
+restore: DC transfer of buf_x1, buf_x2, and2_x1 and and3_x1, the two states of cmos2fscl, the tie, and the operating swings
 
 * BIAS FIXTURE
 vbias_supply BIAS_VDD 0 {vdd}
@@ -56,6 +56,22 @@ xtie TIE_Y TIE_Y_N VDD VSS VBN VBP tie
 xtie_and2 A A_N TIE_Y TIE_Y_N TIE_AND2_Y TIE_AND2_Y_N VDD VSS VBN VBP and2_x1
 xtie_and2_load TIE_AND2_Y TIE_AND2_Y_N TIE_LOAD TIE_LOAD_N VDD VSS VBN VBP buf_x1
 
+* AND3_X1 UNDER TEST
+* xand3_a, xand3_b and xand3_c sweep one input each with the other two high. The three blocked copies sweep A
+* with B or C or both low, so that the six copies reach all eight input states at the ends of the sweep.
+xand3_a A A_N VH VL VH VL AND3_A_Y AND3_A_Y_N VDD VSS VBN VBP and3_x1
+xand3_a_load AND3_A_Y AND3_A_Y_N AND3_A_LOAD AND3_A_LOAD_N VDD VSS VBN VBP buf_x1
+xand3_b VH VL A A_N VH VL AND3_B_Y AND3_B_Y_N VDD VSS VBN VBP and3_x1
+xand3_b_load AND3_B_Y AND3_B_Y_N AND3_B_LOAD AND3_B_LOAD_N VDD VSS VBN VBP buf_x1
+xand3_c VH VL VH VL A A_N AND3_C_Y AND3_C_Y_N VDD VSS VBN VBP and3_x1
+xand3_c_load AND3_C_Y AND3_C_Y_N AND3_C_LOAD AND3_C_LOAD_N VDD VSS VBN VBP buf_x1
+xand3_off_b A A_N VL VH VH VL AND3_OFF_B_Y AND3_OFF_B_Y_N VDD VSS VBN VBP and3_x1
+xand3_off_b_load AND3_OFF_B_Y AND3_OFF_B_Y_N AND3_OFF_B_LOAD AND3_OFF_B_LOAD_N VDD VSS VBN VBP buf_x1
+xand3_off_c A A_N VH VL VL VH AND3_OFF_C_Y AND3_OFF_C_Y_N VDD VSS VBN VBP and3_x1
+xand3_off_c_load AND3_OFF_C_Y AND3_OFF_C_Y_N AND3_OFF_C_LOAD AND3_OFF_C_LOAD_N VDD VSS VBN VBP buf_x1
+xand3_off_bc A A_N VL VH VL VH AND3_OFF_BC_Y AND3_OFF_BC_Y_N VDD VSS VBN VBP and3_x1
+xand3_off_bc_load AND3_OFF_BC_Y AND3_OFF_BC_Y_N AND3_OFF_BC_LOAD AND3_OFF_BC_LOAD_N VDD VSS VBN VBP buf_x1
+
 .control
 dc vid -1.2 1.2 2m
 let vout = v(Y) - v(Y_N)
@@ -73,6 +89,13 @@ wrdata restore_buf_x2.txt vout
 let tie = v(TIE_Y) - v(TIE_Y_N)
 let and2_vout = v(TIE_AND2_Y) - v(TIE_AND2_Y_N)
 wrdata restore_tie.txt tie and2_vout
+let a_vout = v(AND3_A_Y) - v(AND3_A_Y_N)
+let b_vout = v(AND3_B_Y) - v(AND3_B_Y_N)
+let c_vout = v(AND3_C_Y) - v(AND3_C_Y_N)
+let off_b_vout = v(AND3_OFF_B_Y) - v(AND3_OFF_B_Y_N)
+let off_c_vout = v(AND3_OFF_C_Y) - v(AND3_OFF_C_Y_N)
+let off_bc_vout = v(AND3_OFF_BC_Y) - v(AND3_OFF_BC_Y_N)
+wrdata restore_and3_x1.txt a_vout b_vout c_vout off_b_vout off_c_vout off_bc_vout
 dc vcmos2fscl_state 0 1 1
 let vout = v(CMOS2FSCL_Y) - v(CMOS2FSCL_Y_N)
 wrdata restore_cmos2fscl.txt vout

@@ -74,6 +74,13 @@ def figures(folder: Path) -> dict[str, float]:
     # BUF_X2
     strong = same_frequencies(folder, "toggle_buf_x2.txt", ("positive_v", "negative_v"), frequency)
     values["buf_x2_fmax_mhz"] = swing_fmax(frequency, strong["positive_v"], strong["negative_v"]) / 1e6
+
+    # AND3_X1
+    gate = same_frequencies(folder, "toggle_and3_x1.txt", tuple(f"{pin}_{side}_v" for pin in "abc"
+                                                                for side in ("positive", "negative")), frequency)
+    for pin in "ABC":
+        fmax = swing_fmax(frequency, gate[f"{pin.lower()}_positive_v"], gate[f"{pin.lower()}_negative_v"])
+        values[f"and3_x1_{pin}_fmax_mhz"] = fmax / 1e6
     return values
 
 

@@ -1,4 +1,4 @@
-toggle: highest input frequency at which buf_x1, and2_x1, cmos2fscl and buf_x2 still swing 400 mV and fscl2cmos reaches its rails
+toggle: highest input frequency at which buf_x1, and2_x1, cmos2fscl, buf_x2 and and3_x1 still swing 400 mV and fscl2cmos reaches its rails
 
 * BIAS FIXTURE
 vbias_supply BIAS_VDD 0 {vdd}
@@ -66,6 +66,18 @@ xbuf_x2_driver IN_A IN_A_N BUF_X2_A BUF_X2_A_N VDD VSS VBN VBP buf_x1
 xbuf_x2 BUF_X2_A BUF_X2_A_N BUF_X2_Y BUF_X2_Y_N VDD VSS VBN VBP buf_x2
 xbuf_x2_load BUF_X2_Y BUF_X2_Y_N BUF_X2_LOAD BUF_X2_LOAD_N VDD VSS VBN VBP buf_x1
 
+* AND3_X1 UNDER TEST
+* As for and2_x1, each copy toggles one input from its own driver, and xhold holds the other two high.
+xand3_a_driver IN_A IN_A_N AND3_A AND3_A_N VDD VSS VBN VBP buf_x1
+xand3_a AND3_A AND3_A_N HOLD HOLD_N HOLD HOLD_N AND3_A_Y AND3_A_Y_N VDD VSS VBN VBP and3_x1
+xand3_a_load AND3_A_Y AND3_A_Y_N AND3_A_LOAD AND3_A_LOAD_N VDD VSS VBN VBP buf_x1
+xand3_b_driver IN_A IN_A_N AND3_B AND3_B_N VDD VSS VBN VBP buf_x1
+xand3_b HOLD HOLD_N AND3_B AND3_B_N HOLD HOLD_N AND3_B_Y AND3_B_Y_N VDD VSS VBN VBP and3_x1
+xand3_b_load AND3_B_Y AND3_B_Y_N AND3_B_LOAD AND3_B_LOAD_N VDD VSS VBN VBP buf_x1
+xand3_c_driver IN_A IN_A_N AND3_C AND3_C_N VDD VSS VBN VBP buf_x1
+xand3_c HOLD HOLD_N HOLD HOLD_N AND3_C AND3_C_N AND3_C_Y AND3_C_Y_N VDD VSS VBN VBP and3_x1
+xand3_c_load AND3_C_Y AND3_C_Y_N AND3_C_LOAD AND3_C_LOAD_N VDD VSS VBN VBP buf_x1
+
 * FREQUENCY LOOP
 * Each frequency runs ten periods with edges of a twentieth of the period and a step of a hundredth, and the
 * peaks of V(Y) - V(Y_N) are taken over the last two. fscl2cmos needs the ten periods, because its off-side
@@ -82,6 +94,7 @@ echo frequency_hz a_positive_v a_negative_v b_positive_v b_negative_v > toggle_a
 echo frequency_hz held_positive_v held_negative_v > toggle_cmos2fscl.txt
 echo frequency_hz high_v low_v rail_v > toggle_fscl2cmos.txt
 echo frequency_hz positive_v negative_v > toggle_buf_x2.txt
+echo frequency_hz a_positive_v a_negative_v b_positive_v b_negative_v c_positive_v c_negative_v > toggle_and3_x1.txt
 foreach frequency 100e6 141e6 200e6 283e6 400e6 566e6 800e6 1.13e9 1.6e9 2.26e9 3.2e9
   let period = 1/$frequency
   let edge = period/20
@@ -111,11 +124,24 @@ foreach frequency 100e6 141e6 200e6 283e6 400e6 566e6 800e6 1.13e9 1.6e9 2.26e9 
   let x2_positive = vecmax(buf_x2 - 10*(time lt $start))
   let x2_negative = vecmin(buf_x2 + 10*(time lt $start))
   echo $frequency $&x2_positive $&x2_negative >> toggle_buf_x2.txt
+  let and3_a = v(AND3_A_Y) - v(AND3_A_Y_N)
+  let and3_a_positive = vecmax(and3_a - 10*(time lt $start))
+  let and3_a_negative = vecmin(and3_a + 10*(time lt $start))
+  let and3_b = v(AND3_B_Y) - v(AND3_B_Y_N)
+  let and3_b_positive = vecmax(and3_b - 10*(time lt $start))
+  let and3_b_negative = vecmin(and3_b + 10*(time lt $start))
+  let and3_c = v(AND3_C_Y) - v(AND3_C_Y_N)
+  let and3_c_positive = vecmax(and3_c - 10*(time lt $start))
+  let and3_c_negative = vecmin(and3_c + 10*(time lt $start))
+  echo $frequency $&and3_a_positive $&and3_a_negative $&and3_b_positive $&and3_b_negative $&and3_c_positive $&and3_c_negative >> toggle_and3_x1.txt
   let reached = (positive ge 0.4) and (negative le -0.4)
   let reached = reached or ((a_positive ge 0.4) and (a_negative le -0.4))
   let reached = reached or ((b_positive ge 0.4) and (b_negative le -0.4))
   let reached = reached or ((high ge 0.9*rail) and (low le 0.1*rail))
   let reached = reached or ((x2_positive ge 0.4) and (x2_negative le -0.4))
+  let reached = reached or ((and3_a_positive ge 0.4) and (and3_a_negative le -0.4))
+  let reached = reached or ((and3_b_positive ge 0.4) and (and3_b_negative le -0.4))
+  let reached = reached or ((and3_c_positive ge 0.4) and (and3_c_negative le -0.4))
   set reached = "$&reached"
   let translated = v(CMOS2FSCL_Y) - v(CMOS2FSCL_Y_N)
   linearize translated
@@ -133,6 +159,7 @@ echo end >> toggle_and2_x1.txt
 echo end >> toggle_cmos2fscl.txt
 echo end >> toggle_fscl2cmos.txt
 echo end >> toggle_buf_x2.txt
+echo end >> toggle_and3_x1.txt
 .endc
 
 .end

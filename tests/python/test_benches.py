@@ -29,6 +29,8 @@ restore, dc, toggle = (load(ROOT / "benches" / f"{name}.py") for name in BENCHES
 sizing = load(ROOT / "benches" / "sizing" / "buf_x1.py")
 sizing_and2 = load(ROOT / "benches" / "sizing" / "and2_x1.py")
 sizing_translators = load(ROOT / "benches" / "sizing" / "translators.py")
+sys.path.insert(0, str(ROOT / "benches" / "sizing"))
+sizing_and3 = load(ROOT / "benches" / "sizing" / "and3_x1.py")
 
 
 def post(name: str, folder: Path) -> subprocess.CompletedProcess:
@@ -37,6 +39,8 @@ def post(name: str, folder: Path) -> subprocess.CompletedProcess:
 
 
 SWEEP = np.round(np.arange(-1200, 1201) * 1e-3, 4)
+AND3_STEERING = ("a_vout", "b_vout", "c_vout")
+AND3_BLOCKED = ("off_b_vout", "off_c_vout", "off_bc_vout")
 
 
 def transfer(positive: float, negative: float, scale: float, shift: float = 0.0) -> np.ndarray:
@@ -46,13 +50,14 @@ def transfer(positive: float, negative: float, scale: float, shift: float = 0.0)
 
 def write_transfer(folder: Path, positive: float, negative: float, scale: float, high=2.30, low=1.70,
                    gate: dict[str, np.ndarray] | None = None, translator=((0, -0.61), (1, 0.65)),
-                   tie: dict[str, np.ndarray] | None = None) -> Path:
+                   tie: dict[str, np.ndarray] | None = None, gate3: dict[str, np.ndarray] | None = None) -> Path:
     """A restore.txt of the transfer above, a restore_and2_x1.txt of the columns in gate, a
     restore_cmos2fscl.txt of the (state, V(Y) - V(Y_N)) rows in translator, a restore_buf_x2.txt that follows
-    buf_x1 and a restore_tie.txt of the columns in tie.
+    buf_x1, a restore_tie.txt of the columns in tie and a restore_and3_x1.txt of the columns in gate3.
 
     Without gate, both steering copies of and2_x1 follow buf_x1 and the copy with B low sits at -0.65 V. Without
-    tie, the tie holds 0.65 V and the and2_x1 on it follows buf_x1.
+    tie, the tie holds 0.65 V and the and2_x1 on it follows buf_x1. Without gate3, the three steering copies of
+    and3_x1 follow buf_x1 and the three blocked copies sit at -0.65 V.
     """
     y = transfer(positive, negative, scale)
     rows = "".join(f"{a:.4f} {b:.10e} {high} {low}\n" for a, b in zip(SWEEP, y))
@@ -69,6 +74,12 @@ def write_transfer(folder: Path, positive: float, negative: float, scale: float,
     tie = {"tie": np.full_like(SWEEP, 0.65), "and2_vout": y, **(tie or {})}
     rows = "".join(f"{a:.4f} {b:.10e} {c:.10e}\n" for a, b, c in zip(SWEEP, tie["tie"], tie["and2_vout"]))
     (folder / "restore_tie.txt").write_text(" v-sweep tie and2_vout\n" + rows)
+    blocked = np.full_like(SWEEP, -0.65)
+    gate3 = {**dict.fromkeys(AND3_STEERING, y), **dict.fromkeys(AND3_BLOCKED, blocked), **(gate3 or {})}
+    columns = AND3_STEERING + AND3_BLOCKED
+    rows = "".join(f"{a:.4f} " + " ".join(f"{gate3[name][index]:.10e}" for name in columns) + "\n"
+                   for index, a in enumerate(SWEEP))
+    (folder / "restore_and3_x1.txt").write_text(" v-sweep " + " ".join(columns) + "\n" + rows)
     return folder
 
 
@@ -288,6 +299,81 @@ def test_restore_buf_x2_and_tie_missing_or_other_sweep_fails(tmp_path, name):
     assert done.returncode != 0 and f"{name} is missing" in done.stderr and " = " not in done.stdout
 
 
+# RESTORE, AND3_X1
+
+def test_restore_and3_matches_hand_calculation(tmp_path):
+    # VH - VL = 0.2 V. A has a = 0.1, B a = 0.12 and C a = 0.14, so C's swing of 534.8 mV is the least of the states
+    gate3 = {"a_vout": transfer(0.6, 0.6, 0.1), "b_vout": transfer(0.6, 0.6, 0.12), "c_vout": transfer(0.6, 0.6, 0.14)}
+    values = restore.figures(write_transfer(tmp_path, 0.6, 0.6, 0.1, high=1.90, low=1.70, gate3=gate3))
+    swing = {}
+    for pin, scale in zip("ABC", (0.1, 0.12, 0.14)):
+        swing[pin], ratio = tanh_ratio(0.6, scale, 0.2)
+        assert values[f"and3_x1_{pin}_ratio"] == pytest.approx(ratio, rel=1e-3)
+    assert values["and3_x1_swing_mv"] == pytest.approx(1e3 * swing["C"], abs=0.01)
+    assert values["and3_x1_swing_mv"] == pytest.approx(534.8, abs=0.1)
+
+
+@pytest.mark.parametrize("gate3", [
+    {"a_vout": transfer(0.62, 0.55, 0.1)},
+    {"b_vout": transfer(0.55, 0.62, 0.1)},
+    {"c_vout": transfer(0.62, 0.55, 0.1)},
+    {"off_b_vout": np.where(SWEEP < 0, -0.55, -0.62)},
+    {"off_c_vout": np.where(SWEEP < 0, -0.62, -0.55)},
+    {"off_bc_vout": np.where(SWEEP < 0, -0.55, -0.62)},
+], ids=["a_high", "b_low", "c_high", "off_b_a_low", "off_c_a_high", "off_bc_a_low"])
+def test_restore_and3_swing_takes_the_least_state(tmp_path, gate3):
+    # Every other state reaches 620 mV or more, and the one state at 550 mV must bind wherever it is
+    blocked = dict.fromkeys(AND3_BLOCKED, np.full_like(SWEEP, -0.62))
+    values = restore.figures(write_transfer(tmp_path, 0.62, 0.62, 0.1, gate3={**blocked, **gate3}))
+    assert values["and3_x1_swing_mv"] == pytest.approx(550, abs=0.1)
+
+
+@pytest.mark.parametrize("pin", "ABC")
+def test_restore_and3_either_side_of_the_limits(tmp_path, pin):
+    scale = 0.6 / (1.5 * 2 * np.arctanh(0.8))
+    column = f"{pin.lower()}_vout"
+    shallow = restore.figures(write_transfer(tmp_path / "shallow", 0.6, 0.6, 0.1,
+                                             gate3={column: transfer(0.6, 0.6, scale * 1.01)}))
+    steep = restore.figures(write_transfer(tmp_path / "steep", 0.6, 0.6, 0.1,
+                                           gate3={column: transfer(0.6, 0.6, scale * 0.99)}))
+    assert shallow[f"and3_x1_{pin}_ratio"] < 1.5 < steep[f"and3_x1_{pin}_ratio"]
+
+
+@pytest.mark.parametrize("column", AND3_BLOCKED)
+def test_restore_and3_swing_either_side_of_400_mv(tmp_path, column):
+    under = restore.figures(write_transfer(tmp_path / "under", 0.6, 0.6, 0.1,
+                                           gate3={column: np.full_like(SWEEP, -0.3999)}))
+    over = restore.figures(write_transfer(tmp_path / "over", 0.6, 0.6, 0.1,
+                                          gate3={column: np.full_like(SWEEP, -0.4001)}))
+    assert under["and3_x1_swing_mv"] < 400 < over["and3_x1_swing_mv"]
+
+
+@pytest.mark.parametrize("gate3, message", [
+    ({"off_b_vout": np.where(SWEEP < 0, -0.6, 0.6)}, "and3_x1 with B low and C high gives -600.0 mV at A low and "
+                                                      "+600.0 mV at A high"),
+    ({"off_c_vout": np.where(SWEEP < 0, 0.6, -0.6)}, "and3_x1 with B high and C low gives +600.0 mV at A low"),
+    ({"off_bc_vout": np.full_like(SWEEP, 0.6)}, "and3_x1 with B and C low gives +600.0 mV"),
+    ({"c_vout": transfer(0.6, 0.6, 0.1, shift=0.7)}, "and3_x1 from C gives"),
+    ({"b_vout": -transfer(0.6, 0.6, 0.1)}, "and3_x1 from B gives +600.0 mV and -600.0 mV"),
+    ({"c_vout": np.full_like(SWEEP, np.nan)}, "restore_and3_x1.txt, line 2"),
+], ids=["blocked_by_b_steers", "blocked_by_c_inverted", "blocked_by_both_high", "c_off_centre", "b_inverted",
+        "garbled"])
+def test_restore_and3_bad_table_fails(tmp_path, gate3, message):
+    done = post("restore", write_transfer(tmp_path, 0.6, 0.6, 0.1, gate3=gate3))
+    assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
+
+
+def test_restore_and3_missing_or_other_sweep_fails(tmp_path):
+    folder = write_transfer(tmp_path, 0.6, 0.6, 0.1)
+    table = (folder / "restore_and3_x1.txt").read_text().splitlines()
+    (folder / "restore_and3_x1.txt").write_text("\n".join(table[:-1]) + "\n")
+    done = post("restore", folder)
+    assert done.returncode != 0 and "different sweeps" in done.stderr and " = " not in done.stdout
+    (folder / "restore_and3_x1.txt").unlink()
+    done = post("restore", folder)
+    assert done.returncode != 0 and "restore_and3_x1.txt is missing" in done.stderr and " = " not in done.stdout
+
+
 def test_missing_run_folder_fails(tmp_path):
     for name in BENCHES:
         done = post(name, tmp_path)
@@ -425,6 +511,34 @@ def test_dc_tie_bad_table_fails(case, message):
     assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
 
 
+# DC, AND3_X1
+
+@pytest.mark.parametrize("case", ["dc_hand", "dc_hand_swapped"])
+def test_dc_and3_matches_hand_calculation_in_either_order(case):
+    # 44 uA in (0, 0, 0), 46 uA in (1, 1, 1) and 45 uA in the six others, spread 2 / 45. The loads take 25 uA,
+    # and 25.2 uA in (1, 1, 1), so the tail takes 19, 20.8 and six times 20 uA, 19.975 uA on average.
+    values = dc.figures(CASES / case)
+    assert values["and3_x1_spread_pct"] == pytest.approx(4.4444, abs=1e-4)
+    assert values["and3_x1_tail_ua"] == pytest.approx(19.975, abs=1e-9)
+
+
+@pytest.mark.parametrize("case, value", [("dc_and3_spread_over", 5.0175), ("dc_and3_spread_under", 4.9743)])
+def test_dc_and3_either_side_of_the_limit(case, value):
+    # 45 uA, six times 46 uA and 47.31 or 47.29 uA, over a mean of 46.03875 or 46.03625 uA
+    assert dc.figures(CASES / case)["and3_x1_spread_pct"] == pytest.approx(value, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("dc_and3_wrong_state", "and3_x1 gives Y = A & B & C wrong in the states (A, B, C) = (1, 1, 0)"),
+    ("dc_and3_seven_states", "dc_and3_x1.txt holds the states (A, B, C) = (0, 0, 0), (0, 0, 1), (0, 1, 1), (1, 0, 0), "
+                             "(1, 0, 1), (1, 1, 0), (1, 1, 1), not the eight of three inputs"),
+    ("dc_and3_missing", "dc_and3_x1.txt is missing"),
+])
+def test_dc_and3_bad_table_fails(case, message):
+    done = post("dc", CASES / case)
+    assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
+
+
 # TOGGLE
 
 @pytest.mark.parametrize("case", ["toggle_hand", "toggle_negative_binds"])
@@ -536,6 +650,34 @@ def test_toggle_buf_x2_bad_table_fails(case, message):
     assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
 
 
+# TOGGLE, AND3_X1
+
+@pytest.mark.parametrize("case", ["toggle_hand", "toggle_negative_binds"])
+def test_toggle_and3_matches_hand_calculation_in_either_order(case):
+    # A and B follow the and2_x1 inputs of the same case. C's lesser peak falls from 0.52 V at 200 MHz to 0.32 V at
+    # 400 MHz, so it crosses 0.4 V 0.6 of the way in log frequency, on the positive peak in toggle_hand and on the
+    # negative one in toggle_negative_binds.
+    values = toggle.figures(CASES / case)
+    assert values["and3_x1_A_fmax_mhz"] == pytest.approx(values["and2_x1_A_fmax_mhz"], abs=1e-9)
+    assert values["and3_x1_B_fmax_mhz"] == pytest.approx(values["and2_x1_B_fmax_mhz"], abs=1e-9)
+    assert values["and3_x1_C_fmax_mhz"] == pytest.approx(200 * 2 ** 0.6, abs=1e-3)
+
+
+def test_toggle_and3_at_the_lowest_frequency():
+    # C follows B of and2_x1: 401 mV at 100 MHz in one case, and a peak of 399 mV at 400 MHz in the other
+    assert toggle.figures(CASES / "toggle_lowest_reaches")["and3_x1_C_fmax_mhz"] == pytest.approx(100.689, abs=1e-3)
+    assert toggle.figures(CASES / "toggle_one_peak_short")["and3_x1_C_fmax_mhz"] < 400
+
+
+@pytest.mark.parametrize("case, message", [
+    ("toggle_and3_frequencies", "toggle_and3_x1.txt and toggle.txt hold different frequencies"),
+    ("toggle_and3_missing", "toggle_and3_x1.txt is missing"),
+])
+def test_toggle_and3_bad_table_fails(case, message):
+    done = post("toggle", CASES / case)
+    assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
+
+
 # SECOND SIMULATIONS ON THE SCHEMATIC
 
 @pytest.fixture(scope="module")
@@ -572,6 +714,16 @@ def test_restore_and2_agrees_with_the_sizing_run(restore_typical):
         assert restore_typical[f"and2_x1_{pin}_ratio"] == pytest.approx(ratio, rel=0.005)
     swing = sizing_and2.states(schematic, "tt", 3.3, 27, high, low)["swing"]
     assert restore_typical["and2_x1_swing_mv"] == pytest.approx(1e3 * swing, rel=0.005)
+
+
+def test_restore_and3_agrees_with_the_sizing_run(restore_typical):
+    # The sizing run holds the other two pairs on ideal sources and takes the swing from the eight states at DC
+    high, low, _ = sizing.levels("tt", 3.3, 27)
+    schematic = sizing_and3.SCHEMATIC
+    for pin, ratio in sizing_and3.ratios(schematic, "tt", 3.3, 27, high, low).items():
+        assert restore_typical[f"and3_x1_{pin[-1].upper()}_ratio"] == pytest.approx(ratio, rel=0.005)
+    swing = sizing_and3.summary(sizing_and3.state_table(schematic, "tt", 3.3, 27, high, low))["swing"]
+    assert restore_typical["and3_x1_swing_mv"] == pytest.approx(1e3 * swing, rel=0.005)
 
 
 @pytest.fixture(scope="module")
@@ -656,6 +808,28 @@ def test_dc_and2_replica_and_tail_against_ammeters(process, vdd, temp):
 
 
 @pytest.mark.parametrize("process, vdd, temp", [("tt", 3.3, 27), ("ff", 3.6, -40)])
+def test_dc_and3_replica_and_tail_against_ammeters(process, vdd, temp):
+    deck = spice.bench("dc", process, vdd, temp)
+    gate = next(line for line in deck.split("\n") if line.startswith("xand3 "))
+    nets = {pin: f"AND3_{pin}" for pin in ("A", "A_N", "B", "B_N", "C", "C_N", "Y", "Y_N")}
+    flat = spice.flat("and3_x1", "and3", {**nets, "VDD": "VDD_AND3"}, probe_loads=True, probe_sources=("XNT",))
+    deck = after_the_sweep(deck.replace(gate + "\n", flat),
+                           "wrdata probe_and3.txt i(Vand3XPL1) i(Vand3XPL2) i(Vand3XNT)", "dc_and3_x1.txt")
+    folder = spice.run_folder(deck)
+    table = np.loadtxt(folder / "dc_and3_x1.txt", skiprows=1)
+    probe = np.loadtxt(folder / "probe_and3.txt", skiprows=1)
+    assert len(table) == 8
+    assert table[:, 7] == pytest.approx(probe[:, 1], rel=1e-3)
+    assert table[:, 8] == pytest.approx(probe[:, 2], rel=1e-3)
+
+    # Two sources of Iss2 in every state, and the tail current by its own ammeter
+    values = dc.figures(folder)
+    assert table[:, 4] == pytest.approx(45e-6, rel=0.05)
+    assert values["and3_x1_tail_ua"] == pytest.approx(1e6 * abs(probe[:, 3]).mean(), rel=1e-3)
+    assert values["and3_x1_spread_pct"] < 0.1
+
+
+@pytest.mark.parametrize("process, vdd, temp", [("tt", 3.3, 27), ("ff", 3.6, -40)])
 def test_dc_cmos2fscl_replicas_and_tail_against_ammeters(process, vdd, temp):
     deck = spice.bench("dc", process, vdd, temp)
     translator = next(line for line in deck.split("\n") if line.startswith("xcmos2fscl "))
@@ -686,6 +860,9 @@ GROUPS = {
     "cmos2fscl": ("bcmos2fscl_a", "xcmos2fscl", "xcmos2fscl_load"),
     "fscl2cmos": ("xfscl2cmos_driver", "xfscl2cmos", "xfscl2cmos_load_p", "xfscl2cmos_load_n"),
     "buf_x2": ("xbuf_x2_driver", "xbuf_x2", "xbuf_x2_load"),
+    "and3_x1_A": ("xhold", "xand3_a_driver", "xand3_a", "xand3_a_load"),
+    "and3_x1_B": ("xhold", "xand3_b_driver", "xand3_b", "xand3_b_load"),
+    "and3_x1_C": ("xhold", "xand3_c_driver", "xand3_c", "xand3_c_load"),
 }
 
 
