@@ -29,6 +29,10 @@ SLEWS_NS = (0.05, 0.15, 0.4, 1.0, 2.5)       # input transition, 20% to 80%
 LOADS_PF = (0.001, 0.004, 0.01, 0.02, 0.04)   # on each output of the pair
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 MAX_STEP = 20e-12                             # ngspice's largest step; its error control refines every edge
+SETTLE = 3e-9                                 # time after the input ramp for the outputs to settle
+# A cell of three levels gets longer. On its first layout, and3_x1's Y_N approaches its low level with a time
+# constant of about 0.8 ns (9.2 fF of wiring, 1.6 fF of it to VBP), and after 3 ns it was still 37 mV away.
+DEEP_SETTLE = 5e-9
 
 TRANSIENT = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=3.3e-09"
 
@@ -204,13 +208,14 @@ class Point:
     slew: float       # s, 20% to 80%
     load: float       # F
     start: dict = field(default_factory=dict)
+    settle: float = SETTLE
 
     def ramp(self):
         return self.slew / (SLEW_HIGH - SLEW_LOW)
 
     def times(self):
         t0 = max(50e-12, self.ramp())
-        stop = t0 + self.ramp() + 3e-9 + 0.25e-9 * self.load * 1e15
+        stop = t0 + self.ramp() + self.settle + 0.25e-9 * self.load * 1e15
         return t0, stop
 
 
@@ -378,12 +383,13 @@ def measure_point(cell, point, data, names, out_levels, corner):
 
 def grid_points(cell, slews, loads):
     points = []
+    settle = DEEP_SETTLE if len(cell.pairs) >= chains.DEEP_LEVELS else SETTLE
     for pair in cell.pairs:
         side = side_state(cell, pair)
         for rising in (True, False):
             for slew in slews:
                 for load in loads:
-                    points.append(Point(pair, rising, slew * 1e-9, load * 1e-12, dict(side)))
+                    points.append(Point(pair, rising, slew * 1e-9, load * 1e-12, dict(side), settle))
     return points
 
 

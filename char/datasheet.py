@@ -180,6 +180,8 @@ SHEETS = {
     "buf_x1": Sheet(("A",), restore=("A",), toggle={"A": "toggle_buf_x1"}, transfer=True),
     "and2_x1": Sheet(("A", "B"), restore=("A", "B"),
                      toggle={"A": "toggle.and2_x1_A_fmax_mhz", "B": "toggle.and2_x1_B_fmax_mhz"}),
+    "and3_x1": Sheet(("A", "B", "C"), restore=("A", "B", "C"),
+                     toggle={pin: f"toggle.and3_x1_{pin}_fmax_mhz" for pin in "ABC"}),
     "cmos2fscl": Sheet(("A",), toggle={"A": "toggle.cmos2fscl_fmax_mhz"}, load="into {n} buf_x1"),
     "fscl2cmos": Sheet(("A",), swing=False, toggle={"A": "toggle.fscl2cmos_fmax_mhz"}, load="into {n} cmos2fscl"),
     "buf_x2": Sheet(("A",), restore=("A",), toggle={"A": "toggle.buf_x2_fmax_mhz"}, beside="buf_x1"),

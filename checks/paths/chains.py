@@ -9,6 +9,11 @@ INPUT_SLEW = 0.1e-9              # the chain's input pair, 20% to 80%
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 START = 0.2e-9                   # first input edge
 STAGE_ALLOWANCE = {1: 0.8e-9, 4: 2.0e-9}   # time given to each stage of an edge, by fanout
+# A cell of three levels gets longer. and3_x1 through C takes up to 1.44 ns a stage at fanout 1 and 2.25 ns at
+# fanout 4, and at fanout 4 its Y_N (1.64 fF to VBP) kicks the shared VBP by some 25 mV, which takes over 30 ns
+# to settle back within 5% of the swing at the typical and slow corners.
+DEEP_ALLOWANCE = {1: 2.5e-9, 4: 6.0e-9}
+DEEP_LEVELS = 3
 MAX_STEP = 20e-12
 SETTLED = 0.05                   # share of the swing within which every output must end each edge
 FANOUTS = (1, 4)
@@ -56,10 +61,11 @@ class Chain:
     stages: list = field(default_factory=list)
     inputs: tuple = ("in", "in_n")
     driven: tuple = ()           # cell and pin whose levels the input pair takes
+    deep: bool = False           # a chain of cells of DEEP_LEVELS levels or more
 
     def stop(self):
         """The edge window and the run's end: each input edge gets the allowance of every stage in the netlist."""
-        window = STAGES * STAGE_ALLOWANCE[self.fanout]
+        window = STAGES * (DEEP_ALLOWANCE if self.deep else STAGE_ALLOWANCE)[self.fanout]
         return window, START + 2 * window
 
 
@@ -82,7 +88,8 @@ def side_pins(cell, timed):
 
 def like_chain(cell, pair, fanout):
     """STAGES like cells through one input pair, each output pair driving the next stage and fanout - 1 more."""
-    chain = Chain(f"{cell.name}_{pair[0]}_fo{fanout}", fanout, (cell.name,), driven=(cell.name, pair[0]))
+    chain = Chain(f"{cell.name}_{pair[0]}_fo{fanout}", fanout, (cell.name,), driven=(cell.name, pair[0]),
+                  deep=len(cell.pairs) >= DEEP_LEVELS)
     side = side_pins(cell, pair)
     previous = ("in", "in_n")
     for stage in range(1, STAGES + 1):

@@ -149,6 +149,17 @@ def test_cell_levels_follow_the_corner():
     assert cell.at(slow).levels == {"A": (0.0, 3.0)}
 
 
+def test_three_level_cells_get_the_longer_settling_time():
+    deep = char.Cell("and3_x1", [], 1.0, pairs=[("A", "A_N"), ("B", "B_N"), ("C", "C_N")], outputs=[("Y", "A&B&C")])
+    shallow = char.Cell("and2_x1", [], 1.0, pairs=[("A", "A_N"), ("B", "B_N")], outputs=[("Y", "A&B")])
+    # a 50 ps slew is a ramp of 83.3 ps, which also sets the edge's start, and 1 fF adds 0.25 ns
+    ramp = 0.05e-9 / 0.6
+    points = char.grid_points(deep, [0.05], [0.001])
+    assert len(points) == 6 and points[0].times()[1] == pytest.approx(2 * ramp + 5e-9 + 0.25e-9)
+    points = char.grid_points(shallow, [0.05], [0.001])
+    assert len(points) == 4 and points[0].times()[1] == pytest.approx(2 * ramp + 3e-9 + 0.25e-9)
+
+
 def test_specify_point_inside_every_corner():
     # Typical delays grow with load; the slow table starts at 0.3 ns, so the first point inside it is the
     # second load, whichever order the corners come in

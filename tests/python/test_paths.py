@@ -29,6 +29,12 @@ def and_gate():
                      levels={pin: LEVELS for pin in ("A", "A_N", "B", "B_N")})
 
 
+def and3_gate():
+    return char.Cell("and3_x1", ["A", "A_N", "B", "B_N", "C", "C_N", "Y", "Y_N", "VDD", "VSS", "VBN", "VBP"], 1.0,
+                     pairs=[("A", "A_N"), ("B", "B_N"), ("C", "C_N")], outputs=[("Y", "A&B&C"), ("Y_N", "!(A&B&C)")],
+                     levels={pin: LEVELS for pin in ("A", "A_N", "B", "B_N", "C", "C_N")})
+
+
 def translators():
     to_cmos = char.Cell("fscl2cmos", ["A", "A_N", "Y", "VDD", "VSS", "VBN", "VBP"], 1.0, pairs=[("A", "A_N")],
                         outputs=[("Y", "A")], levels={"A": LEVELS, "A_N": LEVELS})
@@ -43,6 +49,35 @@ def test_every_input_of_a_like_cell_gets_both_fanouts_and_the_translators_one_pa
     names = sorted(chain.name for chain in chains.chains([buffer(), and_gate()] + translators()[1:]))
     assert names == ["and2_x1_A_fo1", "and2_x1_A_fo4", "and2_x1_B_fo1", "and2_x1_B_fo4", "buf_x1_A_fo1",
                      "buf_x1_A_fo4", "translators_fo1", "translators_fo4"]
+
+
+def test_three_input_gate_gets_a_chain_through_each_input_at_both_fanouts():
+    paths = chains.chains([buffer(), and_gate(), and3_gate()])
+    assert sorted(chain.name for chain in paths if "and3_x1" in chain.name) == [
+        "and3_x1_A_fo1", "and3_x1_A_fo4", "and3_x1_B_fo1", "and3_x1_B_fo4", "and3_x1_C_fo1", "and3_x1_C_fo4"]
+    keys = sorted(stage.key(chain.fanout) for chain in paths if "and3_x1" in chain.name for stage in chain.stages)
+    assert keys == [f"and3_x1/{pin}/fo{fanout}" for pin in "ABC" for fanout in (1, 4)]
+
+
+def test_three_level_chains_get_the_longer_window():
+    paths = chains.chains([buffer(), and_gate(), and3_gate()])
+    windows = {chain.name: chain.stop() for chain in paths}
+    assert windows["and3_x1_C_fo4"] == pytest.approx((9 * 6.0e-9, 0.2e-9 + 18 * 6.0e-9))
+    assert windows["and3_x1_A_fo1"] == pytest.approx((9 * 2.5e-9, 0.2e-9 + 18 * 2.5e-9))
+    assert windows["and2_x1_B_fo4"] == pytest.approx((9 * 2.0e-9, 0.2e-9 + 18 * 2.0e-9))
+    assert windows["buf_x1_A_fo1"] == pytest.approx((9 * 0.8e-9, 0.2e-9 + 18 * 0.8e-9))
+
+
+def test_three_input_chain_holds_both_other_pairs_high():
+    chain = chains.like_chain(and3_gate(), ("C", "C_N"), 4)
+    assert len(chain.instances) == 9 + 8 * 3
+    text = chains.verilog(chain, [and3_gate()])
+    assert ("and3_x1 x3 (.A(1'b1), .A_N(1'b0), .B(1'b1), .B_N(1'b0), .C(n2), .C_N(n2_n), .Y(n3), .Y_N(n3_n));"
+            in text)
+    body = "\n".join(chains.spice_body(chain, [and3_gate()], 3.3))
+    assert "vside_and3_x1_a_1 side_and3_x1_a_1 0 2.3" in body and "vside_and3_x1_b_n_0 side_and3_x1_b_n_0 0 1.65" in body
+    assert ("xl7_3 side_and3_x1_a_1 side_and3_x1_a_n_0 side_and3_x1_b_1 side_and3_x1_b_n_0 n7 n7_n l7_3 l7_3_n "
+            "vdd vss vbn vbp and3_x1") in body
 
 
 def test_double_drive_is_timed_into_its_unit_cell():
