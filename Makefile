@@ -17,7 +17,7 @@ BUILD := build
 GENERATOR := $(BUILD)/generator/dustack-gen
 TEMPLATE := template/dustack.toml
 
-ROW_CELLS := buf_x1 buf_x2 and2_x1 cmos2fscl fscl2cmos tie tap fill_2 fill_3 fill_4
+ROW_CELLS := buf_x1 buf_x2 and2_x1 and3_x1 cmos2fscl fscl2cmos tie tap fill_2 fill_3 fill_4
 FIXED_SITES_fill_2 := 2
 FIXED_SITES_fill_3 := 3
 FIXED_SITES_fill_4 := 4

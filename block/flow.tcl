@@ -4,7 +4,7 @@ set out [expr {[info exists ::env(BLOCK_OUT)] ? $::env(BLOCK_OUT) : "build/block
 set netlist [expr {[info exists ::env(BLOCK_NETLIST)] ? $::env(BLOCK_NETLIST) : "block/dustack_block.v"}]
 set lef_dir [expr {[info exists ::env(BLOCK_LEF)] ? $::env(BLOCK_LEF) : "lef"}]
 set design dustack_block
-set row_cells {buf_x1 buf_x2 and2_x1 cmos2fscl fscl2cmos tie tap fill_2 fill_3 fill_4}
+set row_cells {buf_x1 buf_x2 and2_x1 and3_x1 cmos2fscl fscl2cmos tie tap fill_2 fill_3 fill_4}
 set fills {fill_2 fill_3 fill_4}
 set threads [expr {[info exists ::env(BLOCK_THREADS)] ? $::env(BLOCK_THREADS) : 4}]
 

@@ -15,9 +15,51 @@ MACRO tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.335 6.72 7.545 6.965 ;
+        RECT 4.455 6.72 4.665 6.965 ;
+        RECT 0.575 4.095 0.865 4.305 ;
+        RECT 0.72 4.095 1.2 4.305 ;
+        RECT 0.575 6.615 0.865 6.825 ;
+        RECT 0.615 6.72 0.825 7.14 ;
+        RECT 0.575 7.035 0.865 7.245 ;
+        RECT 0.615 7.14 0.825 7.56 ;
+        RECT 0.575 7.455 0.865 7.665 ;
+        RECT 0.615 7.56 0.825 7.98 ;
+        RECT 0.575 7.875 0.865 8.085 ;
+        RECT 0.615 7.98 0.825 8.4 ;
+        RECT 0.575 8.295 0.865 8.505 ;
+        RECT 1.055 4.095 1.345 4.305 ;
+        RECT 1.2 4.095 1.68 4.305 ;
+        RECT 1.535 4.095 1.825 4.305 ;
+        RECT 1.68 4.095 2.16 4.305 ;
+        RECT 2.015 4.095 2.305 4.305 ;
+        RECT 2.16 4.095 2.64 4.305 ;
+        RECT 2.495 4.095 2.785 4.305 ;
+        RECT 2.64 4.095 3.12 4.305 ;
+        RECT 2.975 4.095 3.265 4.305 ;
+        RECT 3.12 4.095 3.6 4.305 ;
         RECT 3.455 4.095 3.745 4.305 ;
         RECT 3.6 4.095 4.08 4.305 ;
+        RECT 3.935 4.095 4.225 4.305 ;
+        RECT 4.08 4.095 4.56 4.305 ;
+        RECT 4.415 4.095 4.705 4.305 ;
+        RECT 4.415 6.615 4.705 6.825 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.335 6.72 7.545 6.965 ;
+        RECT 3.455 0.735 3.745 0.945 ;
+        RECT 3.495 0.84 3.705 1.26 ;
+        RECT 3.455 1.155 3.745 1.365 ;
+        RECT 3.495 1.26 3.705 1.68 ;
+        RECT 3.455 1.575 3.745 1.785 ;
+        RECT 3.495 1.68 3.705 2.1 ;
+        RECT 3.455 1.995 3.745 2.205 ;
+        RECT 3.455 3.675 3.745 3.885 ;
+        RECT 3.6 3.675 4.08 3.885 ;
         RECT 3.455 6.615 3.745 6.825 ;
         RECT 3.495 6.72 3.705 7.14 ;
         RECT 3.455 7.035 3.745 7.245 ;
@@ -27,10 +69,12 @@ MACRO tie
         RECT 3.455 7.875 3.745 8.085 ;
         RECT 3.495 7.98 3.705 8.4 ;
         RECT 3.455 8.295 3.745 8.505 ;
-        RECT 3.935 4.095 4.225 4.305 ;
-        RECT 4.08 4.095 4.56 4.305 ;
-        RECT 4.415 4.095 4.705 4.305 ;
-        RECT 4.56 4.095 5.04 4.305 ;
+        RECT 3.935 3.675 4.225 3.885 ;
+        RECT 4.08 3.675 4.56 3.885 ;
+        RECT 4.415 3.675 4.705 3.885 ;
+        RECT 4.56 3.675 5.04 3.885 ;
+        RECT 4.895 3.675 5.185 3.885 ;
+        RECT 4.935 3.78 5.145 4.2 ;
         RECT 4.895 4.095 5.185 4.305 ;
         RECT 5.04 4.095 5.52 4.305 ;
         RECT 5.375 4.095 5.665 4.305 ;
@@ -43,50 +87,6 @@ MACRO tie
         RECT 6.96 4.095 7.44 4.305 ;
         RECT 7.295 4.095 7.585 4.305 ;
         RECT 7.295 6.615 7.585 6.825 ;
-    END
-  END Y
-  PIN Y_N
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 4.455 6.72 4.665 6.965 ;
-        RECT 0.575 3.255 0.865 3.465 ;
-        RECT 0.72 3.255 1.2 3.465 ;
-        RECT 0.575 6.615 0.865 6.825 ;
-        RECT 0.615 6.72 0.825 7.14 ;
-        RECT 0.575 7.035 0.865 7.245 ;
-        RECT 0.615 7.14 0.825 7.56 ;
-        RECT 0.575 7.455 0.865 7.665 ;
-        RECT 0.615 7.56 0.825 7.98 ;
-        RECT 0.575 7.875 0.865 8.085 ;
-        RECT 0.615 7.98 0.825 8.4 ;
-        RECT 0.575 8.295 0.865 8.505 ;
-        RECT 1.055 0.735 1.345 0.945 ;
-        RECT 1.095 0.84 1.305 1.26 ;
-        RECT 1.055 1.155 1.345 1.365 ;
-        RECT 1.095 1.26 1.305 1.68 ;
-        RECT 1.055 1.575 1.345 1.785 ;
-        RECT 1.095 1.68 1.305 2.1 ;
-        RECT 1.055 1.995 1.345 2.205 ;
-        RECT 1.055 3.255 1.345 3.465 ;
-        RECT 1.095 3.36 1.305 3.78 ;
-        RECT 1.055 3.675 1.345 3.885 ;
-        RECT 1.2 3.675 1.68 3.885 ;
-        RECT 1.535 3.675 1.825 3.885 ;
-        RECT 1.68 3.675 2.16 3.885 ;
-        RECT 2.015 3.675 2.305 3.885 ;
-        RECT 2.16 3.675 2.64 3.885 ;
-        RECT 2.495 3.675 2.785 3.885 ;
-        RECT 2.64 3.675 3.12 3.885 ;
-        RECT 2.975 3.675 3.265 3.885 ;
-        RECT 3.12 3.675 3.6 3.885 ;
-        RECT 3.455 3.675 3.745 3.885 ;
-        RECT 3.6 3.675 4.08 3.885 ;
-        RECT 3.935 3.675 4.225 3.885 ;
-        RECT 4.08 3.675 4.56 3.885 ;
-        RECT 4.415 3.675 4.705 3.885 ;
-        RECT 4.415 6.615 4.705 6.825 ;
     END
   END Y_N
   PIN VDD
@@ -122,16 +122,16 @@ MACRO tie
         RECT 0 4.935 8.16 5.145 ;
         RECT 5.895 6.72 6.105 6.965 ;
         RECT 5.895 6.72 6.105 6.965 ;
-        RECT 3.015 0 3.225 0.42 ;
-        RECT 2.975 0.315 3.265 0.525 ;
-        RECT 3.015 0.42 3.225 0.84 ;
-        RECT 2.975 0.735 3.265 0.945 ;
-        RECT 3.015 0.84 3.225 1.26 ;
-        RECT 2.975 1.155 3.265 1.365 ;
-        RECT 3.015 1.26 3.225 1.68 ;
-        RECT 2.975 1.575 3.265 1.785 ;
-        RECT 3.015 1.68 3.225 2.1 ;
-        RECT 2.975 1.995 3.265 2.205 ;
+        RECT 1.575 0 1.785 0.42 ;
+        RECT 1.535 0.315 1.825 0.525 ;
+        RECT 1.575 0.42 1.785 0.84 ;
+        RECT 1.535 0.735 1.825 0.945 ;
+        RECT 1.575 0.84 1.785 1.26 ;
+        RECT 1.535 1.155 1.825 1.365 ;
+        RECT 1.575 1.26 1.785 1.68 ;
+        RECT 1.535 1.575 1.825 1.785 ;
+        RECT 1.575 1.68 1.785 2.1 ;
+        RECT 1.535 1.995 1.825 2.205 ;
         RECT 4.935 5.04 5.145 5.46 ;
         RECT 4.895 5.355 5.185 5.565 ;
         RECT 5.895 5.04 6.105 5.46 ;
@@ -162,10 +162,9 @@ MACRO tie
   END VBP
   OBS
     LAYER Metal2 ;
-      RECT 0.62 3.215 0.82 6.865 ;
-      RECT 1.1 1.955 1.3 3.505 ;
-      RECT 3.5 4.055 3.7 6.865 ;
-      RECT 4.46 3.635 4.66 6.865 ;
+      RECT 0.62 4.055 0.82 6.865 ;
+      RECT 3.5 1.955 3.7 6.865 ;
+      RECT 4.46 4.055 4.66 6.865 ;
       RECT 5.9 5.315 6.1 6.865 ;
       RECT 7.34 4.055 7.54 6.865 ;
   END

@@ -9,13 +9,13 @@ module and2_x1 (A, A_N, B, B_N, Y, Y_N);
 
     // Delays of the typ_3p30V_27C Liberty tables at input slew 0.05 ns and load 4 fF, written by char/characterise.py
     specify
-        (A => Y) = (0.291, 0.315);
-        (A_N => Y) = (0.291, 0.315);
-        (B => Y) = (0.314, 0.279);
-        (B_N => Y) = (0.314, 0.279);
-        (A => Y_N) = (0.226, 0.280);
-        (A_N => Y_N) = (0.226, 0.280);
-        (B => Y_N) = (0.341, 0.706);
-        (B_N => Y_N) = (0.341, 0.706);
+        (A => Y) = (0.303, 0.357);
+        (A_N => Y) = (0.303, 0.357);
+        (B => Y) = (0.340, 0.361);
+        (B_N => Y) = (0.340, 0.361);
+        (A => Y_N) = (0.252, 0.282);
+        (A_N => Y_N) = (0.252, 0.282);
+        (B => Y_N) = (0.375, 0.769);
+        (B_N => Y_N) = (0.375, 0.769);
     endspecify
 endmodule

@@ -9,7 +9,7 @@ module cmos2fscl (A, Y, Y_N);
 
     // Delays of the typ_3p30V_27C Liberty tables at input slew 0.4 ns and load 1 fF, written by char/characterise.py
     specify
-        (A => Y) = (0.209, 0.364);
-        (A => Y_N) = (-0.055, 0.152);
+        (A => Y) = (0.199, 0.282);
+        (A => Y_N) = (-0.076, 0.144);
     endspecify
 endmodule

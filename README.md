@@ -17,6 +17,7 @@ places and routes each cell on the site and track grid with z3 and proves its wi
 | buf_x1 | Y = A | A A_N Y Y_N | 17 |
 | buf_x2 | Y = A at twice the current, for heavy loads | A A_N Y Y_N | 29 |
 | and2_x1 | Y = A & B (OR and NOR by swapping pairs, `doc/or_from_and.rst`) | A A_N B B_N Y Y_N | 33 |
+| and3_x1 | Y = A & B & C | A A_N B B_N C C_N Y Y_N | 47 |
 | cmos2fscl | Y = A from a 3.3 V CMOS input | A Y Y_N | 26 |
 | fscl2cmos | Y = A to a 3.3 V CMOS output | A A_N Y | 29 |
 | tie | Y = 1, Y_N = 0 at the library's levels | Y Y_N | 17 |
