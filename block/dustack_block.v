@@ -9,7 +9,7 @@ module dustack_block (a1, a0, b1, b0, gt, eq, lt, VDD, VSS, VBN, VBP);
     wire g1_p, g1_n, l1_p, l1_n, g0_p, g0_n, l0_p, l0_n;
     wire e1_p, e1_n, e0_p, e0_n, e1b_p, e1b_n;
     wire t1_p, t1_n, t2_p, t2_n;
-    wire gt_p, gt_n, eq_p, eq_n, lt_p, lt_n;
+    wire gt_p, gt_n, lt_p, lt_n;
     wire gtb_p, gtb_n, eqb_p, eqb_n, ltb_p, ltb_n;
     wire one_p, one_n;
 
@@ -33,17 +33,16 @@ module dustack_block (a1, a0, b1, b0, gt, eq, lt, VDD, VSS, VBN, VBP);
     // LOW BIT DECIDES WHEN HIGH BITS ARE EQUAL
     and2_x1 and_t1 (.A(e1b_p), .A_N(e1b_n), .B(g0_p), .B_N(g0_n), .Y(t1_p), .Y_N(t1_n));
     and2_x1 and_t2 (.A(e1b_p), .A_N(e1b_n), .B(l0_p), .B_N(l0_n), .Y(t2_p), .Y_N(t2_n));
-    and2_x1 and_eq (.A(e1_p), .A_N(e1_n), .B(e0_p), .B_N(e0_n), .Y(eq_p), .Y_N(eq_n));
 
     // OR FROM SWAPPED INPUTS AND OUTPUTS
     and2_x1 or_gt (.A(g1_n), .A_N(g1_p), .B(t1_n), .B_N(t1_p), .Y(gt_n), .Y_N(gt_p));
     and2_x1 or_lt (.A(l1_n), .A_N(l1_p), .B(t2_n), .B_N(t2_p), .Y(lt_n), .Y_N(lt_p));
 
     // OUTPUT DRIVERS AND TRANSLATORS
-    // eq passes an and2_x1 whose B is held high by the tie
+    // The tie holds C of the equality gate, which drives its translator without a buffer
     tie one (.Y(one_p), .Y_N(one_n));
     buf_x1 buf_gt (.A(gt_p), .A_N(gt_n), .Y(gtb_p), .Y_N(gtb_n));
-    and2_x1 buf_eq (.A(eq_p), .A_N(eq_n), .B(one_p), .B_N(one_n), .Y(eqb_p), .Y_N(eqb_n));
+    and3_x1 and_eq (.A(e1_p), .A_N(e1_n), .B(e0_p), .B_N(e0_n), .C(one_p), .C_N(one_n), .Y(eqb_p), .Y_N(eqb_n));
     buf_x1 buf_lt (.A(lt_p), .A_N(lt_n), .Y(ltb_p), .Y_N(ltb_n));
     fscl2cmos out_gt (.A(gtb_p), .A_N(gtb_n), .Y(gt));
     fscl2cmos out_eq (.A(eqb_p), .A_N(eqb_n), .Y(eq));
