@@ -338,12 +338,46 @@ parallel. The tie's swing lies 9 to 18 mV above buf_x1's over the nine points of
 works at the VL level and not at the pair's common source, so its drain sits higher. The and2_x1 on the tie
 reaches the swing that it reaches with B on the reference's levels (638.6 mV at the typical corner and 27 C).
 
+and3_x1
+-------
+
+and3_x1 has groups of its own in each bench, after those of the tie, and each copy drives a buf_x1.
+
+* restore: six copies share the sweep. xand3_a, xand3_b and xand3_c sweep A, B and C with the other two pairs on
+  the reference's VH and VL, and give ``and3_x1_A_ratio``, ``and3_x1_B_ratio`` and ``and3_x1_C_ratio`` as for
+  and2_x1. The three blocked copies sweep A with B low, with C low and with both low. Their end points and those
+  of the steering copies cover the eight input states, and ``and3_x1_swing_mv`` is the least magnitude of
+  V(Y) - V(Y_N) over the twelve end points. The post script fails when a steering copy does not give both output
+  states, or when a blocked copy gives Y high at either end.
+* dc: and3_x1 has its own supply (VDD_AND3), load replicas and a driver buf_x1 on each input. ngspice nests two
+  sweep sources at most, so the outer source counts B and C as 2 B + C from 0 to 3, two behavioural sources
+  decode it, and the inner source sweeps A. The table carries the three states as columns, and the post script
+  fails when a state is missing, when Y = A & B & C is wrong in any of the eight states, or when the output is
+  within 100 mV of balance. The spread is taken over the eight states, and ``and3_x1_tail_ua`` as for and2_x1.
+* toggle: three copies, each driven on one input by a buf_x1 of its own, with the other two inputs on the buf_x1
+  that holds and2_x1's side input high. The loop writes ``toggle_and3_x1.txt`` and counts the copies in its
+  stop, and the post script gives ``and3_x1_A_fmax_mhz``, ``and3_x1_B_fmax_mhz`` and ``and3_x1_C_fmax_mhz``. No
+  row judges them, and the datasheet prints them.
+
+Note that the decode uses no names of one letter. ngspice reads a vector named ``c`` as its constant for the
+speed of light, and wrdata then refuses the table.
+
+On the schematic at tt, 3.3 V and 27 C (runs of 2026-12-21 on the decks of dbaa05c) the benches agree with the
+sizing run (``sizing_and3_x1.rst``): ratios of 2.107, 2.144 and 2.107 for A, B and C, a swing of 636.6 mV and a
+spread of 0.0017%. ``test_restore_and3_agrees_with_the_sizing_run`` holds the ratios and the swing to that run
+within 0.5%, and ``test_dc_and3_replica_and_tail_against_ammeters`` holds the replicas and the tail figure to
+ammeters in the flattened cell within 0.1%, as for and2_x1. The and3_x1 groups share the toggle transient's time
+steps and moved ``buf_x1_fmax_mhz`` from 858.56 MHz to 857.71 MHz at that point. The restore figures of the
+earlier cells did not move in the six printed digits, and in the dc bench only the spread of and2_x1 moved, by
+2e-9 of the current.
+
 Results
 -------
 
-The full sign-off run of 2026-12-21 at commit 82b3a83 (``signoff run signoff/dustack.toml``, every cell
-extracted) met every row of the six logic cells and the tie at every corner and temperature. The least and
-greatest value of each row over its nine points, from that run's ``spec/values.csv``:
+The full sign-off run of 2026-12-21 at commit d43eec5 (``signoff run signoff/dustack.toml``, every cell
+extracted from the layouts of the new placement encoding) met every row of buf_x1, buf_x2, and2_x1, and3_x1,
+cmos2fscl, fscl2cmos and the tie at every corner and temperature, and ended SIGNOFF OPEN. The least and greatest value of each row over its nine
+points, from that run's ``spec/values.csv``:
 
 ====================  =========  ======================  =========  ======================
 Row                   Least      At                      Greatest   At
@@ -352,28 +386,39 @@ restore_buf_x1_A      1.662      slow_3p00V_125C, 125 C  2.056      typ_3p30V_27
 restore_buf_x2_A      1.662      slow_3p00V_125C, 125 C  2.056      typ_3p30V_27C, -40 C
 restore_and2_x1_A     1.881      slow_3p00V_125C, 125 C  2.341      slow_3p00V_125C, -40 C
 restore_and2_x1_B     1.902      slow_3p00V_125C, 125 C  2.388      slow_3p00V_125C, -40 C
+restore_and3_x1_A     1.875      slow_3p00V_125C, 125 C  2.339      slow_3p00V_125C, -40 C
+restore_and3_x1_B     1.898      slow_3p00V_125C, 125 C  2.386      slow_3p00V_125C, -40 C
+restore_and3_x1_C     1.850      slow_3p00V_125C, 125 C  2.359      slow_3p00V_125C, -40 C
 swing_buf_x1 (mV)     556.7      fast_3p60V_m40C, -40 C  751.1      typ_3p30V_27C, 125 C
 swing_buf_x2 (mV)     556.7      fast_3p60V_m40C, -40 C  751.1      typ_3p30V_27C, 125 C
 swing_and2_x1 (mV)    555.7      fast_3p60V_m40C, -40 C  749.5      typ_3p30V_27C, 125 C
+swing_and3_x1 (mV)    554.3      fast_3p60V_m40C, -40 C  746.9      typ_3p30V_27C, 125 C
 swing_cmos2fscl (mV)  539.0      slow_3p00V_125C, -40 C  717.6      fast_3p60V_m40C, 125 C
 swing_tie (mV)        569.4      fast_3p60V_m40C, -40 C  765.1      slow_3p00V_125C, 125 C
 static_buf_x1 (%)     0          fast_3p60V_m40C, -40 C  0.0002     typ_3p30V_27C, 27 C
 static_buf_x2 (%)     0          fast_3p60V_m40C, -40 C  0.00004    typ_3p30V_27C, 27 C
-static_and2_x1 (%)    0.0006     fast_3p60V_m40C, -40 C  0.034      slow_3p00V_125C, 125 C
+static_and2_x1 (%)    0.0006     fast_3p60V_m40C, -40 C  0.0028     slow_3p00V_125C, 125 C
+static_and3_x1 (%)    0.0010     fast_3p60V_m40C, -40 C  0.0049     slow_3p00V_125C, 125 C
 static_cmos2fscl (%)  0.006      fast_3p60V_m40C, -40 C  0.050      slow_3p00V_125C, 125 C
 static_fscl2cmos (%)  0.000005   slow_3p00V_125C, -40 C  0.0028     fast_3p60V_m40C, 125 C
 static_tie (%)        0          every point             0          every point
 mirror_buf_x1 (uA)    0.016      slow_3p00V_125C, 125 C  0.578      fast_3p60V_m40C, -40 C
-toggle_buf_x1 (MHz)   692.5      slow_3p00V_125C, 125 C  729.5      typ_3p30V_27C, -40 C
+toggle_buf_x1 (MHz)   711.5      slow_3p00V_125C, 125 C  742.8      typ_3p30V_27C, -40 C
 ====================  =========  ======================  =========  ======================
 
 The restore and dc rows of buf_x2 equal buf_x1's after extraction too, since they are DC figures and the two
 cells differ only in their wiring capacitance. The and2_x1 with B on the tie swung 555.7 mV at the least
 (fast_3p60V_m40C, -40 C), and its ratio from A was at least 1.881 (slow_3p00V_125C, 125 C), as with B on the
-reference. buf_x2 toggles at 797 to 894 MHz where buf_x1 toggles at 693 to 730 MHz, each into one buf_x1.
+reference. Each into one buf_x1, buf_x2 toggles at 797 to 880 MHz and buf_x1 at 711 to 743 MHz. and3_x1
+toggles at 482 to 507 MHz from A, 402 to 435 MHz from B and 315 to 334 MHz from C, the least of each at
+slow_3p00V_125C and 125 C. Its tail current lies between 19.93 and 20.13 uA.
 
-Over the 30 mismatch samples the buf_x1 ratio lay between 1.782 and 1.977. The tables below are older: each
-names its own run.
+The DC rows of the earlier cells read as in the run of 82b3a83 on the layouts before the new placement encoding,
+except the greatest spread of and2_x1, which fell from 0.034% to 0.0028%. toggle_buf_x1 rose from 692.5 to
+729.5 MHz in that run to 711.5 to 742.8 MHz.
+
+Over the 30 mismatch samples the buf_x1 ratio lay between 1.780 and 1.947, where it lay between 1.782 and 1.977
+in the run of 82b3a83. The tables below are older: each names its own run.
 
 The figures below come from ``signoff run signoff/dustack.toml --only spec -j 2`` on 2026-12-19 at commit
 9dd3a1b, on the extracted cells. Every buf_x1 row is met.

@@ -5,8 +5,9 @@ First block
 (a) and b1, b0 (b) enter through cmos2fscl, and its CMOS outputs gt (a > b), eq (a == b) and lt (a < b) leave
 through fscl2cmos. Between them the logic is FSCL: and2_x1 as AND, as NOR of the complements and as OR (both
 input pairs and the output pair swapped, ``doc/or_from_and.rst``), buf_x1 as output drivers and buf_x2 on the
-net that feeds both low-bit gates. The tie holds B of the and2_x1 that drives eq, so that every row cell is
-placed and routed.
+net that feeds both low-bit gates. eq comes from one and3_x1, which takes the two bit equalities on A and B and
+the tie on C and drives its fscl2cmos directly, so that every row cell is placed and routed. The constant sits on
+C, the input at level 1, whose stage is the slowest of the three.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +45,7 @@ not have, and says which (``tests/python/test_block.py``).
   the block pins. Taps hold no Metal2 of their own, so the straps meet no cell wiring.
 * Placement: global and detailed placement, then fill with fill_2, fill_3 and fill_4. Every row must end fully
   covered, which rules out a one-site gap (its ThickGateOx and NWell would break, finding 9 of the plan's
-  review). fill_3 is there for odd gaps, since buf_x1, and2_x1 and fscl2cmos have odd widths.
+  review). fill_3 is there for odd gaps, since buf_x1, and2_x1, and3_x1 and fscl2cmos have odd widths.
 * Routing: global and detailed routing on Metal2 to Metal5.
 
 signoff's routed check runs the kit's KLayout DRC deck and LVS on the merged GDS (``[routed]`` in
@@ -54,9 +55,9 @@ rail-drop bench stays on the pending list (``dustack:spec:rail_drop_block*``).
 Results
 -------
 
-From ``make block`` on 2026-12-21 at commit 82b3a83, with buf_x2 and the tie placed, and
-``signoff run signoff/dustack.toml`` on its output (the routed check). The flow ran with its two threads and
-was not held to two cores.
+From ``make block`` on 2026-12-21 at commit b69a837, with and3_x1 placed and every cell on the layouts of the
+new placement encoding, and ``signoff run signoff/dustack.toml`` at d43eec5 on its output (the routed check).
+The flow ran with four threads on four cores.
 
 .. list-table::
    :header-rows: 1
@@ -68,13 +69,16 @@ was not held to two cores.
    * - Core
      - 96.00 by 57.96 um (5,564 um2), six rows
    * - Cells
-     - 23 logic cells (4 cmos2fscl, 12 and2_x1, 2 buf_x1, 1 buf_x2, 3 fscl2cmos, 1 tie), 20 taps, 101 fill
-       (9 fill_2, 13 fill_3, 79 fill_4)
+     - 22 logic cells (4 cmos2fscl, 10 and2_x1, 1 and3_x1, 2 buf_x1, 1 buf_x2, 3 fscl2cmos, 1 tie), 20 taps,
+       107 fill (16 fill_2, 4 fill_3, 87 fill_4)
    * - Utilisation
-     - 55.6% logic cells, 68.9% with the taps
+     - 54.0% logic cells, 67.3% with the taps
    * - Routed wire length
-     - 1,440 um (608 um Metal2, 829 um Metal3, 2 um Metal4)
+     - 1,619 um (610 um Metal2, 1,009 um Metal3)
    * - Flow time
-     - 16 s
+     - 78 s, of which detailed routing took 77 s
    * - Routed check
-     - DRC clean in the kit's KLayout deck, LVS matches (249 devices), every row cell used as drawn
+     - DRC clean in the kit's KLayout deck, LVS matches (242 devices), every row cell used as drawn
+
+The flow at 82b3a83 took 16 s with two threads, with 23 logic cells and 1,440 um of wire. Detailed routing now
+takes most of the time. Its log shows one violation at 50% and 60% of the first pass and none after.

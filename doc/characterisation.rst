@@ -23,7 +23,7 @@ The stimulus and the measures follow signoff's arcs check, so that its fresh run
   A CMOS input (cmos2fscl's A) has no complement and switches between 0 V and the corner's supply, which the
   configuration writes as ``vdd``. A CMOS output (fscl2cmos's Y) is measured like the others, between the
   levels it settles at.
-* In a cell of two inputs the other input is held at 1 (the level that lets an AND tree pass the edge).
+* In a cell of two or three inputs the other inputs are held at 1 (the level that lets an AND tree pass the edge).
 * Both outputs of the pair carry the table's load. A delay runs from the input's 50% point to the output's
   midpoint between its settled levels, and an output slew is the 20% to 80% time of that swing.
 * Every output has an arc from each pin of a pair (A and A_N), timed from that pin's own midpoint in the same
@@ -41,6 +41,11 @@ The stimulus and the measures follow signoff's arcs check, so that its fresh run
   most 0.18% in delay and 0.30% in slew (runs of 2026-12-20 on 1e3ca62's netlists).
 * Every transient must end within 5% of the output's settled level. A run that does not is an error, because
   its energy would be cut short.
+* A transient runs 3 ns past the input ramp and 0.25 ns more for each fF of load, and 5 ns past it for a cell
+  of three levels. On the layout of and3_x1 in 3c6b2d5, Y_N carries 9.2 fF of wiring, 1.6 fF of it to VBP
+  (``make check-wiring``), and it nears its low level with a time constant of about 0.8 ns. After 3 ns it was
+  still 37 mV away at typ_3p30V_27C (C rising, 50 ps, 1 fF), against 2.7 mV on the schematic, and 24 mV with
+  VBP held by an ideal source, so about a third of the miss comes back through VBP.
 * Pin capacitance is the charge that the input source gives over the transient, divided by the level swing,
   for each edge.
 * Leakage is the power of every port's source in each input state. The fixture draws from a source of its own,
@@ -114,6 +119,27 @@ crossing of the input pair to that of the output pair (a CMOS net at its midpoin
 chain; in OpenSTA a pair arrives with its later net. The check prints every stage, input, fanout, corner and
 edge, and it fails where STA reads more than 5% below ngspice, unless a row ``plan:check:paths:ITEM`` of
 ``signoff/pending`` lists that miss with its figure. A listed row that is met fails too.
+
+A chain allows each stage 0.8 ns at fanout 1 and 2 ns at fanout 4, and a chain of a cell of three levels
+2.5 ns and 6 ns. and3_x1 through C takes up to 1.44 ns a stage at fanout 1 and 2.25 ns at fanout 4
+(slow_3p00V_125C), so the shorter windows end before the edge leaves the chain. At fanout 4 the 33 cells of an
+and3_x1 chain also kick the shared VBP by about 25 mV through Y_N's coupling, and the outputs came back within 5%
+of the swing only some 30 ns after an edge. On the schematic VBP moved by 1 mV in the same chain. With 4 ns a
+stage, the fanout-4 chains through B and C still ended unsettled at the typical and slow corners (runs of
+2026-12-21 on the netlists of 3c6b2d5).
+
+On the views of 3c6b2d5 the check times 120 stage edges, and eleven read more than 5% short, each listed in
+``signoff/pending`` with its figure:
+
+* the rise of and2_x1 through A at fanout 1 (typical and fast corners) and fanout 4 (fast), 0.872 to 0.946, as
+  on the earlier layouts,
+* seven edges of and3_x1, 0.832 to 0.944: through A the rise and fall at fanout 1 and the fall at fanout 4 at
+  the fast corner and the fall at fanout 4 at the typical corner, and through B the fall at fanout 1 at every
+  corner,
+* the rise of fscl2cmos into one cmos2fscl at the slow corner, 0.949.
+
+On the short falls of and3_x1, Y_N rises in 1.2 to 1.7 times the time that Y takes to fall, so the pair crosses
+late. The least ratio is 0.832, through A at fanout 4 at the fast corner.
 
 The table gives the ratio of STA to ngspice before (the Liberty of 7baafe1, true-pin arcs only) and after
 (the Liberty of 1e3ca62), from ``make char`` and ``make check-paths`` at 1e3ca62 on 2026-12-20. The rise of

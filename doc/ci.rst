@@ -185,3 +185,10 @@ stop moved up one frequency, so every group now runs 1.13 GHz too. The pool took
 added runs, as the two cores idle at its end. At the measured rates the forecast for the rest of steps 3 and 4
 and the studies is 67 minutes, and 56 with the windows tied to the stage delay: the toggle groups of the nine
 three-level inputs take about 325 s where the table gives 243 s.
+
+and3_x1 was built in a worktree on four cores (``taskset -c 4-7`` and ``JOBS=4``), not by ``.ci/run``, so
+its times are not in the table. Its char step took 564 s and the sign-off run of d43eec5 911 s, the spec check
+717 s of it. The three-level chains run over the forecast. With the 6 ns a stage that the path check now gives
+them at fanout 4, a fanout-4 chain of and3_x1 took 146 to 156 s a corner on one core, so the three inputs take
+about 1,500 core-seconds against the 414 (three times 69 s on two cores) of the forecast. Windows tied to the
+stage delay would not shorten them, because it is the shared VBP that takes the time to settle.

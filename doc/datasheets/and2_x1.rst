@@ -1,7 +1,7 @@
 and2_x1
 =======
 
-Figures of ``and2_x1`` after extraction, from the sign-off run of 2026-12-21 on commit 82b3a83
+Figures of ``and2_x1`` after extraction, from the sign-off run of 2026-12-21 on commit d43eec5
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays).
 Written by ``char/datasheet.py``.
@@ -27,36 +27,36 @@ Written by ``char/datasheet.py``.
      - 2.34 / 2.11 / 1.91
      - 2.39 / 2.15 / 1.94
      - 45.4
-     - 320 / 301 (STA 287 / 313)
-     - 758 / 734 (STA 769 / 825)
-     - 548 / 357 (STA 662 / 362)
-     - 1063 / 863 (STA 1220 / 968)
-     - 733 / 710 / 675
-     - 582 / 566 / 537
+     - 327 / 320 (STA 293 / 328)
+     - 770 / 772 (STA 797 / 843)
+     - 615 / 407 (STA 769 / 416)
+     - 1137 / 929 (STA 1371 / 987)
+     - 704 / 692 / 669
+     - 498 / 494 / 478
    * - slow_3p00V_125C
      - 578 / 649 / 749
      - 19.9 / 20.0 / 20.0
      - 2.34 / 2.11 / 1.88
      - 2.39 / 2.14 / 1.90
      - 43.7
-     - 386 / 365 (STA 387 / 432)
-     - 927 / 897 (STA 1102 / 1168)
-     - 687 / 467 (STA 805 / 504)
-     - 1325 / 1098 (STA 1529 / 1280)
-     - 729 / 704 / 663
-     - 582 / 563 / 532
+     - 395 / 389 (STA 398 / 454)
+     - 940 / 940 (STA 1143 / 1193)
+     - 761 / 525 (STA 928 / 556)
+     - 1405 / 1176 (STA 1702 / 1294)
+     - 701 / 686 / 655
+     - 499 / 492 / 473
    * - fast_3p60V_m40C
      - 556 / 626 / 737
      - 20.1 / 20.1 / 20.1
      - 2.33 / 2.10 / 1.91
      - 2.38 / 2.14 / 1.94
      - 46.3
-     - 276 / 257 (STA 242 / 258)
-     - 645 / 623 (STA 598 / 641)
-     - 457 / 284 (STA 570 / 285)
-     - 897 / 706 (STA 1031 / 780)
-     - 734 / 712 / 678
-     - 580 / 565 / 538
+     - 281 / 274 (STA 245 / 271)
+     - 655 / 656 (STA 620 / 650)
+     - 517 / 327 (STA 670 / 330)
+     - 963 / 762 (STA 1173 / 803)
+     - 703 / 692 / 672
+     - 494 / 492 / 478
 
 The tail current is what the cell's supply gives and neither load takes, the mean of its input states.
 The static current is the cell's own VDD current, the larger of its input states, without the bias reference's current.

@@ -1,7 +1,7 @@
 buf_x1
 ======
 
-Figures of ``buf_x1`` after extraction, from the sign-off run of 2026-12-21 on commit 82b3a83
+Figures of ``buf_x1`` after extraction, from the sign-off run of 2026-12-21 on commit d43eec5
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays).
 Written by ``char/datasheet.py``.
@@ -22,25 +22,25 @@ Written by ``char/datasheet.py``.
      - 20.0 / 20.0 / 20.1
      - 2.06 / 1.86 / 1.69
      - 45.4
-     - 227 / 232 (STA 255 / 261)
-     - 585 / 590 (STA 659 / 682)
-     - 730 / 724 / 706
+     - 226 / 222 (STA 257 / 250)
+     - 573 / 578 (STA 659 / 655)
+     - 743 / 741 / 726
    * - slow_3p00V_125C
      - 579 / 650 / 751
      - 19.9 / 20.0 / 20.0
      - 2.05 / 1.86 / 1.66
      - 43.7
-     - 284 / 290 (STA 361 / 372)
-     - 711 / 717 (STA 896 / 929)
-     - 728 / 719 / 693
+     - 282 / 278 (STA 364 / 355)
+     - 696 / 702 (STA 892 / 891)
+     - 742 / 736 / 711
    * - fast_3p60V_m40C
      - 557 / 627 / 738
      - 20.1 / 20.1 / 20.1
      - 2.05 / 1.86 / 1.69
      - 46.3
-     - 191 / 195 (STA 202 / 206)
-     - 500 / 504 (STA 532 / 549)
-     - 727 / 724 / 709
+     - 190 / 187 (STA 202 / 198)
+     - 489 / 494 (STA 534 / 529)
+     - 739 / 741 / 728
 
 The tail current is what the cell's supply gives and neither load takes, the mean of its input states.
 The static current is the cell's own VDD current, the larger of its input states, without the bias reference's current.

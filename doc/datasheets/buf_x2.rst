@@ -1,7 +1,7 @@
 buf_x2
 ======
 
-Figures of ``buf_x2`` after extraction, from the sign-off run of 2026-12-21 on commit 82b3a83
+Figures of ``buf_x2`` after extraction, from the sign-off run of 2026-12-21 on commit d43eec5
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays).
 Written by ``char/datasheet.py``.
@@ -25,34 +25,34 @@ Written by ``char/datasheet.py``.
      - 40.1 / 40.1 / 40.1
      - 2.06 / 1.86 / 1.69
      - 90.9
-     - 213 / 208 (STA 245 / 243)
-     - 573 / 566 (STA 636 / 653)
-     - 187 / 184 (STA 230 / 235)
-     - 330 / 326 (STA 383 / 391)
-     - 585 / 590 (STA 659 / 682)
-     - 894 / 872 / 816
+     - 208 / 213 (STA 236 / 247)
+     - 560 / 561 (STA 649 / 622)
+     - 183 / 186 (STA 227 / 236)
+     - 320 / 330 (STA 376 / 384)
+     - 573 / 578 (STA 659 / 655)
+     - 880 / 861 / 816
    * - slow_3p00V_125C
      - 579 / 650 / 751
      - 39.9 / 39.9 / 39.9
      - 2.05 / 1.86 / 1.66
      - 87.5
-     - 266 / 259 (STA 340 / 340)
-     - 693 / 684 (STA 858 / 883)
-     - 234 / 231 (STA 330 / 337)
-     - 405 / 401 (STA 525 / 537)
-     - 711 / 717 (STA 896 / 929)
-     - 892 / 865 / 797
+     - 259 / 264 (STA 332 / 341)
+     - 678 / 678 (STA 880 / 835)
+     - 230 / 232 (STA 326 / 336)
+     - 394 / 404 (STA 518 / 528)
+     - 696 / 702 (STA 892 / 891)
+     - 878 / 854 / 797
    * - fast_3p60V_m40C
      - 557 / 627 / 738
      - 40.3 / 40.3 / 40.3
      - 2.05 / 1.86 / 1.69
      - 92.6
-     - 180 / 175 (STA 195 / 193)
-     - 491 / 485 (STA 518 / 530)
-     - 156 / 154 (STA 180 / 183)
-     - 280 / 277 (STA 307 / 312)
-     - 500 / 504 (STA 532 / 549)
-     - 892 / 873 / 822
+     - 175 / 180 (STA 185 / 198)
+     - 480 / 481 (STA 525 / 509)
+     - 153 / 156 (STA 176 / 185)
+     - 271 / 281 (STA 301 / 309)
+     - 489 / 494 (STA 534 / 529)
+     - 877 / 861 / 820
 
 The tail current is what the cell's supply gives and neither load takes, the mean of its input states.
 The static current is the cell's own VDD current, the larger of its input states, without the bias reference's current.

@@ -1,7 +1,7 @@
 cmos2fscl
 =========
 
-Figures of ``cmos2fscl`` after extraction, from the sign-off run of 2026-12-21 on commit 82b3a83
+Figures of ``cmos2fscl`` after extraction, from the sign-off run of 2026-12-21 on commit d43eec5
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays).
 Written by ``char/datasheet.py``.
@@ -20,23 +20,23 @@ Written by ``char/datasheet.py``.
      - 543 / 612 / 715
      - 19.9 / 19.9 / 19.8
      - 54.7
-     - 123 / 326 (STA 217 / 572)
-     - 308 / 657 (STA 513 / 917)
-     - 485 / 518 / 545
+     - 122 / 238 (STA 214 / 461)
+     - 306 / 579 (STA 503 / 804)
+     - 550 / 589 / 619
    * - slow_3p00V_125C
      - 539 / 600 / 680
      - 19.7 / 19.6 / 19.5
      - 48.7
-     - 179 / 344 (STA 290 / 656)
-     - 443 / 736 (STA 649 / 1082)
-     - 453 / 478 / 496
+     - 176 / 259 (STA 285 / 539)
+     - 436 / 660 (STA 633 / 962)
+     - 507 / 545 / 569
    * - fast_3p60V_m40C
      - 541 / 610 / 718
      - 20.1 / 20.0 / 20.0
      - 63.4
-     - 92 / 296 (STA 167 / 475)
-     - 249 / 598 (STA 420 / 773)
-     - 520 / 559 / 583
+     - 91 / 219 (STA 166 / 381)
+     - 250 / 528 (STA 412 / 677)
+     - 586 / 625 / 660
 
 The tail current is what the cell's supply gives and neither load takes, the mean of its input states.
 The static current is the cell's own VDD current, the larger of its input states, without the bias reference's current.
