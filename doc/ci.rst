@@ -1,5 +1,5 @@
 CI time
-
+=======
 
 ``.ci/run`` runs ``make check``, which runs the set-up when a Debian package or the Python environment is
 missing and prints the time of each step. Every step takes its number of workers from the machine: ``make -jN``
@@ -290,7 +290,7 @@ On two cores of a slow machine the forecast is twice the hour. The windows tied 
 600 s off the chains and 760 s off the cascade, which leaves 97 minutes, so the units that must fall besides are
 the studies and the sign-off's benches, together about 3330 s, by about two thirds. On all eight cores of the
 same machine the measured run took 49% of the two-core run, and at that ratio the forecast is 59 minutes.
-=======
+
 and3_x1 was built in a worktree on four cores (``taskset -c 4-7`` and ``JOBS=4``), not by ``.ci/run``, so
 its times are not in the table. Its char step took 564 s and the sign-off run of d43eec5 911 s, the spec check
 717 s of it. The three-level chains run over the forecast. With the 6 ns a stage that the path check now gives
