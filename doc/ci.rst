@@ -291,9 +291,54 @@ On two cores of a slow machine the forecast is twice the hour. The windows tied 
 the studies and the sign-off's benches, together about 3330 s, by about two thirds. On all eight cores of the
 same machine the measured run took 49% of the two-core run, and at that ratio the forecast is 59 minutes.
 
-and3_x1 was built in a worktree on four cores (``taskset -c 4-7`` and ``JOBS=4``), not by ``.ci/run``, so
-its times are not in the table. Its char step took 564 s and the sign-off run of d43eec5 911 s, the spec check
-717 s of it. The three-level chains run over the forecast. With the 6 ns a stage that the path check now gives
-them at fanout 4, a fanout-4 chain of and3_x1 took 146 to 156 s a corner on one core, so the three inputs take
-about 1,500 core-seconds against the 414 (three times 69 s on two cores) of the forecast. Windows tied to the
-stage delay would not shorten them, because it is the shared VBP that takes the time to settle.
+The landing of and3_x1
+~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` of e564f1c (and3_x1 in every view, bench, chain and the block, on the placement stage of 07b02da) in
+a fresh clone on 2026-12-21, with an empty HOME, held to two cores by ``taskset -c 0,1`` on the machine of the
+speed reference of 93 s while other runs used cores 2 to 7, beside the two-core run of 047c25d on the same
+machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 047c25d (s)
+     - e564f1c (s)
+   * - environment
+     - 39
+     - 37
+   * - unit
+     - 315
+     - 435
+   * - gds: every cell at most 124 s on one core (and3_x1), against and2_x1's 383 s before
+     - 373
+     - 190
+   * - check-template, check-solver, extract, check-wiring
+     - 51
+     - 54
+   * - char
+     - 449
+     - 1086
+   * - check-paths, block, pending
+     - 48
+     - 87
+   * - signoff
+     - 859
+     - 1306
+   * - total
+     - 2133 (36 minutes)
+     - 3195 (53 minutes)
+
+The run fits the hour on two cores of this machine. Against the forecast above, and3_x1's share is a third of the
+three-level growth: about 113 s of characterisation and 414 s of chains, 450 s of sign-off and its part of the gds
+row. The sign-off grew by 447 s, as forecast. The char step grew by 637 s where 527 s were forecast, because
+three-level cells get longer windows: 5 ns to settle in characterisation, and 2.5 ns a stage at fanout 1 and 6 ns
+at fanout 4 in the chains. and3_x1's fanout-4 chains took 146 to 156 s a corner on one core in a run on four cores
+(``taskset -c 4-7``, ``JOBS=4``), about 1,500 core-seconds for the three inputs. A trial with 3 ns a stage at
+fanout 4, on an and3_x1 of a working tree (not committed) whose Y_N no longer runs beside VBP, left the fanout-4
+chain through C 37 mV short of its level at the slow corner, so the bias lines' recovery, not the cell, sets that
+window. The unit step grew by 120 s with the tests of the new benches and chains. With the AO and OA cells taken
+at and3_x1's measured share, the forecast for the rest of steps 3 and 4 and the studies on two cores of this
+machine is about 3195 + 2 x 1060 + 186 + 1980 = 7481 s, 125 minutes, so the units named above must fall before
+they land.
