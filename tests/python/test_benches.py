@@ -207,15 +207,16 @@ def test_restore_and2_bad_table_fails(tmp_path, gate, message):
     assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
 
 
-def test_restore_and2_missing_or_other_sweep_fails(tmp_path):
+@pytest.mark.parametrize("name", ["restore_and2_x1.txt", "restore_and3_x1.txt"])
+def test_restore_and_gate_missing_or_other_sweep_fails(tmp_path, name):
     folder = write_transfer(tmp_path, 0.6, 0.6, 0.1)
-    table = (folder / "restore_and2_x1.txt").read_text().splitlines()
-    (folder / "restore_and2_x1.txt").write_text("\n".join(table[:-1]) + "\n")
+    table = (folder / name).read_text().splitlines()
+    (folder / name).write_text("\n".join(table[:-1]) + "\n")
     done = post("restore", folder)
     assert done.returncode != 0 and "different sweeps" in done.stderr and " = " not in done.stdout
-    (folder / "restore_and2_x1.txt").unlink()
+    (folder / name).unlink()
     done = post("restore", folder)
-    assert done.returncode != 0 and "restore_and2_x1.txt is missing" in done.stderr and " = " not in done.stdout
+    assert done.returncode != 0 and f"{name} is missing" in done.stderr and " = " not in done.stdout
 
 
 # RESTORE, CMOS2FSCL
@@ -361,17 +362,6 @@ def test_restore_and3_swing_either_side_of_400_mv(tmp_path, column):
 def test_restore_and3_bad_table_fails(tmp_path, gate3, message):
     done = post("restore", write_transfer(tmp_path, 0.6, 0.6, 0.1, gate3=gate3))
     assert done.returncode != 0 and message in done.stderr and " = " not in done.stdout
-
-
-def test_restore_and3_missing_or_other_sweep_fails(tmp_path):
-    folder = write_transfer(tmp_path, 0.6, 0.6, 0.1)
-    table = (folder / "restore_and3_x1.txt").read_text().splitlines()
-    (folder / "restore_and3_x1.txt").write_text("\n".join(table[:-1]) + "\n")
-    done = post("restore", folder)
-    assert done.returncode != 0 and "different sweeps" in done.stderr and " = " not in done.stdout
-    (folder / "restore_and3_x1.txt").unlink()
-    done = post("restore", folder)
-    assert done.returncode != 0 and "restore_and3_x1.txt is missing" in done.stderr and " = " not in done.stdout
 
 
 def test_missing_run_folder_fails(tmp_path):
