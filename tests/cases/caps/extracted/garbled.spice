@@ -1,0 +1,9 @@
+* hand's pair with the capacitor on Y_N cut short after its first net
+.subckt garbled A A_N Y Y_N VDD VSS VBN VBP
+BY YD VSS v = V(A) > V(A_N) ? 2.3 : 1.65
+BYN YND VSS v = V(A) > V(A_N) ? 1.65 : 2.3
+RY YD Y 10k
+RYN YND Y_N 10k
+CY Y VSS 10f
+CYN Y_N
+.ends
