@@ -403,6 +403,14 @@ Placement PlaceModel::placement() {
     return out;
 }
 
+void PlaceModel::hold(const Placement& at, char kind) {
+    for (std::size_t i = 0; i < p_.fingers.size(); ++i)
+        if (p_.fingers[i].kind == kind) {
+            solver_.add(this->at(i, at.x[i]));
+            solver_.add(flip_[i] == ctx_.bool_val(at.flip[i]));
+        }
+}
+
 int PlaceModel::spread() {
     const std::vector<int> spans = net_spans(p_, placement());
     return std::accumulate(spans.begin(), spans.end(), 0);

@@ -58,6 +58,8 @@ public:
                std::optional<int> gap_bound = std::nullopt);
     Placement placement();
     int spread();
+    // Holds every finger of one kind at its column and flip in the given placement
+    void hold(const Placement& at, char kind);
 
 private:
     struct Terminal {

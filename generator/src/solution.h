@@ -27,7 +27,7 @@ struct FingerPlace {
 struct Query {
     int width = 0;
     std::string stage;         // placement or routing
-    std::string goal;          // place, spread, route, nmos, wire or trim
+    std::string goal;          // place, density, spread, pmos, gap, route, nmos or trim
     int bound = -1;            // the bound of a spread or wire query
     int blocked = 0;           // placements excluded before this query
     std::string result;        // sat, unsat or unknown

@@ -64,10 +64,11 @@ Solution solve(const Problem& problem, const SolveOptions& options) {
     // Every placement found on the way, the least spread last
     auto placements = [&](int width, const Exclusions& excluded) -> std::vector<Placed> {
         auto query = [&](std::optional<int> spread, std::optional<int> density, const std::string& goal, bool first,
-                         int bound) -> std::optional<Placed> {
+                         int bound, const Placement* held = nullptr) -> std::optional<Placed> {
             Budget step = budget;
             if (!first) step.per_query = budget.per_query / 16;
             PlaceModel place(problem, width, excluded, spread, step, true, density);
+            if (held) place.hold(*held, 'n');
             log.push_back(place.check(width, "placement", goal, bound, excluded.size()));
             budget.used = step.used;
             if (place.result() == z3::unknown && first)
@@ -90,25 +91,35 @@ Solution solve(const Problem& problem, const SolveOptions& options) {
         }
 
         // Then the least spread at that load. The bound steps down by a quarter of the gap to the largest bound
-        // that failed, at least by one.
-        int floor = -1;            // largest spread bound that failed
-        bool floor_proven = true;  // that bound failed as unsatisfiable, not by the budget
-        for (int attempt = 1;; ++attempt) {
-            const int spread = found.back().spread;
-            if (attempt > options.spread_steps || floor + 1 >= spread) {
-                found.back().least = floor + 1 >= spread && floor_proven;
-                return found;
+        // that failed, at least by one. It returns whether the last spread found is proven least.
+        auto descend = [&](const std::string& goal, const Placement* held) {
+            int floor = -1;            // largest spread bound that failed
+            bool floor_proven = true;  // that bound failed as unsatisfiable, not by the budget
+            for (int attempt = 1;; ++attempt) {
+                const int spread = found.back().spread;
+                if (attempt > options.spread_steps || floor + 1 >= spread) return floor + 1 >= spread && floor_proven;
+                const int bound = std::max(floor + 1, spread - std::max(1, (spread - floor) / 4));
+                const std::size_t before = log.size();
+                auto tighter = query(bound, density, goal, false, bound, held);
+                if (tighter) {
+                    found.push_back(*tighter);
+                    continue;
+                }
+                floor = bound;
+                floor_proven = log[before].result == "unsat";
             }
-            const int bound = std::max(floor + 1, spread - std::max(1, (spread - floor) / 4));
-            const std::size_t before = log.size();
-            auto tighter = query(bound, density, "spread", false, bound);
-            if (tighter) {
-                found.push_back(*tighter);
-                continue;
-            }
-            floor = bound;
-            floor_proven = log[before].result == "unsat";
+        };
+        const bool least = descend("spread", nullptr);
+        found.back().least = least;
+
+        // Where the whole row's steps leave the spread unproven, the PMOS band alone takes the same steps with the
+        // NMOS band held. The search is small, so it answers where the row's ends unknown, as on three-level cells
+        // whose outputs would otherwise run the length of the row to their PMOS stripes.
+        if (!found.back().least) {
+            const Placement held = found.back().placement;
+            descend("pmos", &held);
         }
+        return found;
     };
 
     // STAGE 2: placements at one width in turn, each routed. z3 decides the router's routing where there is one.

@@ -128,3 +128,27 @@ TEST(Islands, PlacementReadsBackFromTheColumnLiterals) {
         return std::accumulate(spans.begin(), spans.end(), 0);
     }());
 }
+
+// The PMOS step re-places one band only: buf_x1's NMOS fingers held at their first columns and flips stay there
+// under the first placement's spread bound, and so do the PMOS fingers when that band is held
+TEST(Hold, HeldBandKeepsItsColumns) {
+    const Problem p = cell_problem("buf_x1");
+    Budget budget;
+    PlaceModel first(p, 17, Exclusions{}, std::nullopt, budget);
+    ASSERT_EQ(first.check(17, "placement", "place", -1, 0).result, "sat");
+    const Placement at = first.placement();
+    const int bound = first.spread();
+
+    for (const char kind : {'n', 'p'}) {
+        PlaceModel held(p, 17, Exclusions{}, bound, budget);
+        held.hold(at, kind);
+        ASSERT_EQ(held.check(17, "placement", "pmos", bound, 0).result, "sat") << kind;
+        const Placement again = held.placement();
+        EXPECT_LE(held.spread(), bound);
+        for (std::size_t i = 0; i < p.fingers.size(); ++i)
+            if (p.fingers[i].kind == kind) {
+                EXPECT_EQ(again.x[i], at.x[i]) << kind << " finger " << i;
+                EXPECT_EQ(again.flip[i], at.flip[i]) << kind << " finger " << i;
+            }
+    }
+}
