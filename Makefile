@@ -37,7 +37,7 @@ LIBS := $(CORNERS:%=$(BUILD)/lib/dustack_%.lib)
 MODELS := $(ROW_CELLS:%=$(BUILD)/verilog/%.v)
 
 .PHONY: all setup environment generator gds lef extract char lib datasheet check check-template check-solver check-paths
-.PHONY: check-wiring unit block study
+.PHONY: check-wiring check-caps unit block study
 .PHONY: signoff pending clean FORCE
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -143,6 +143,10 @@ check-solver: $(SETUP_DONE)
 check-wiring: $(NETLISTS)
 	$(PYTHON) checks/wiring/pair_caps.py --extracted $(BUILD)/extracted $(ROW_CELLS)
 
+# Total capacitance of each output pair at its operating point, in ngspice on the extracted netlists
+check-caps: $(NETLISTS) $(SETUP_DONE)
+	$(PYTHON) checks/wiring/output_caps.py --extracted $(BUILD)/extracted --work $(BUILD)/caps $(ROW_CELLS)
+
 # OpenSTA on the committed Liberty against the ngspice chains of the extracted cells
 check-paths: $(CHAINS)
 	$(PYTHON) checks/paths/check_paths.py --chains $(CHAINS) --lib lib --work $(BUILD)/paths $(ROW_CELLS)
@@ -174,7 +178,7 @@ datasheet:
 # Each step prints its own time for the CI budget in doc/ci.rst. The build steps do nothing after a plain make.
 check:
 	@echo "check: $(JOBS) workers"
-	@for step in environment unit gds check-template check-solver extract check-wiring char check-paths block pending signoff; do \
+	@for step in environment unit gds check-template check-solver extract check-wiring check-caps char check-paths block pending signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) -j$(JOBS) --no-print-directory $$step || exit 1; \
 	    echo "step $$step: $$(( $$(date +%s) - start )) s"; \

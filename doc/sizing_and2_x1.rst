@@ -24,6 +24,9 @@ reaches the pair A, and A high pulls it from Y_N through XNA, so Y is high only 
    * - XNB, XNBN
      - 3 x 1.6 / 0.45
      - level 1, pair B, common source N1
+   * - XNDB
+     - 3 x 1.6 / 0.45
+     - held off (gate on VSS), drains on Y_N opposite XNBN's on Y
    * - XNT
      - 1.6 / 1.5
      - unit tail, Iss1 = 20 uA from VBN
@@ -102,8 +105,9 @@ point it gives A 1.881 and B 1.902.
 A fourth finger on every pair device is what the goal takes, but the layout generator does not build it. With
 200 million z3 units a query, 300 million in all and seed 1, it found no placement of four fingers of 1.3 um
 on every pair at 39 sites within one query, and with four fingers on the pair A and three of 1.6 um on B it
-spent the whole total. Three fingers of 1.6 um build at 33 sites. We keep them and accept a ratio of A under
-the goal at the slow corner and 125 C. The restoration rows ask for 1.5.
+spent the whole total. Three fingers of 1.6 um build at 33 sites, and at 37 with the held-off XNDB that gives
+Y_N the drains that XNBN gives Y (Layout generator, section Even output loads). We keep them and accept a
+ratio of A under the goal at the slow corner and 125 C. The restoration rows ask for 1.5.
 
 Results
 -------
@@ -234,5 +238,5 @@ The least ratio is 1.881, at slow_3p00V_125C and 125 C, and the least swing 556 
 Run
 ---
 
-Made by ``.venv/bin/python benches/sizing/and2_x1.py`` on 2026-12-20 from ``cells/and2_x1/and2_x1.cdl``, with
-ngspice and the kit's corner models, at schematic level without layout.
+Made by ``.venv/bin/python benches/sizing/and2_x1.py --jobs 2`` on 2026-12-21 from
+``cells/and2_x1/and2_x1.cdl``, with ngspice and the kit's corner models, at schematic level without layout.

@@ -28,6 +28,9 @@ is high only when A, B and C are all high.
    * - XNC, XNCN
      - 3 x 1.6 / 0.45
      - level 1, pair C, common source N1
+   * - XPCY
+     - 1.0 / 1.1
+     - gate on Y_N, source, drain and well on VDD, for the drains of XNBN and XNCN on Y
    * - XNT
      - 1.6 / 1.5
      - unit tail, Iss1 = 20 uA from VBN
@@ -273,5 +276,5 @@ so opens XNCN the most.
 Run
 ---
 
-Made by ``.venv/bin/python benches/sizing/and3_x1.py --jobs 4`` on 2026-12-21 from
+Made by ``.venv/bin/python benches/sizing/and3_x1.py --jobs 2`` on 2026-12-21 from
 ``cells/and3_x1/and3_x1.cdl``, with ngspice and the kit's corner models, at schematic level without layout.

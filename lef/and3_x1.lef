@@ -31,100 +31,19 @@ MACRO and3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 3.255 1.345 3.465 ;
-        RECT 1.2 3.255 1.68 3.465 ;
-        RECT 1.535 3.255 1.825 3.465 ;
-        RECT 1.68 3.255 2.16 3.465 ;
-        RECT 2.015 3.255 2.305 3.465 ;
-        RECT 2.16 3.255 2.64 3.465 ;
-        RECT 2.495 3.255 2.785 3.465 ;
-        RECT 2.64 3.255 3.12 3.465 ;
-        RECT 2.975 3.255 3.265 3.465 ;
-        RECT 3.12 3.255 3.6 3.465 ;
-        RECT 3.455 3.255 3.745 3.465 ;
-        RECT 3.6 3.255 4.08 3.465 ;
-        RECT 3.935 3.255 4.225 3.465 ;
-        RECT 4.08 3.255 4.56 3.465 ;
-        RECT 4.415 3.255 4.705 3.465 ;
-        RECT 4.56 3.255 5.04 3.465 ;
-        RECT 4.895 3.255 5.185 3.465 ;
-        RECT 5.04 3.255 5.52 3.465 ;
-        RECT 5.375 3.255 5.665 3.465 ;
-        RECT 5.52 3.255 6 3.465 ;
-        RECT 5.855 3.255 6.145 3.465 ;
-        RECT 6 3.255 6.48 3.465 ;
-        RECT 6.335 3.255 6.625 3.465 ;
-        RECT 6.48 3.255 6.96 3.465 ;
-        RECT 6.815 3.255 7.105 3.465 ;
+        RECT 10.655 4.095 10.945 4.305 ;
+        RECT 10.8 4.095 11.28 4.305 ;
+        RECT 11.135 4.095 11.425 4.305 ;
+        RECT 11.28 4.095 11.76 4.305 ;
+        RECT 11.615 3.255 11.905 3.465 ;
+        RECT 11.76 3.255 12.24 3.465 ;
+        RECT 11.615 4.095 11.905 4.305 ;
+        RECT 12.095 3.255 12.385 3.465 ;
+        RECT 12.24 3.255 12.72 3.465 ;
+        RECT 12.575 3.255 12.865 3.465 ;
     END
   END A_N
   PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 14.495 3.255 14.785 3.465 ;
-        RECT 14.64 3.255 15.12 3.465 ;
-        RECT 14.975 3.255 15.265 3.465 ;
-        RECT 15.12 3.255 15.6 3.465 ;
-        RECT 15.455 3.255 15.745 3.465 ;
-        RECT 15.6 3.255 16.08 3.465 ;
-        RECT 15.935 3.255 16.225 3.465 ;
-        RECT 16.08 3.255 16.56 3.465 ;
-        RECT 16.415 3.255 16.705 3.465 ;
-        RECT 16.56 3.255 17.04 3.465 ;
-        RECT 16.895 3.255 17.185 3.465 ;
-        RECT 17.04 3.255 17.52 3.465 ;
-        RECT 17.375 3.255 17.665 3.465 ;
-        RECT 17.52 3.255 18 3.465 ;
-        RECT 17.855 3.255 18.145 3.465 ;
-        RECT 18 3.255 18.48 3.465 ;
-        RECT 18.335 3.255 18.625 3.465 ;
-    END
-  END B
-  PIN B_N
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 2.975 2.835 3.265 3.045 ;
-        RECT 3.12 2.835 3.6 3.045 ;
-        RECT 3.455 2.835 3.745 3.045 ;
-        RECT 3.6 2.835 4.08 3.045 ;
-        RECT 3.935 2.835 4.225 3.045 ;
-        RECT 4.08 2.835 4.56 3.045 ;
-        RECT 4.415 2.835 4.705 3.045 ;
-        RECT 4.56 2.835 5.04 3.045 ;
-        RECT 4.895 2.835 5.185 3.045 ;
-    END
-  END B_N
-  PIN C
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 13.535 3.255 13.825 3.465 ;
-        RECT 13.68 3.255 14.16 3.465 ;
-        RECT 14.015 3.255 14.305 3.465 ;
-        RECT 14.055 3.36 14.265 3.78 ;
-        RECT 14.015 3.675 14.305 3.885 ;
-        RECT 14.16 3.675 14.64 3.885 ;
-        RECT 14.495 3.675 14.785 3.885 ;
-        RECT 14.64 3.675 15.12 3.885 ;
-        RECT 14.975 3.675 15.265 3.885 ;
-        RECT 15.12 3.675 15.6 3.885 ;
-        RECT 15.455 3.675 15.745 3.885 ;
-        RECT 15.6 3.675 16.08 3.885 ;
-        RECT 15.935 3.675 16.225 3.885 ;
-        RECT 16.08 3.675 16.56 3.885 ;
-        RECT 16.415 3.675 16.705 3.885 ;
-        RECT 16.56 3.675 17.04 3.885 ;
-        RECT 16.895 3.675 17.185 3.885 ;
-        RECT 17.04 3.675 17.52 3.885 ;
-        RECT 17.375 3.675 17.665 3.885 ;
-    END
-  END C
-  PIN C_N
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -138,18 +57,54 @@ MACRO and3_x1
         RECT 9.215 3.255 9.505 3.465 ;
         RECT 9.36 3.255 9.84 3.465 ;
         RECT 9.695 3.255 9.985 3.465 ;
-        RECT 9.84 3.255 10.32 3.465 ;
-        RECT 10.175 3.255 10.465 3.465 ;
-        RECT 10.32 3.255 10.8 3.465 ;
-        RECT 10.655 3.255 10.945 3.465 ;
-        RECT 10.8 3.255 11.28 3.465 ;
-        RECT 11.135 3.255 11.425 3.465 ;
-        RECT 11.28 3.255 11.76 3.465 ;
-        RECT 11.615 3.255 11.905 3.465 ;
-        RECT 11.76 3.255 12.24 3.465 ;
-        RECT 12.095 3.255 12.385 3.465 ;
-        RECT 12.24 3.255 12.72 3.465 ;
-        RECT 12.575 3.255 12.865 3.465 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.895 3.255 5.185 3.465 ;
+        RECT 5.04 3.255 5.52 3.465 ;
+        RECT 5.375 3.255 5.665 3.465 ;
+        RECT 5.52 3.255 6 3.465 ;
+        RECT 5.855 3.255 6.145 3.465 ;
+        RECT 6 3.255 6.48 3.465 ;
+        RECT 6.335 3.255 6.625 3.465 ;
+        RECT 6.48 3.255 6.96 3.465 ;
+        RECT 6.815 3.255 7.105 3.465 ;
+    END
+  END B_N
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.055 3.255 1.345 3.465 ;
+        RECT 1.2 3.255 1.68 3.465 ;
+        RECT 1.535 3.255 1.825 3.465 ;
+        RECT 1.68 3.255 2.16 3.465 ;
+        RECT 2.015 3.255 2.305 3.465 ;
+        RECT 2.16 3.255 2.64 3.465 ;
+        RECT 2.495 3.255 2.785 3.465 ;
+        RECT 2.64 3.255 3.12 3.465 ;
+        RECT 2.975 3.255 3.265 3.465 ;
+    END
+  END C
+  PIN C_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 13.535 3.675 13.825 3.885 ;
+        RECT 13.68 3.675 14.16 3.885 ;
+        RECT 14.015 3.675 14.305 3.885 ;
+        RECT 14.16 3.675 14.64 3.885 ;
+        RECT 14.495 3.675 14.785 3.885 ;
+        RECT 14.64 3.675 15.12 3.885 ;
+        RECT 14.975 3.675 15.265 3.885 ;
+        RECT 15.12 3.675 15.6 3.885 ;
+        RECT 15.455 3.675 15.745 3.885 ;
     END
   END C_N
   PIN Y
@@ -157,103 +112,101 @@ MACRO and3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 13.095 6.72 13.305 6.965 ;
-        RECT 1.535 0.735 1.825 0.945 ;
-        RECT 1.575 0.84 1.785 1.26 ;
-        RECT 1.535 1.155 1.825 1.365 ;
-        RECT 1.575 1.26 1.785 1.68 ;
-        RECT 1.535 1.575 1.825 1.785 ;
-        RECT 1.575 1.68 1.785 2.1 ;
-        RECT 1.535 1.995 1.825 2.205 ;
-        RECT 1.535 3.675 1.825 3.885 ;
-        RECT 1.68 3.675 2.16 3.885 ;
-        RECT 1.535 6.615 1.825 6.825 ;
-        RECT 1.575 6.72 1.785 7.14 ;
-        RECT 1.535 7.035 1.825 7.245 ;
-        RECT 1.575 7.14 1.785 7.56 ;
-        RECT 1.535 7.455 1.825 7.665 ;
-        RECT 1.575 7.56 1.785 7.98 ;
-        RECT 1.535 7.875 1.825 8.085 ;
-        RECT 1.575 7.98 1.785 8.4 ;
-        RECT 1.535 8.295 1.825 8.505 ;
-        RECT 2.015 3.675 2.305 3.885 ;
-        RECT 2.16 3.675 2.64 3.885 ;
-        RECT 2.495 3.675 2.785 3.885 ;
-        RECT 2.64 3.675 3.12 3.885 ;
-        RECT 2.975 3.675 3.265 3.885 ;
-        RECT 3.12 3.675 3.6 3.885 ;
-        RECT 3.455 0.735 3.745 0.945 ;
-        RECT 3.495 0.84 3.705 1.26 ;
-        RECT 3.455 1.155 3.745 1.365 ;
-        RECT 3.495 1.26 3.705 1.68 ;
-        RECT 3.455 1.575 3.745 1.785 ;
-        RECT 3.495 1.68 3.705 2.1 ;
-        RECT 3.455 1.995 3.745 2.205 ;
-        RECT 3.455 3.675 3.745 3.885 ;
-        RECT 3.6 3.675 4.08 3.885 ;
-        RECT 3.935 3.675 4.225 3.885 ;
-        RECT 4.08 3.675 4.56 3.885 ;
-        RECT 4.415 3.675 4.705 3.885 ;
-        RECT 4.56 3.675 5.04 3.885 ;
-        RECT 4.895 3.675 5.185 3.885 ;
-        RECT 5.04 3.675 5.52 3.885 ;
-        RECT 5.375 0.735 5.665 0.945 ;
-        RECT 5.415 0.84 5.625 1.26 ;
-        RECT 5.375 1.155 5.665 1.365 ;
-        RECT 5.415 1.26 5.625 1.68 ;
-        RECT 5.375 1.575 5.665 1.785 ;
-        RECT 5.415 1.68 5.625 2.1 ;
-        RECT 5.375 1.995 5.665 2.205 ;
-        RECT 5.375 3.675 5.665 3.885 ;
-        RECT 5.52 3.675 6 3.885 ;
-        RECT 5.855 3.675 6.145 3.885 ;
-        RECT 6 3.675 6.48 3.885 ;
-        RECT 6.335 3.675 6.625 3.885 ;
-        RECT 6.48 3.675 6.96 3.885 ;
-        RECT 6.815 3.675 7.105 3.885 ;
-        RECT 6.96 3.675 7.44 3.885 ;
-        RECT 7.295 0.735 7.585 0.945 ;
-        RECT 7.335 0.84 7.545 1.26 ;
-        RECT 7.295 1.155 7.585 1.365 ;
-        RECT 7.335 1.26 7.545 1.68 ;
-        RECT 7.295 1.575 7.585 1.785 ;
-        RECT 7.335 1.68 7.545 2.1 ;
-        RECT 7.295 1.995 7.585 2.205 ;
-        RECT 7.295 3.675 7.585 3.885 ;
-        RECT 7.44 3.675 7.92 3.885 ;
-        RECT 7.775 3.675 8.065 3.885 ;
-        RECT 7.92 3.675 8.4 3.885 ;
-        RECT 8.255 3.675 8.545 3.885 ;
-        RECT 8.4 3.675 8.88 3.885 ;
-        RECT 8.735 3.675 9.025 3.885 ;
-        RECT 8.88 3.675 9.36 3.885 ;
-        RECT 9.215 3.675 9.505 3.885 ;
-        RECT 9.36 3.675 9.84 3.885 ;
+        RECT 7.335 6.72 7.545 6.965 ;
+        RECT 4.415 0.735 4.705 0.945 ;
+        RECT 4.455 0.84 4.665 1.26 ;
+        RECT 4.415 1.155 4.705 1.365 ;
+        RECT 4.455 1.26 4.665 1.68 ;
+        RECT 4.415 1.575 4.705 1.785 ;
+        RECT 4.455 1.68 4.665 2.1 ;
+        RECT 4.415 1.995 4.705 2.205 ;
+        RECT 4.415 4.095 4.705 4.305 ;
+        RECT 4.56 4.095 5.04 4.305 ;
+        RECT 4.895 4.095 5.185 4.305 ;
+        RECT 5.04 4.095 5.52 4.305 ;
+        RECT 5.375 4.095 5.665 4.305 ;
+        RECT 5.52 4.095 6 4.305 ;
+        RECT 5.855 4.095 6.145 4.305 ;
+        RECT 6 4.095 6.48 4.305 ;
+        RECT 5.855 6.615 6.145 6.825 ;
+        RECT 5.895 6.72 6.105 7.14 ;
+        RECT 5.855 7.035 6.145 7.245 ;
+        RECT 5.895 7.14 6.105 7.56 ;
+        RECT 5.855 7.455 6.145 7.665 ;
+        RECT 5.895 7.56 6.105 7.98 ;
+        RECT 5.855 7.875 6.145 8.085 ;
+        RECT 5.895 7.98 6.105 8.4 ;
+        RECT 5.855 8.295 6.145 8.505 ;
+        RECT 6.335 0.735 6.625 0.945 ;
+        RECT 6.375 0.84 6.585 1.26 ;
+        RECT 6.335 1.155 6.625 1.365 ;
+        RECT 6.375 1.26 6.585 1.68 ;
+        RECT 6.335 1.575 6.625 1.785 ;
+        RECT 6.375 1.68 6.585 2.1 ;
+        RECT 6.335 1.995 6.625 2.205 ;
+        RECT 6.335 4.095 6.625 4.305 ;
+        RECT 6.48 4.095 6.96 4.305 ;
+        RECT 6.815 4.095 7.105 4.305 ;
+        RECT 6.96 4.095 7.44 4.305 ;
+        RECT 7.295 4.095 7.585 4.305 ;
+        RECT 7.44 4.095 7.92 4.305 ;
+        RECT 7.295 6.615 7.585 6.825 ;
+        RECT 7.775 4.095 8.065 4.305 ;
+        RECT 7.92 4.095 8.4 4.305 ;
+        RECT 8.255 4.095 8.545 4.305 ;
+        RECT 8.4 4.095 8.88 4.305 ;
+        RECT 8.735 4.095 9.025 4.305 ;
+        RECT 8.88 4.095 9.36 4.305 ;
+        RECT 9.215 4.095 9.505 4.305 ;
+        RECT 9.36 4.095 9.84 4.305 ;
         RECT 9.695 3.675 9.985 3.885 ;
         RECT 9.84 3.675 10.32 3.885 ;
+        RECT 9.735 3.78 9.945 4.2 ;
+        RECT 9.695 4.095 9.985 4.305 ;
         RECT 10.175 3.675 10.465 3.885 ;
         RECT 10.32 3.675 10.8 3.885 ;
         RECT 10.655 3.675 10.945 3.885 ;
         RECT 10.8 3.675 11.28 3.885 ;
+        RECT 11.135 0.735 11.425 0.945 ;
+        RECT 11.175 0.84 11.385 1.26 ;
+        RECT 11.135 1.155 11.425 1.365 ;
+        RECT 11.175 1.26 11.385 1.68 ;
+        RECT 11.135 1.575 11.425 1.785 ;
+        RECT 11.175 1.68 11.385 2.1 ;
+        RECT 11.135 1.995 11.425 2.205 ;
         RECT 11.135 3.675 11.425 3.885 ;
         RECT 11.28 3.675 11.76 3.885 ;
         RECT 11.615 3.675 11.905 3.885 ;
         RECT 11.76 3.675 12.24 3.885 ;
-        RECT 12.095 0.735 12.385 0.945 ;
-        RECT 12.135 0.84 12.345 1.26 ;
-        RECT 12.095 1.155 12.385 1.365 ;
-        RECT 12.135 1.26 12.345 1.68 ;
-        RECT 12.095 1.575 12.385 1.785 ;
-        RECT 12.135 1.68 12.345 2.1 ;
-        RECT 12.095 1.995 12.385 2.205 ;
         RECT 12.095 3.675 12.385 3.885 ;
-        RECT 12.095 6.195 12.385 6.405 ;
-        RECT 12.24 6.195 12.72 6.405 ;
-        RECT 12.575 6.195 12.865 6.405 ;
-        RECT 12.72 6.195 13.2 6.405 ;
-        RECT 13.055 6.195 13.345 6.405 ;
-        RECT 13.095 6.3 13.305 6.72 ;
-        RECT 13.055 6.615 13.345 6.825 ;
+        RECT 12.24 3.675 12.72 3.885 ;
+        RECT 12.575 3.675 12.865 3.885 ;
+        RECT 12.72 3.675 13.2 3.885 ;
+        RECT 13.055 0.735 13.345 0.945 ;
+        RECT 13.095 0.84 13.305 1.26 ;
+        RECT 13.055 1.155 13.345 1.365 ;
+        RECT 13.095 1.26 13.305 1.68 ;
+        RECT 13.055 1.575 13.345 1.785 ;
+        RECT 13.095 1.68 13.305 2.1 ;
+        RECT 13.055 1.995 13.345 2.205 ;
+        RECT 13.055 3.255 13.345 3.465 ;
+        RECT 13.2 3.255 13.68 3.465 ;
+        RECT 13.095 3.36 13.305 3.78 ;
+        RECT 13.055 3.675 13.345 3.885 ;
+        RECT 13.535 3.255 13.825 3.465 ;
+        RECT 13.68 3.255 14.16 3.465 ;
+        RECT 14.015 3.255 14.305 3.465 ;
+        RECT 14.16 3.255 14.64 3.465 ;
+        RECT 14.495 3.255 14.785 3.465 ;
+        RECT 14.64 3.255 15.12 3.465 ;
+        RECT 14.975 0.735 15.265 0.945 ;
+        RECT 15.015 0.84 15.225 1.26 ;
+        RECT 14.975 1.155 15.265 1.365 ;
+        RECT 15.015 1.26 15.225 1.68 ;
+        RECT 14.975 1.575 15.265 1.785 ;
+        RECT 15.015 1.68 15.225 2.1 ;
+        RECT 14.975 1.995 15.265 2.205 ;
+        RECT 14.975 3.255 15.265 3.465 ;
     END
   END Y
   PIN Y_N
@@ -261,73 +214,27 @@ MACRO and3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.975 6.72 4.185 6.965 ;
-        RECT 3.935 6.615 4.225 6.825 ;
-        RECT 3.975 6.72 4.185 7.14 ;
-        RECT 3.935 7.035 4.225 7.245 ;
-        RECT 3.975 7.14 4.185 7.56 ;
-        RECT 3.935 7.455 4.225 7.665 ;
-        RECT 3.975 7.56 4.185 7.98 ;
-        RECT 3.935 7.875 4.225 8.085 ;
-        RECT 3.975 7.98 4.185 8.4 ;
-        RECT 3.935 8.295 4.225 8.505 ;
-        RECT 3.975 8.4 4.185 8.82 ;
-        RECT 3.935 8.715 4.225 8.925 ;
-        RECT 4.08 8.715 4.56 8.925 ;
-        RECT 4.415 8.715 4.705 8.925 ;
-        RECT 4.56 8.715 5.04 8.925 ;
-        RECT 4.895 8.715 5.185 8.925 ;
-        RECT 5.04 8.715 5.52 8.925 ;
-        RECT 5.375 8.715 5.665 8.925 ;
-        RECT 5.52 8.715 6 8.925 ;
-        RECT 5.855 8.715 6.145 8.925 ;
-        RECT 6 8.715 6.48 8.925 ;
-        RECT 6.335 6.195 6.625 6.405 ;
-        RECT 6.48 6.195 6.96 6.405 ;
-        RECT 6.375 6.3 6.585 6.72 ;
-        RECT 6.335 6.615 6.625 6.825 ;
-        RECT 6.375 6.72 6.585 7.14 ;
-        RECT 6.335 7.035 6.625 7.245 ;
-        RECT 6.375 7.14 6.585 7.56 ;
-        RECT 6.335 7.455 6.625 7.665 ;
-        RECT 6.375 7.56 6.585 7.98 ;
-        RECT 6.335 7.875 6.625 8.085 ;
-        RECT 6.375 7.98 6.585 8.4 ;
-        RECT 6.335 8.295 6.625 8.505 ;
-        RECT 6.375 8.4 6.585 8.82 ;
-        RECT 6.335 8.715 6.625 8.925 ;
-        RECT 6.815 6.195 7.105 6.405 ;
-        RECT 6.96 6.195 7.44 6.405 ;
-        RECT 7.295 6.195 7.585 6.405 ;
-        RECT 7.44 6.195 7.92 6.405 ;
-        RECT 7.775 6.195 8.065 6.405 ;
-        RECT 7.92 6.195 8.4 6.405 ;
-        RECT 8.255 6.195 8.545 6.405 ;
-        RECT 8.4 6.195 8.88 6.405 ;
-        RECT 8.735 6.195 9.025 6.405 ;
-        RECT 8.88 6.195 9.36 6.405 ;
-        RECT 9.215 6.195 9.505 6.405 ;
-        RECT 9.36 6.195 9.84 6.405 ;
-        RECT 9.695 6.195 9.985 6.405 ;
-        RECT 9.84 6.195 10.32 6.405 ;
-        RECT 10.175 6.195 10.465 6.405 ;
-        RECT 10.32 6.195 10.8 6.405 ;
-        RECT 10.655 6.195 10.945 6.405 ;
-        RECT 10.8 6.195 11.28 6.405 ;
+        RECT 16.455 6.72 16.665 6.965 ;
         RECT 11.135 6.195 11.425 6.405 ;
         RECT 11.28 6.195 11.76 6.405 ;
-        RECT 11.615 4.095 11.905 4.305 ;
-        RECT 11.76 4.095 12.24 4.305 ;
         RECT 11.615 6.195 11.905 6.405 ;
-        RECT 12.095 4.095 12.385 4.305 ;
-        RECT 12.24 4.095 12.72 4.305 ;
-        RECT 12.575 3.675 12.865 3.885 ;
-        RECT 12.72 3.675 13.2 3.885 ;
-        RECT 12.615 3.78 12.825 4.2 ;
-        RECT 12.575 4.095 12.865 4.305 ;
-        RECT 13.055 3.675 13.345 3.885 ;
-        RECT 13.2 3.675 13.68 3.885 ;
-        RECT 13.535 3.675 13.825 3.885 ;
+        RECT 11.76 6.195 12.24 6.405 ;
+        RECT 12.095 6.195 12.385 6.405 ;
+        RECT 12.24 6.195 12.72 6.405 ;
+        RECT 12.575 6.195 12.865 6.405 ;
+        RECT 12.72 6.195 13.2 6.405 ;
+        RECT 12.615 6.3 12.825 6.72 ;
+        RECT 12.575 6.615 12.865 6.825 ;
+        RECT 12.615 6.72 12.825 7.14 ;
+        RECT 12.575 7.035 12.865 7.245 ;
+        RECT 12.615 7.14 12.825 7.56 ;
+        RECT 12.575 7.455 12.865 7.665 ;
+        RECT 12.615 7.56 12.825 7.98 ;
+        RECT 12.575 7.875 12.865 8.085 ;
+        RECT 12.615 7.98 12.825 8.4 ;
+        RECT 12.575 8.295 12.865 8.505 ;
+        RECT 13.055 6.195 13.345 6.405 ;
+        RECT 13.2 6.195 13.68 6.405 ;
         RECT 13.535 6.195 13.825 6.405 ;
         RECT 13.68 6.195 14.16 6.405 ;
         RECT 14.015 6.195 14.305 6.405 ;
@@ -336,52 +243,47 @@ MACRO and3_x1
         RECT 14.64 6.195 15.12 6.405 ;
         RECT 14.975 6.195 15.265 6.405 ;
         RECT 15.12 6.195 15.6 6.405 ;
-        RECT 15.455 4.095 15.745 4.305 ;
-        RECT 15.6 4.095 16.08 4.305 ;
         RECT 15.455 6.195 15.745 6.405 ;
-        RECT 15.935 4.095 16.225 4.305 ;
-        RECT 16.08 4.095 16.56 4.305 ;
-        RECT 16.415 4.095 16.705 4.305 ;
-        RECT 16.56 4.095 17.04 4.305 ;
-        RECT 16.895 4.095 17.185 4.305 ;
-        RECT 17.04 4.095 17.52 4.305 ;
-        RECT 17.375 4.095 17.665 4.305 ;
-        RECT 17.52 4.095 18 4.305 ;
-        RECT 17.855 3.675 18.145 3.885 ;
-        RECT 18 3.675 18.48 3.885 ;
-        RECT 17.895 3.78 18.105 4.2 ;
-        RECT 17.855 4.095 18.145 4.305 ;
-        RECT 18.335 3.675 18.625 3.885 ;
-        RECT 18.48 3.675 18.96 3.885 ;
-        RECT 18.815 3.675 19.105 3.885 ;
-        RECT 18.96 3.675 19.44 3.885 ;
-        RECT 19.295 3.675 19.585 3.885 ;
-        RECT 19.44 3.675 19.92 3.885 ;
-        RECT 19.775 0.735 20.065 0.945 ;
-        RECT 19.815 0.84 20.025 1.26 ;
-        RECT 19.775 1.155 20.065 1.365 ;
-        RECT 19.815 1.26 20.025 1.68 ;
-        RECT 19.775 1.575 20.065 1.785 ;
-        RECT 19.815 1.68 20.025 2.1 ;
-        RECT 19.775 1.995 20.065 2.205 ;
-        RECT 19.775 3.675 20.065 3.885 ;
-        RECT 19.92 3.675 20.4 3.885 ;
-        RECT 20.255 3.675 20.545 3.885 ;
-        RECT 20.4 3.675 20.88 3.885 ;
-        RECT 20.735 3.675 21.025 3.885 ;
-        RECT 20.88 3.675 21.36 3.885 ;
-        RECT 21.215 3.675 21.505 3.885 ;
-        RECT 21.36 3.675 21.84 3.885 ;
-        RECT 21.695 0.735 21.985 0.945 ;
-        RECT 21.735 0.84 21.945 1.26 ;
-        RECT 21.695 1.155 21.985 1.365 ;
-        RECT 21.735 1.26 21.945 1.68 ;
-        RECT 21.695 1.575 21.985 1.785 ;
-        RECT 21.735 1.68 21.945 2.1 ;
-        RECT 21.695 1.995 21.985 2.205 ;
-        RECT 21.695 3.255 21.985 3.465 ;
-        RECT 21.735 3.36 21.945 3.78 ;
-        RECT 21.695 3.675 21.985 3.885 ;
+        RECT 15.6 6.195 16.08 6.405 ;
+        RECT 15.935 6.195 16.225 6.405 ;
+        RECT 16.08 6.195 16.56 6.405 ;
+        RECT 16.415 3.255 16.705 3.465 ;
+        RECT 16.56 3.255 17.04 3.465 ;
+        RECT 16.415 6.195 16.705 6.405 ;
+        RECT 16.455 6.3 16.665 6.72 ;
+        RECT 16.415 6.615 16.705 6.825 ;
+        RECT 16.895 3.255 17.185 3.465 ;
+        RECT 17.04 3.255 17.52 3.465 ;
+        RECT 17.375 3.255 17.665 3.465 ;
+        RECT 17.52 3.255 18 3.465 ;
+        RECT 17.855 3.255 18.145 3.465 ;
+        RECT 18 3.255 18.48 3.465 ;
+        RECT 18.335 3.255 18.625 3.465 ;
+        RECT 18.48 3.255 18.96 3.465 ;
+        RECT 18.815 0.735 19.105 0.945 ;
+        RECT 18.855 0.84 19.065 1.26 ;
+        RECT 18.815 1.155 19.105 1.365 ;
+        RECT 18.855 1.26 19.065 1.68 ;
+        RECT 18.815 1.575 19.105 1.785 ;
+        RECT 18.855 1.68 19.065 2.1 ;
+        RECT 18.815 1.995 19.105 2.205 ;
+        RECT 18.815 3.255 19.105 3.465 ;
+        RECT 18.815 4.095 19.105 4.305 ;
+        RECT 18.96 4.095 19.44 4.305 ;
+        RECT 19.295 4.095 19.585 4.305 ;
+        RECT 19.44 4.095 19.92 4.305 ;
+        RECT 19.775 4.095 20.065 4.305 ;
+        RECT 19.92 4.095 20.4 4.305 ;
+        RECT 20.255 4.095 20.545 4.305 ;
+        RECT 20.4 4.095 20.88 4.305 ;
+        RECT 20.735 0.735 21.025 0.945 ;
+        RECT 20.775 0.84 20.985 1.26 ;
+        RECT 20.735 1.155 21.025 1.365 ;
+        RECT 20.775 1.26 20.985 1.68 ;
+        RECT 20.735 1.575 21.025 1.785 ;
+        RECT 20.775 1.68 20.985 2.1 ;
+        RECT 20.735 1.995 21.025 2.205 ;
+        RECT 20.735 4.095 21.025 4.305 ;
     END
   END Y_N
   PIN VDD
@@ -391,34 +293,62 @@ MACRO and3_x1
     PORT
       LAYER Metal1 ;
         RECT 0 9.16 22.56 10.16 ;
-        RECT 2.975 6.615 3.265 6.825 ;
-        RECT 3.015 6.72 3.225 7.14 ;
-        RECT 2.975 7.035 3.265 7.245 ;
-        RECT 3.015 7.14 3.225 7.56 ;
-        RECT 2.975 7.455 3.265 7.665 ;
-        RECT 3.015 7.56 3.225 7.98 ;
-        RECT 2.975 7.875 3.265 8.085 ;
-        RECT 3.015 7.98 3.225 8.4 ;
-        RECT 2.975 8.295 3.265 8.505 ;
-        RECT 3.015 8.4 3.225 8.82 ;
-        RECT 2.975 8.715 3.265 8.925 ;
-        RECT 3.015 8.82 3.225 9.24 ;
-        RECT 2.975 9.135 3.265 9.345 ;
-        RECT 3.015 9.24 3.225 9.66 ;
-        RECT 7.775 6.615 8.065 6.825 ;
-        RECT 7.815 6.72 8.025 7.14 ;
-        RECT 7.775 7.035 8.065 7.245 ;
-        RECT 7.815 7.14 8.025 7.56 ;
-        RECT 7.775 7.455 8.065 7.665 ;
-        RECT 7.815 7.56 8.025 7.98 ;
-        RECT 7.775 7.875 8.065 8.085 ;
-        RECT 7.815 7.98 8.025 8.4 ;
-        RECT 7.775 8.295 8.065 8.505 ;
-        RECT 7.815 8.4 8.025 8.82 ;
-        RECT 7.775 8.715 8.065 8.925 ;
-        RECT 7.815 8.82 8.025 9.24 ;
-        RECT 7.775 9.135 8.065 9.345 ;
-        RECT 7.815 9.24 8.025 9.66 ;
+        RECT 4.415 6.615 4.705 6.825 ;
+        RECT 4.455 6.72 4.665 7.14 ;
+        RECT 4.415 7.035 4.705 7.245 ;
+        RECT 4.455 7.14 4.665 7.56 ;
+        RECT 4.415 7.455 4.705 7.665 ;
+        RECT 4.455 7.56 4.665 7.98 ;
+        RECT 4.415 7.875 4.705 8.085 ;
+        RECT 4.455 7.98 4.665 8.4 ;
+        RECT 4.415 8.295 4.705 8.505 ;
+        RECT 4.455 8.4 4.665 8.82 ;
+        RECT 4.415 8.715 4.705 8.925 ;
+        RECT 4.455 8.82 4.665 9.24 ;
+        RECT 4.415 9.135 4.705 9.345 ;
+        RECT 4.455 9.24 4.665 9.66 ;
+        RECT 9.695 6.615 9.985 6.825 ;
+        RECT 9.735 6.72 9.945 7.14 ;
+        RECT 9.695 7.035 9.985 7.245 ;
+        RECT 9.735 7.14 9.945 7.56 ;
+        RECT 9.695 7.455 9.985 7.665 ;
+        RECT 9.735 7.56 9.945 7.98 ;
+        RECT 9.695 7.875 9.985 8.085 ;
+        RECT 9.735 7.98 9.945 8.4 ;
+        RECT 9.695 8.295 9.985 8.505 ;
+        RECT 9.735 8.4 9.945 8.82 ;
+        RECT 9.695 8.715 9.985 8.925 ;
+        RECT 9.735 8.82 9.945 9.24 ;
+        RECT 9.695 9.135 9.985 9.345 ;
+        RECT 9.735 9.24 9.945 9.66 ;
+        RECT 11.615 6.615 11.905 6.825 ;
+        RECT 11.655 6.72 11.865 7.14 ;
+        RECT 11.615 7.035 11.905 7.245 ;
+        RECT 11.655 7.14 11.865 7.56 ;
+        RECT 11.615 7.455 11.905 7.665 ;
+        RECT 11.655 7.56 11.865 7.98 ;
+        RECT 11.615 7.875 11.905 8.085 ;
+        RECT 11.655 7.98 11.865 8.4 ;
+        RECT 11.615 8.295 11.905 8.505 ;
+        RECT 11.655 8.4 11.865 8.82 ;
+        RECT 11.615 8.715 11.905 8.925 ;
+        RECT 11.655 8.82 11.865 9.24 ;
+        RECT 11.615 9.135 11.905 9.345 ;
+        RECT 11.655 9.24 11.865 9.66 ;
+        RECT 14.015 6.615 14.305 6.825 ;
+        RECT 14.055 6.72 14.265 7.14 ;
+        RECT 14.015 7.035 14.305 7.245 ;
+        RECT 14.055 7.14 14.265 7.56 ;
+        RECT 14.015 7.455 14.305 7.665 ;
+        RECT 14.055 7.56 14.265 7.98 ;
+        RECT 14.015 7.875 14.305 8.085 ;
+        RECT 14.055 7.98 14.265 8.4 ;
+        RECT 14.015 8.295 14.305 8.505 ;
+        RECT 14.055 8.4 14.265 8.82 ;
+        RECT 14.015 8.715 14.305 8.925 ;
+        RECT 14.055 8.82 14.265 9.24 ;
+        RECT 14.015 9.135 14.305 9.345 ;
+        RECT 14.055 9.24 14.265 9.66 ;
     END
   END VDD
   PIN VSS
@@ -429,28 +359,29 @@ MACRO and3_x1
       LAYER Metal1 ;
         RECT 0 -0.5 22.56 0.5 ;
         RECT 0 4.935 22.56 5.145 ;
-        RECT 14.535 6.72 14.745 6.965 ;
-        RECT 5.415 6.72 5.625 6.965 ;
-        RECT 4.455 5.04 4.665 5.46 ;
-        RECT 4.415 5.355 4.705 5.565 ;
-        RECT 5.415 5.04 5.625 5.46 ;
-        RECT 5.375 5.355 5.665 5.565 ;
-        RECT 5.375 6.615 5.665 6.825 ;
-        RECT 9.255 0 9.465 0.42 ;
-        RECT 9.215 0.315 9.505 0.525 ;
-        RECT 9.255 0.42 9.465 0.84 ;
-        RECT 9.215 0.735 9.505 0.945 ;
-        RECT 9.255 0.84 9.465 1.26 ;
-        RECT 9.215 1.155 9.505 1.365 ;
-        RECT 9.255 1.26 9.465 1.68 ;
-        RECT 9.215 1.575 9.505 1.785 ;
-        RECT 9.255 1.68 9.465 2.1 ;
-        RECT 9.215 1.995 9.505 2.205 ;
-        RECT 13.575 5.04 13.785 5.46 ;
-        RECT 13.535 5.355 13.825 5.565 ;
-        RECT 14.535 5.04 14.745 5.46 ;
-        RECT 14.495 5.355 14.785 5.565 ;
-        RECT 14.495 6.615 14.785 6.825 ;
+        RECT 8.775 6.72 8.985 6.965 ;
+        RECT 15.015 6.72 15.225 6.965 ;
+        RECT 7.815 5.04 8.025 5.46 ;
+        RECT 7.775 5.355 8.065 5.565 ;
+        RECT 8.775 5.04 8.985 5.46 ;
+        RECT 8.735 5.355 9.025 5.565 ;
+        RECT 8.735 6.615 9.025 6.825 ;
+        RECT 15.015 5.04 15.225 5.46 ;
+        RECT 14.975 5.355 15.265 5.565 ;
+        RECT 15.12 5.355 15.6 5.565 ;
+        RECT 14.975 6.615 15.265 6.825 ;
+        RECT 15.495 5.04 15.705 5.46 ;
+        RECT 15.455 5.355 15.745 5.565 ;
+        RECT 17.895 0 18.105 0.42 ;
+        RECT 17.855 0.315 18.145 0.525 ;
+        RECT 17.895 0.42 18.105 0.84 ;
+        RECT 17.855 0.735 18.145 0.945 ;
+        RECT 17.895 0.84 18.105 1.26 ;
+        RECT 17.855 1.155 18.145 1.365 ;
+        RECT 17.895 1.26 18.105 1.68 ;
+        RECT 17.855 1.575 18.145 1.785 ;
+        RECT 17.895 1.68 18.105 2.1 ;
+        RECT 17.855 1.995 18.145 2.205 ;
     END
   END VSS
   PIN VBN
@@ -480,12 +411,23 @@ MACRO and3_x1
       RECT 0.575 1.575 0.865 1.785 ;
       RECT 0.615 1.68 0.825 2.1 ;
       RECT 0.575 1.995 0.865 2.205 ;
-      RECT 0.575 4.095 0.865 4.305 ;
-      RECT 0.72 4.095 1.2 4.305 ;
-      RECT 1.055 4.095 1.345 4.305 ;
-      RECT 1.2 4.095 1.68 4.305 ;
+      RECT 0.575 3.675 0.865 3.885 ;
+      RECT 0.72 3.675 1.2 3.885 ;
+      RECT 1.055 3.675 1.345 3.885 ;
+      RECT 1.2 3.675 1.68 3.885 ;
+      RECT 1.535 0.735 1.825 0.945 ;
+      RECT 1.575 0.84 1.785 1.26 ;
+      RECT 1.535 1.155 1.825 1.365 ;
+      RECT 1.575 1.26 1.785 1.68 ;
+      RECT 1.535 1.575 1.825 1.785 ;
+      RECT 1.575 1.68 1.785 2.1 ;
+      RECT 1.535 1.995 1.825 2.205 ;
+      RECT 1.535 3.675 1.825 3.885 ;
+      RECT 1.68 3.675 2.16 3.885 ;
       RECT 1.535 4.095 1.825 4.305 ;
       RECT 1.68 4.095 2.16 4.305 ;
+      RECT 2.015 3.675 2.305 3.885 ;
+      RECT 2.16 3.675 2.64 3.885 ;
       RECT 2.015 4.095 2.305 4.305 ;
       RECT 2.16 4.095 2.64 4.305 ;
       RECT 2.495 0.735 2.785 0.945 ;
@@ -495,69 +437,79 @@ MACRO and3_x1
       RECT 2.495 1.575 2.785 1.785 ;
       RECT 2.535 1.68 2.745 2.1 ;
       RECT 2.495 1.995 2.785 2.205 ;
+      RECT 2.495 3.675 2.785 3.885 ;
+      RECT 2.64 3.675 3.12 3.885 ;
       RECT 2.495 4.095 2.785 4.305 ;
       RECT 2.64 4.095 3.12 4.305 ;
-      RECT 2.495 4.515 2.785 4.725 ;
-      RECT 2.64 4.515 3.12 4.725 ;
+      RECT 2.975 3.675 3.265 3.885 ;
+      RECT 3.12 3.675 3.6 3.885 ;
       RECT 2.975 4.095 3.265 4.305 ;
       RECT 3.12 4.095 3.6 4.305 ;
-      RECT 2.975 4.515 3.265 4.725 ;
-      RECT 3.12 4.515 3.6 4.725 ;
+      RECT 3.455 0.735 3.745 0.945 ;
+      RECT 3.495 0.84 3.705 1.26 ;
+      RECT 3.455 1.155 3.745 1.365 ;
+      RECT 3.495 1.26 3.705 1.68 ;
+      RECT 3.455 1.575 3.745 1.785 ;
+      RECT 3.495 1.68 3.705 2.1 ;
+      RECT 3.455 1.995 3.745 2.205 ;
+      RECT 3.455 3.675 3.745 3.885 ;
+      RECT 3.6 3.675 4.08 3.885 ;
       RECT 3.455 4.095 3.745 4.305 ;
-      RECT 3.6 4.095 4.08 4.305 ;
+      RECT 3.495 4.2 3.705 4.62 ;
       RECT 3.455 4.515 3.745 4.725 ;
       RECT 3.6 4.515 4.08 4.725 ;
-      RECT 3.935 4.095 4.225 4.305 ;
-      RECT 4.08 4.095 4.56 4.305 ;
+      RECT 3.935 3.675 4.225 3.885 ;
+      RECT 4.08 3.675 4.56 3.885 ;
       RECT 3.935 4.515 4.225 4.725 ;
       RECT 4.08 4.515 4.56 4.725 ;
-      RECT 4.415 0.735 4.705 0.945 ;
-      RECT 4.455 0.84 4.665 1.26 ;
-      RECT 4.415 1.155 4.705 1.365 ;
-      RECT 4.455 1.26 4.665 1.68 ;
-      RECT 4.415 1.575 4.705 1.785 ;
-      RECT 4.455 1.68 4.665 2.1 ;
-      RECT 4.415 1.995 4.705 2.205 ;
-      RECT 4.415 4.095 4.705 4.305 ;
-      RECT 4.56 4.095 5.04 4.305 ;
+      RECT 4.415 3.675 4.705 3.885 ;
+      RECT 4.56 3.675 5.04 3.885 ;
       RECT 4.415 4.515 4.705 4.725 ;
       RECT 4.56 4.515 5.04 4.725 ;
-      RECT 4.895 4.095 5.185 4.305 ;
-      RECT 5.04 4.095 5.52 4.305 ;
+      RECT 4.895 3.675 5.185 3.885 ;
+      RECT 5.04 3.675 5.52 3.885 ;
       RECT 4.895 4.515 5.185 4.725 ;
       RECT 5.04 4.515 5.52 4.725 ;
-      RECT 5.375 4.095 5.665 4.305 ;
-      RECT 5.52 4.095 6 4.305 ;
+      RECT 5.375 0.735 5.665 0.945 ;
+      RECT 5.415 0.84 5.625 1.26 ;
+      RECT 5.375 1.155 5.665 1.365 ;
+      RECT 5.415 1.26 5.625 1.68 ;
+      RECT 5.375 1.575 5.665 1.785 ;
+      RECT 5.415 1.68 5.625 2.1 ;
+      RECT 5.375 1.995 5.665 2.205 ;
+      RECT 5.375 3.675 5.665 3.885 ;
+      RECT 5.52 3.675 6 3.885 ;
       RECT 5.375 4.515 5.665 4.725 ;
       RECT 5.52 4.515 6 4.725 ;
-      RECT 5.855 4.095 6.145 4.305 ;
-      RECT 6 4.095 6.48 4.305 ;
+      RECT 5.855 3.675 6.145 3.885 ;
+      RECT 6 3.675 6.48 3.885 ;
       RECT 5.855 4.515 6.145 4.725 ;
       RECT 6 4.515 6.48 4.725 ;
-      RECT 6.335 0.735 6.625 0.945 ;
-      RECT 6.375 0.84 6.585 1.26 ;
-      RECT 6.335 1.155 6.625 1.365 ;
-      RECT 6.375 1.26 6.585 1.68 ;
-      RECT 6.335 1.575 6.625 1.785 ;
-      RECT 6.375 1.68 6.585 2.1 ;
-      RECT 6.335 1.995 6.625 2.205 ;
-      RECT 6.335 4.095 6.625 4.305 ;
-      RECT 6.48 4.095 6.96 4.305 ;
+      RECT 6.335 3.675 6.625 3.885 ;
+      RECT 6.48 3.675 6.96 3.885 ;
       RECT 6.335 4.515 6.625 4.725 ;
       RECT 6.48 4.515 6.96 4.725 ;
-      RECT 6.815 4.095 7.105 4.305 ;
-      RECT 6.96 4.095 7.44 4.305 ;
+      RECT 6.815 3.675 7.105 3.885 ;
+      RECT 6.96 3.675 7.44 3.885 ;
       RECT 6.815 4.515 7.105 4.725 ;
       RECT 6.96 4.515 7.44 4.725 ;
-      RECT 7.295 4.095 7.585 4.305 ;
-      RECT 7.44 4.095 7.92 4.305 ;
+      RECT 7.295 0.735 7.585 0.945 ;
+      RECT 7.335 0.84 7.545 1.26 ;
+      RECT 7.295 1.155 7.585 1.365 ;
+      RECT 7.335 1.26 7.545 1.68 ;
+      RECT 7.295 1.575 7.585 1.785 ;
+      RECT 7.335 1.68 7.545 2.1 ;
+      RECT 7.295 1.995 7.585 2.205 ;
+      RECT 7.295 3.255 7.585 3.465 ;
+      RECT 7.335 3.36 7.545 3.78 ;
+      RECT 7.295 3.675 7.585 3.885 ;
+      RECT 7.44 3.675 7.92 3.885 ;
       RECT 7.295 4.515 7.585 4.725 ;
       RECT 7.44 4.515 7.92 4.725 ;
-      RECT 7.775 4.095 8.065 4.305 ;
+      RECT 7.775 3.675 8.065 3.885 ;
+      RECT 7.92 3.675 8.4 3.885 ;
       RECT 7.775 4.515 8.065 4.725 ;
       RECT 7.92 4.515 8.4 4.725 ;
-      RECT 7.775 5.355 8.065 5.565 ;
-      RECT 7.92 5.355 8.4 5.565 ;
       RECT 8.255 0.735 8.545 0.945 ;
       RECT 8.295 0.84 8.505 1.26 ;
       RECT 8.255 1.155 8.545 1.365 ;
@@ -565,90 +517,77 @@ MACRO and3_x1
       RECT 8.255 1.575 8.545 1.785 ;
       RECT 8.295 1.68 8.505 2.1 ;
       RECT 8.255 1.995 8.545 2.205 ;
-      RECT 8.255 4.095 8.545 4.305 ;
-      RECT 8.4 4.095 8.88 4.305 ;
+      RECT 8.255 2.835 8.545 3.045 ;
+      RECT 8.4 2.835 8.88 3.045 ;
+      RECT 8.255 3.675 8.545 3.885 ;
+      RECT 8.4 3.675 8.88 3.885 ;
       RECT 8.255 4.515 8.545 4.725 ;
       RECT 8.4 4.515 8.88 4.725 ;
-      RECT 8.255 5.355 8.545 5.565 ;
-      RECT 8.4 5.355 8.88 5.565 ;
-      RECT 8.735 4.095 9.025 4.305 ;
-      RECT 8.88 4.095 9.36 4.305 ;
+      RECT 8.735 2.835 9.025 3.045 ;
+      RECT 8.88 2.835 9.36 3.045 ;
+      RECT 8.735 3.675 9.025 3.885 ;
+      RECT 8.88 3.675 9.36 3.885 ;
       RECT 8.735 4.515 9.025 4.725 ;
       RECT 8.88 4.515 9.36 4.725 ;
-      RECT 8.735 5.355 9.025 5.565 ;
-      RECT 8.88 5.355 9.36 5.565 ;
-      RECT 9.215 4.095 9.505 4.305 ;
-      RECT 9.36 4.095 9.84 4.305 ;
+      RECT 9.215 0.735 9.505 0.945 ;
+      RECT 9.255 0.84 9.465 1.26 ;
+      RECT 9.215 1.155 9.505 1.365 ;
+      RECT 9.255 1.26 9.465 1.68 ;
+      RECT 9.215 1.575 9.505 1.785 ;
+      RECT 9.255 1.68 9.465 2.1 ;
+      RECT 9.215 1.995 9.505 2.205 ;
+      RECT 9.215 2.835 9.505 3.045 ;
+      RECT 9.36 2.835 9.84 3.045 ;
+      RECT 9.215 3.675 9.505 3.885 ;
       RECT 9.215 4.515 9.505 4.725 ;
       RECT 9.36 4.515 9.84 4.725 ;
-      RECT 9.215 5.355 9.505 5.565 ;
-      RECT 9.36 5.355 9.84 5.565 ;
-      RECT 9.695 4.095 9.985 4.305 ;
-      RECT 9.84 4.095 10.32 4.305 ;
+      RECT 9.695 2.835 9.985 3.045 ;
+      RECT 9.84 2.835 10.32 3.045 ;
       RECT 9.695 4.515 9.985 4.725 ;
       RECT 9.84 4.515 10.32 4.725 ;
-      RECT 9.695 5.355 9.985 5.565 ;
-      RECT 9.84 5.355 10.32 5.565 ;
-      RECT 10.175 4.095 10.465 4.305 ;
-      RECT 10.32 4.095 10.8 4.305 ;
+      RECT 10.175 0.735 10.465 0.945 ;
+      RECT 10.215 0.84 10.425 1.26 ;
+      RECT 10.175 1.155 10.465 1.365 ;
+      RECT 10.215 1.26 10.425 1.68 ;
+      RECT 10.175 1.575 10.465 1.785 ;
+      RECT 10.215 1.68 10.425 2.1 ;
+      RECT 10.175 1.995 10.465 2.205 ;
+      RECT 10.175 2.835 10.465 3.045 ;
+      RECT 10.32 2.835 10.8 3.045 ;
       RECT 10.175 4.515 10.465 4.725 ;
       RECT 10.32 4.515 10.8 4.725 ;
-      RECT 10.175 5.355 10.465 5.565 ;
-      RECT 10.32 5.355 10.8 5.565 ;
-      RECT 10.655 4.095 10.945 4.305 ;
-      RECT 10.8 4.095 11.28 4.305 ;
+      RECT 10.655 2.835 10.945 3.045 ;
+      RECT 10.8 2.835 11.28 3.045 ;
       RECT 10.655 4.515 10.945 4.725 ;
       RECT 10.8 4.515 11.28 4.725 ;
-      RECT 10.655 5.355 10.945 5.565 ;
-      RECT 10.8 5.355 11.28 5.565 ;
-      RECT 11.135 0.735 11.425 0.945 ;
-      RECT 11.175 0.84 11.385 1.26 ;
-      RECT 11.135 1.155 11.425 1.365 ;
-      RECT 11.175 1.26 11.385 1.68 ;
-      RECT 11.135 1.575 11.425 1.785 ;
-      RECT 11.175 1.68 11.385 2.1 ;
-      RECT 11.135 1.995 11.425 2.205 ;
       RECT 11.135 2.835 11.425 3.045 ;
       RECT 11.28 2.835 11.76 3.045 ;
-      RECT 11.135 4.095 11.425 4.305 ;
       RECT 11.135 4.515 11.425 4.725 ;
       RECT 11.28 4.515 11.76 4.725 ;
-      RECT 11.135 5.355 11.425 5.565 ;
-      RECT 11.28 5.355 11.76 5.565 ;
       RECT 11.615 2.835 11.905 3.045 ;
       RECT 11.76 2.835 12.24 3.045 ;
       RECT 11.615 4.515 11.905 4.725 ;
       RECT 11.76 4.515 12.24 4.725 ;
-      RECT 11.615 5.355 11.905 5.565 ;
-      RECT 11.76 5.355 12.24 5.565 ;
+      RECT 12.095 0.735 12.385 0.945 ;
+      RECT 12.135 0.84 12.345 1.26 ;
+      RECT 12.095 1.155 12.385 1.365 ;
+      RECT 12.135 1.26 12.345 1.68 ;
+      RECT 12.095 1.575 12.385 1.785 ;
+      RECT 12.135 1.68 12.345 2.1 ;
+      RECT 12.095 1.995 12.385 2.205 ;
       RECT 12.095 2.835 12.385 3.045 ;
-      RECT 12.24 2.835 12.72 3.045 ;
+      RECT 12.095 4.095 12.385 4.305 ;
+      RECT 12.24 4.095 12.72 4.305 ;
       RECT 12.095 4.515 12.385 4.725 ;
       RECT 12.24 4.515 12.72 4.725 ;
-      RECT 12.095 5.355 12.385 5.565 ;
-      RECT 12.24 5.355 12.72 5.565 ;
-      RECT 12.575 2.835 12.865 3.045 ;
-      RECT 12.72 2.835 13.2 3.045 ;
+      RECT 12.575 4.095 12.865 4.305 ;
+      RECT 12.72 4.095 13.2 4.305 ;
       RECT 12.575 4.515 12.865 4.725 ;
       RECT 12.72 4.515 13.2 4.725 ;
-      RECT 12.575 5.355 12.865 5.565 ;
-      RECT 12.72 5.355 13.2 5.565 ;
-      RECT 13.055 0.735 13.345 0.945 ;
-      RECT 13.095 0.84 13.305 1.26 ;
-      RECT 13.055 1.155 13.345 1.365 ;
-      RECT 13.095 1.26 13.305 1.68 ;
-      RECT 13.055 1.575 13.345 1.785 ;
-      RECT 13.095 1.68 13.305 2.1 ;
-      RECT 13.055 1.995 13.345 2.205 ;
-      RECT 13.055 2.835 13.345 3.045 ;
-      RECT 13.2 2.835 13.68 3.045 ;
       RECT 13.055 4.095 13.345 4.305 ;
       RECT 13.2 4.095 13.68 4.305 ;
       RECT 13.055 4.515 13.345 4.725 ;
       RECT 13.2 4.515 13.68 4.725 ;
-      RECT 13.055 5.355 13.345 5.565 ;
-      RECT 13.535 2.835 13.825 3.045 ;
-      RECT 13.68 2.835 14.16 3.045 ;
       RECT 13.535 4.095 13.825 4.305 ;
       RECT 13.68 4.095 14.16 4.305 ;
       RECT 13.535 4.515 13.825 4.725 ;
@@ -660,38 +599,22 @@ MACRO and3_x1
       RECT 14.015 1.575 14.305 1.785 ;
       RECT 14.055 1.68 14.265 2.1 ;
       RECT 14.015 1.995 14.305 2.205 ;
-      RECT 14.015 2.835 14.305 3.045 ;
-      RECT 14.16 2.835 14.64 3.045 ;
       RECT 14.015 4.095 14.305 4.305 ;
       RECT 14.16 4.095 14.64 4.305 ;
       RECT 14.015 4.515 14.305 4.725 ;
       RECT 14.16 4.515 14.64 4.725 ;
-      RECT 14.495 2.835 14.785 3.045 ;
-      RECT 14.64 2.835 15.12 3.045 ;
       RECT 14.495 4.095 14.785 4.305 ;
       RECT 14.64 4.095 15.12 4.305 ;
       RECT 14.495 4.515 14.785 4.725 ;
       RECT 14.64 4.515 15.12 4.725 ;
-      RECT 14.975 0.735 15.265 0.945 ;
-      RECT 15.015 0.84 15.225 1.26 ;
-      RECT 14.975 1.155 15.265 1.365 ;
-      RECT 15.015 1.26 15.225 1.68 ;
-      RECT 14.975 1.575 15.265 1.785 ;
-      RECT 15.015 1.68 15.225 2.1 ;
-      RECT 14.975 1.995 15.265 2.205 ;
-      RECT 14.975 2.835 15.265 3.045 ;
-      RECT 15.12 2.835 15.6 3.045 ;
       RECT 14.975 4.095 15.265 4.305 ;
+      RECT 15.12 4.095 15.6 4.305 ;
       RECT 14.975 4.515 15.265 4.725 ;
       RECT 15.12 4.515 15.6 4.725 ;
-      RECT 14.975 5.355 15.265 5.565 ;
-      RECT 15.12 5.355 15.6 5.565 ;
-      RECT 15.455 2.835 15.745 3.045 ;
-      RECT 15.6 2.835 16.08 3.045 ;
+      RECT 15.455 4.095 15.745 4.305 ;
+      RECT 15.6 4.095 16.08 4.305 ;
       RECT 15.455 4.515 15.745 4.725 ;
       RECT 15.6 4.515 16.08 4.725 ;
-      RECT 15.455 5.355 15.745 5.565 ;
-      RECT 15.6 5.355 16.08 5.565 ;
       RECT 15.935 0.735 16.225 0.945 ;
       RECT 15.975 0.84 16.185 1.26 ;
       RECT 15.935 1.155 16.225 1.365 ;
@@ -699,96 +622,74 @@ MACRO and3_x1
       RECT 15.935 1.575 16.225 1.785 ;
       RECT 15.975 1.68 16.185 2.1 ;
       RECT 15.935 1.995 16.225 2.205 ;
-      RECT 15.935 2.835 16.225 3.045 ;
-      RECT 16.08 2.835 16.56 3.045 ;
+      RECT 15.935 3.675 16.225 3.885 ;
+      RECT 16.08 3.675 16.56 3.885 ;
+      RECT 15.975 3.78 16.185 4.2 ;
+      RECT 15.935 4.095 16.225 4.305 ;
       RECT 15.935 4.515 16.225 4.725 ;
-      RECT 16.08 4.515 16.56 4.725 ;
-      RECT 15.935 5.355 16.225 5.565 ;
-      RECT 16.08 5.355 16.56 5.565 ;
-      RECT 16.415 2.835 16.705 3.045 ;
-      RECT 16.56 2.835 17.04 3.045 ;
-      RECT 16.415 4.515 16.705 4.725 ;
-      RECT 16.56 4.515 17.04 4.725 ;
-      RECT 16.415 5.355 16.705 5.565 ;
-      RECT 16.56 5.355 17.04 5.565 ;
-      RECT 16.895 0.735 17.185 0.945 ;
-      RECT 16.935 0.84 17.145 1.26 ;
-      RECT 16.895 1.155 17.185 1.365 ;
-      RECT 16.935 1.26 17.145 1.68 ;
-      RECT 16.895 1.575 17.185 1.785 ;
-      RECT 16.935 1.68 17.145 2.1 ;
-      RECT 16.895 1.995 17.185 2.205 ;
-      RECT 16.895 2.835 17.185 3.045 ;
-      RECT 16.895 4.515 17.185 4.725 ;
-      RECT 17.04 4.515 17.52 4.725 ;
-      RECT 16.895 5.355 17.185 5.565 ;
-      RECT 17.04 5.355 17.52 5.565 ;
-      RECT 17.375 4.515 17.665 4.725 ;
-      RECT 17.52 4.515 18 4.725 ;
-      RECT 17.375 5.355 17.665 5.565 ;
-      RECT 17.52 5.355 18 5.565 ;
-      RECT 17.855 0.735 18.145 0.945 ;
-      RECT 17.895 0.84 18.105 1.26 ;
-      RECT 17.855 1.155 18.145 1.365 ;
-      RECT 17.895 1.26 18.105 1.68 ;
-      RECT 17.855 1.575 18.145 1.785 ;
-      RECT 17.895 1.68 18.105 2.1 ;
-      RECT 17.855 1.995 18.145 2.205 ;
-      RECT 17.855 4.515 18.145 4.725 ;
-      RECT 17.855 5.355 18.145 5.565 ;
-      RECT 18 5.355 18.48 5.565 ;
-      RECT 18.335 4.095 18.625 4.305 ;
-      RECT 18.48 4.095 18.96 4.305 ;
-      RECT 18.335 5.355 18.625 5.565 ;
-      RECT 18.815 0.735 19.105 0.945 ;
-      RECT 18.855 0.84 19.065 1.26 ;
-      RECT 18.815 1.155 19.105 1.365 ;
-      RECT 18.855 1.26 19.065 1.68 ;
-      RECT 18.815 1.575 19.105 1.785 ;
-      RECT 18.855 1.68 19.065 2.1 ;
-      RECT 18.815 1.995 19.105 2.205 ;
-      RECT 18.815 4.095 19.105 4.305 ;
-      RECT 18.96 4.095 19.44 4.305 ;
-      RECT 19.295 4.095 19.585 4.305 ;
-      RECT 19.44 4.095 19.92 4.305 ;
-      RECT 19.775 4.095 20.065 4.305 ;
-      RECT 19.92 4.095 20.4 4.305 ;
-      RECT 20.255 4.095 20.545 4.305 ;
-      RECT 20.4 4.095 20.88 4.305 ;
-      RECT 20.735 0.735 21.025 0.945 ;
-      RECT 20.775 0.84 20.985 1.26 ;
-      RECT 20.735 1.155 21.025 1.365 ;
-      RECT 20.775 1.26 20.985 1.68 ;
-      RECT 20.735 1.575 21.025 1.785 ;
-      RECT 20.775 1.68 20.985 2.1 ;
-      RECT 20.735 1.995 21.025 2.205 ;
-      RECT 20.735 4.095 21.025 4.305 ;
+      RECT 16.415 3.675 16.705 3.885 ;
+      RECT 16.56 3.675 17.04 3.885 ;
+      RECT 16.895 3.675 17.185 3.885 ;
+      RECT 17.04 3.675 17.52 3.885 ;
+      RECT 17.375 3.675 17.665 3.885 ;
+      RECT 17.52 3.675 18 3.885 ;
+      RECT 17.855 3.675 18.145 3.885 ;
+      RECT 18 3.675 18.48 3.885 ;
+      RECT 18.335 3.675 18.625 3.885 ;
+      RECT 18.48 3.675 18.96 3.885 ;
+      RECT 18.815 3.675 19.105 3.885 ;
+      RECT 18.96 3.675 19.44 3.885 ;
+      RECT 19.295 3.675 19.585 3.885 ;
+      RECT 19.44 3.675 19.92 3.885 ;
+      RECT 19.775 0.735 20.065 0.945 ;
+      RECT 19.815 0.84 20.025 1.26 ;
+      RECT 19.775 1.155 20.065 1.365 ;
+      RECT 19.815 1.26 20.025 1.68 ;
+      RECT 19.775 1.575 20.065 1.785 ;
+      RECT 19.815 1.68 20.025 2.1 ;
+      RECT 19.775 1.995 20.065 2.205 ;
+      RECT 19.775 3.675 20.065 3.885 ;
+      RECT 19.92 3.675 20.4 3.885 ;
+      RECT 20.255 3.675 20.545 3.885 ;
+      RECT 20.4 3.675 20.88 3.885 ;
+      RECT 20.735 3.675 21.025 3.885 ;
+      RECT 20.88 3.675 21.36 3.885 ;
+      RECT 21.215 3.675 21.505 3.885 ;
+      RECT 21.36 3.675 21.84 3.885 ;
+      RECT 21.695 0.735 21.985 0.945 ;
+      RECT 21.735 0.84 21.945 1.26 ;
+      RECT 21.695 1.155 21.985 1.365 ;
+      RECT 21.735 1.26 21.945 1.68 ;
+      RECT 21.695 1.575 21.985 1.785 ;
+      RECT 21.735 1.68 21.945 2.1 ;
+      RECT 21.695 1.995 21.985 2.205 ;
+      RECT 21.695 3.255 21.985 3.465 ;
+      RECT 21.735 3.36 21.945 3.78 ;
+      RECT 21.695 3.675 21.985 3.885 ;
     LAYER Metal2 ;
-      RECT 0.62 1.955 0.82 4.345 ;
-      RECT 1.58 1.955 1.78 6.865 ;
-      RECT 2.54 1.955 2.74 4.765 ;
-      RECT 3.5 1.955 3.7 3.925 ;
-      RECT 4.46 1.955 4.66 4.765 ;
+      RECT 0.62 1.955 0.82 3.925 ;
+      RECT 1.58 1.955 1.78 4.345 ;
+      RECT 2.54 1.955 2.74 3.925 ;
+      RECT 3.5 1.955 3.7 4.345 ;
+      RECT 4.46 1.955 4.66 4.345 ;
       RECT 5.42 1.955 5.62 3.925 ;
-      RECT 5.42 5.315 5.62 6.865 ;
+      RECT 5.9 4.055 6.1 6.865 ;
       RECT 6.38 1.955 6.58 4.345 ;
-      RECT 7.34 1.955 7.54 3.925 ;
-      RECT 7.82 4.055 8.02 5.605 ;
-      RECT 8.3 1.955 8.5 4.345 ;
-      RECT 11.18 1.955 11.38 4.345 ;
-      RECT 11.66 4.055 11.86 6.445 ;
-      RECT 12.14 1.955 12.34 6.445 ;
-      RECT 13.1 1.955 13.3 3.085 ;
-      RECT 13.1 4.055 13.3 5.605 ;
-      RECT 13.58 3.635 13.78 6.445 ;
+      RECT 7.34 1.955 7.54 3.505 ;
+      RECT 7.34 4.055 7.54 6.865 ;
+      RECT 8.3 1.955 8.5 3.085 ;
+      RECT 8.78 5.315 8.98 6.865 ;
+      RECT 9.26 1.955 9.46 3.925 ;
+      RECT 10.22 1.955 10.42 3.085 ;
+      RECT 11.18 1.955 11.38 3.925 ;
+      RECT 11.66 3.215 11.86 4.345 ;
+      RECT 12.14 1.955 12.34 4.345 ;
+      RECT 13.1 1.955 13.3 3.505 ;
       RECT 14.06 1.955 14.26 4.765 ;
-      RECT 14.54 5.315 14.74 6.865 ;
-      RECT 15.02 1.955 15.22 5.605 ;
-      RECT 15.5 4.055 15.7 6.445 ;
+      RECT 15.02 1.955 15.22 3.505 ;
+      RECT 15.02 5.315 15.22 6.865 ;
       RECT 15.98 1.955 16.18 4.765 ;
-      RECT 16.94 1.955 17.14 3.085 ;
-      RECT 17.9 1.955 18.1 4.765 ;
-      RECT 18.38 4.055 18.58 5.605 ;
+      RECT 16.46 3.215 16.66 6.445 ;
       RECT 18.86 1.955 19.06 4.345 ;
       RECT 19.82 1.955 20.02 3.925 ;
       RECT 20.78 1.955 20.98 4.345 ;

@@ -55,25 +55,11 @@ MACRO buf_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.055 6.72 2.265 6.965 ;
-        RECT 2.055 6.72 2.265 6.965 ;
-        RECT 2.015 4.095 2.305 4.305 ;
-        RECT 2.16 4.095 2.64 4.305 ;
-        RECT 2.015 6.615 2.305 6.825 ;
-        RECT 2.495 4.095 2.785 4.305 ;
-        RECT 2.64 4.095 3.12 4.305 ;
-        RECT 2.975 3.675 3.265 3.885 ;
-        RECT 3.12 3.675 3.6 3.885 ;
-        RECT 3.015 3.78 3.225 4.2 ;
-        RECT 2.975 4.095 3.265 4.305 ;
-        RECT 3.455 3.675 3.745 3.885 ;
-        RECT 3.6 3.675 4.08 3.885 ;
-        RECT 3.935 3.675 4.225 3.885 ;
-        RECT 4.08 3.675 4.56 3.885 ;
-        RECT 4.415 3.675 4.705 3.885 ;
-        RECT 4.56 3.675 5.04 3.885 ;
+        RECT 4.935 6.72 5.145 6.965 ;
+        RECT 4.935 6.72 5.145 6.965 ;
         RECT 4.895 3.675 5.185 3.885 ;
         RECT 5.04 3.675 5.52 3.885 ;
+        RECT 4.895 6.615 5.185 6.825 ;
         RECT 5.375 3.675 5.665 3.885 ;
         RECT 5.52 3.675 6 3.885 ;
         RECT 5.855 3.675 6.145 3.885 ;
@@ -133,8 +119,21 @@ MACRO buf_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.935 6.72 5.145 6.965 ;
-        RECT 4.935 6.72 5.145 6.965 ;
+        RECT 2.055 6.72 2.265 6.965 ;
+        RECT 2.055 6.72 2.265 6.965 ;
+        RECT 2.015 4.095 2.305 4.305 ;
+        RECT 2.16 4.095 2.64 4.305 ;
+        RECT 2.015 6.615 2.305 6.825 ;
+        RECT 2.495 4.095 2.785 4.305 ;
+        RECT 2.64 4.095 3.12 4.305 ;
+        RECT 2.975 3.675 3.265 3.885 ;
+        RECT 3.12 3.675 3.6 3.885 ;
+        RECT 3.015 3.78 3.225 4.2 ;
+        RECT 2.975 4.095 3.265 4.305 ;
+        RECT 3.455 3.675 3.745 3.885 ;
+        RECT 3.6 3.675 4.08 3.885 ;
+        RECT 3.935 3.675 4.225 3.885 ;
+        RECT 4.08 3.675 4.56 3.885 ;
         RECT 4.415 0.735 4.705 0.945 ;
         RECT 4.455 0.84 4.665 1.26 ;
         RECT 4.415 1.155 4.705 1.365 ;
@@ -142,11 +141,12 @@ MACRO buf_x2
         RECT 4.415 1.575 4.705 1.785 ;
         RECT 4.455 1.68 4.665 2.1 ;
         RECT 4.415 1.995 4.705 2.205 ;
+        RECT 4.415 3.675 4.705 3.885 ;
+        RECT 4.455 3.78 4.665 4.2 ;
         RECT 4.415 4.095 4.705 4.305 ;
         RECT 4.56 4.095 5.04 4.305 ;
         RECT 4.895 4.095 5.185 4.305 ;
         RECT 5.04 4.095 5.52 4.305 ;
-        RECT 4.895 6.615 5.185 6.825 ;
         RECT 5.375 4.095 5.665 4.305 ;
         RECT 5.52 4.095 6 4.305 ;
         RECT 5.855 4.095 6.145 4.305 ;
@@ -239,10 +239,10 @@ MACRO buf_x2
       LAYER Metal1 ;
         RECT 0 -0.5 13.92 0.5 ;
         RECT 0 4.935 13.92 5.145 ;
-        RECT 0.615 6.72 0.825 6.965 ;
-        RECT 3.495 6.72 3.705 6.965 ;
         RECT 3.495 6.72 3.705 6.965 ;
         RECT 6.375 6.72 6.585 6.965 ;
+        RECT 0.615 6.72 0.825 6.965 ;
+        RECT 3.495 6.72 3.705 6.965 ;
         RECT 0.615 0 0.825 0.42 ;
         RECT 0.575 0.315 0.865 0.525 ;
         RECT 0.615 0.42 0.825 0.84 ;
@@ -368,6 +368,8 @@ MACRO buf_x2
       RECT 9.215 1.575 9.505 1.785 ;
       RECT 9.255 1.68 9.465 2.1 ;
       RECT 9.215 1.995 9.505 2.205 ;
+      RECT 9.215 4.095 9.505 4.305 ;
+      RECT 9.255 4.2 9.465 4.62 ;
       RECT 9.215 4.515 9.505 4.725 ;
       RECT 9.36 4.515 9.84 4.725 ;
       RECT 9.695 4.515 9.985 4.725 ;
@@ -390,15 +392,15 @@ MACRO buf_x2
       RECT 2.54 1.955 2.74 3.505 ;
       RECT 3.5 1.955 3.7 4.765 ;
       RECT 3.5 5.315 3.7 6.865 ;
-      RECT 4.46 1.955 4.66 4.345 ;
-      RECT 4.94 4.055 5.14 6.865 ;
+      RECT 4.46 1.955 4.66 3.925 ;
+      RECT 4.94 3.635 5.14 6.865 ;
       RECT 5.42 1.955 5.62 4.765 ;
       RECT 6.38 1.955 6.58 4.345 ;
       RECT 6.38 5.315 6.58 6.865 ;
       RECT 7.34 1.955 7.54 4.765 ;
       RECT 8.3 1.955 8.5 3.925 ;
       RECT 8.78 4.055 8.98 6.865 ;
-      RECT 9.26 1.955 9.46 4.765 ;
+      RECT 9.26 1.955 9.46 4.345 ;
       RECT 10.22 1.955 10.42 3.925 ;
       RECT 11.18 1.955 11.38 4.765 ;
       RECT 11.66 4.055 11.86 6.865 ;

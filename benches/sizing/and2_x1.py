@@ -21,7 +21,7 @@ from measure import operating_swing, restoration  # noqa: E402
 SCHEMATIC = spice.ROOT / "cells" / "and2_x1" / "and2_x1.cdl"
 TEMPS = buffer.TEMPS
 ISS1_UA = buffer.ISS1_UA
-PAIRS = ("XNA", "XNAN", "XNB", "XNBN")
+PAIRS = ("XNA", "XNAN", "XNB", "XNBN", "XNDB")      # XNDB, held off, follows the pairs
 PORTS = {pin: pin for pin in ("A", "A_N", "B", "B_N", "Y", "Y_N")}
 STATES = tuple(itertools.product((0, 1), repeat=2))
 RESTORE_GOAL = 1.9
@@ -34,7 +34,8 @@ WIDTH = 110
 LAYOUT = ("A fourth finger on every pair device is what the goal takes, but the layout generator does not build it. "
           "With 200 million z3 units a query, 300 million in all and seed 1, it found no placement of four fingers of "
           "1.3 um on every pair at 39 sites within one query, and with four fingers on the pair A and three of 1.6 um "
-          "on B it spent the whole total. Three fingers of 1.6 um build at 33 sites. We keep them and accept a ratio "
+          "on B it spent the whole total. Three fingers of 1.6 um build at 33 sites, and at 37 with the held-off "
+          "XNDB that gives Y_N the drains that XNBN gives Y (Layout generator, section Even output loads). We keep them and accept a ratio "
           "of A under the goal at the slow corner and 125 C. The restoration rows ask for 1.5.")
 
 
@@ -220,6 +221,7 @@ def note(rows, studied, command, fingers, width):
             ("XPL1, XPL2", "0.5 / 0.6", "loads, gate and drain on VSS"),
             ("XNA, XNAN", f"{fingers} x {width:g} / 0.45", "level 2, pair A, common source N2"),
             ("XNB, XNBN", f"{fingers} x {width:g} / 0.45", "level 1, pair B, common source N1"),
+            ("XNDB", f"{fingers} x {width:g} / 0.45", "held off (gate on VSS), drains on Y_N opposite XNBN's on Y"),
             ("XNT", "1.6 / 1.5", f"unit tail, Iss1 = {ISS1_UA:g} uA from VBN"),
         ]),
         "Design steps",

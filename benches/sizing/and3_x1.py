@@ -186,6 +186,8 @@ def note(rows, studied, command, fingers, width):
             ("XNA, XNAN", f"{fingers} x {width:g} / 0.45", "level 3, pair A, common source N3"),
             ("XNB, XNBN", f"{fingers} x {width:g} / 0.45", "level 2, pair B, common source N2"),
             ("XNC, XNCN", f"{fingers} x {width:g} / 0.45", "level 1, pair C, common source N1"),
+            ("XPCY", "1.0 / 1.1", "gate on Y_N, source, drain and well on VDD, for the drains of XNBN and XNCN "
+                                          "on Y"),
             ("XNT", "1.6 / 1.5", f"unit tail, Iss1 = {ISS1_UA:g} uA from VBN"),
         ]),
         "Design steps",

@@ -11,6 +11,8 @@ XNAN Y A_N N2 VSS sg13_hv_nmos w=1.6u l=0.45u m=3
 * LEVEL 1
 XNB N2 B N1 VSS sg13_hv_nmos w=1.6u l=0.45u m=3
 XNBN Y B_N N1 VSS sg13_hv_nmos w=1.6u l=0.45u m=3
+* EVEN LOAD: held off, drains on Y_N that mirror those of XNBN on Y, so that both outputs carry the same load
+XNDB Y_N VSS N1 VSS sg13_hv_nmos w=1.6u l=0.45u m=3
 * TAIL
 XNT N1 VBN VSS VSS sg13_hv_nmos w=1.6u l=1.5u
 .ENDS

@@ -14,6 +14,8 @@ XNBN Y B_N N2 VSS sg13_hv_nmos w=1.6u l=0.45u m=3
 * LEVEL 1
 XNC N2 C N1 VSS sg13_hv_nmos w=1.6u l=0.45u m=3
 XNCN Y C_N N1 VSS sg13_hv_nmos w=1.6u l=0.45u m=3
+* EVEN LOAD: a gate on Y_N for the drains of XNBN and XNCN on Y, so that both outputs carry the same load
+XPCY VDD Y_N VDD VDD sg13_hv_pmos w=1.0u l=1.1u
 * TAIL
 XNT N1 VBN VSS VSS sg13_hv_nmos w=1.6u l=1.5u
 .ENDS
