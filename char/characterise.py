@@ -233,7 +233,8 @@ def deck(cell, corner, netlist, points):
     lines.append(TRANSIENT)
     signals = [f"v({p.lower()})" for p in cell.ports if p not in SUPPLIES + BIAS]
     currents = [f"i(v{p.lower()})" for pair in cell.pairs for p in pair] + ["i(vvdd)", "i(vvss)"]
-    control = [".control", "set wr_singlescale", f"save {' '.join(signals + currents)}"]
+    # Twelve digits, so that a step just short of the stop time is not written as a second copy of it
+    control = [".control", "set wr_singlescale", "set numdgt=12", f"save {' '.join(signals + currents)}"]
 
     # DC STATES
     for index, state in enumerate(states(cell)):

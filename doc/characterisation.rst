@@ -141,6 +141,152 @@ On the views of 3c6b2d5 the check times 120 stage edges, and eleven read more th
 On the short falls of and3_x1, Y_N rises in 1.2 to 1.7 times the time that Y takes to fall, so the pair crosses
 late. The least ratio is 0.832, through A at fanout 4 at the fast corner.
 
+Even output loads
+~~~~~~~~~~~~~~~~~
+
+and2_x1 and and3_x1 now carry a load on Y_N for the drains that their trees put on Y, so every output pair of
+the library is within 1.06 in total capacitance (*Layout generator*, section Even output loads). The table gives
+the chains' stage delays and the ratio of STA to ngspice at the typical corner before (the views of 3231d91) and
+after (the views of COMMIT), from ``make char`` and ``make check-paths`` at each commit on 2026-12-21. The
+first figure of a pair is the rise of the output's true net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage, typ_3p30V_27C
+     - ngspice before (ps)
+     - ngspice after (ps)
+     - STA / ngspice before
+     - STA / ngspice after
+   * - and2_x1 through A, fanout 1
+     - 327 / 320
+     - 332 / 333
+     - 0.896 / 1.025
+     - 0.949 / 0.966
+   * - and2_x1 through A, fanout 4
+     - 770 / 772
+     - 771 / 773
+     - 1.035 / 1.092
+     - 1.051 / 1.078
+   * - and2_x1 through B, fanout 1
+     - 615 / 407
+     - 582 / 397
+     - 1.250 / 1.021
+     - 1.254 / 1.019
+   * - and2_x1 through B, fanout 4
+     - 1137 / 929
+     - 1105 / 895
+     - 1.206 / 1.062
+     - 1.199 / 1.060
+   * - and3_x1 through A, fanout 1
+     - 478 / 481
+     - 445 / 436
+     - 0.964 / 0.951
+     - 1.024 / 0.908
+   * - and3_x1 through A, fanout 4
+     - 935 / 955
+     - 878 / 880
+     - 1.088 / 0.920
+     - 1.143 / 0.903
+   * - and3_x1 through B, fanout 1
+     - 808 / 497
+     - 724 / 440
+     - 1.137 / 0.930
+     - 1.123 / 0.951
+   * - and3_x1 through B, fanout 4
+     - 1255 / 986
+     - 1171 / 900
+     - 1.182 / 1.031
+     - 1.169 / 0.970
+   * - and3_x1 through C, fanout 1
+     - 1173 / 689
+     - 1042 / 598
+     - 1.361 / 1.070
+     - 1.328 / 1.112
+   * - and3_x1 through C, fanout 4
+     - 1750 / 1336
+     - 1558 / 1162
+     - 1.312 / 1.002
+     - 1.254 / 0.963
+   * - buf_x1 through A, fanout 1
+     - 226 / 222
+     - 226 / 222
+     - 1.135 / 1.124
+     - 1.135 / 1.124
+   * - buf_x1 through A, fanout 4
+     - 573 / 578
+     - 573 / 578
+     - 1.151 / 1.134
+     - 1.151 / 1.134
+   * - buf_x2 through A, fanout 1
+     - 208 / 213
+     - 210 / 215
+     - 1.135 / 1.162
+     - 1.157 / 1.151
+   * - buf_x2 through A, into buf_x1, fanout 1
+     - 183 / 186
+     - 185 / 189
+     - 1.238 / 1.266
+     - 1.254 / 1.242
+   * - buf_x2 through A, fanout 4
+     - 560 / 561
+     - 568 / 569
+     - 1.158 / 1.109
+     - 1.154 / 1.113
+   * - buf_x2 through A, into buf_x1, fanout 4
+     - 320 / 330
+     - 323 / 333
+     - 1.176 / 1.165
+     - 1.185 / 1.155
+   * - cmos2fscl, fanout 1
+     - 122 / 238
+     - 123 / 241
+     - 1.755 / 1.939
+     - 1.744 / 1.934
+   * - cmos2fscl, fanout 4
+     - 306 / 579
+     - 308 / 581
+     - 1.642 / 1.389
+     - 1.631 / 1.391
+   * - fscl2cmos, fanout 1
+     - 1586 / 1276
+     - 1412 / 1249
+     - 0.993 / 1.055
+     - 0.991 / 1.084
+   * - fscl2cmos, fanout 4
+     - 1622 / 1329
+     - 1450 / 1308
+     - 0.995 / 1.042
+     - 0.992 / 1.065
+
+The fanout-1 cost of the even loads is 5 ps on the rise and 13 ps on the fall of and2_x1 through A (332 / 333 ps
+against 327 / 320 ps), and its fanout-4 stage is within 1 ps of before. Every other and2_x1 and and3_x1 stage
+is faster, by up to 192 ps (and3_x1 through C at fanout 4, 1750 to 1558 ps), because and2_x1's B pair and the
+chosen and3_x1 layout carry less wiring.
+
+After the change ten of the 120 stage edges read more than 5% short, where eleven did, each listed in
+``signoff/pending`` with its figure. The least ratio is 0.826 (and3_x1 through A, fanout 4, fast corner, fall,
+0.832 before). The rows of and2_x1 through A at fanout 4, of and3_x1 through B at fanout 1 at the typical and
+slow corners, and of fscl2cmos at the slow corner are met and left the list. Three are new: and2_x1 through A at
+fanout 1, fast corner, fall (0.937), and3_x1 through A at fanout 1, typical corner, fall (0.908), and and3_x1
+through B at fanout 4, fast corner, fall (0.936).
+
+The remaining misses come from the shape of the input pair. In every stage of these chains the rising net of a
+pair passes its midpoint about 190 ps before the falling net (60 ps in buf_x1's chain), and the pair's difference
+moves 17 to 28% slower than its later net, whose slew indexes the Liberty. One stage of each chain was run again
+on its own with its real load (and2_x1 through A at fanout 1 and and3_x1 through A at fanout 4, both at the fast
+corner). Driven by the input pair recorded in the chain it gave the chain's delay within 6 ps (284 against 285 ps
+and 746 against 751 ps). Driven by mirror-image ramps between the same levels at the later net's slew, as the arcs
+are characterised, it gave the Liberty's figure, 268 against 267 ps and 667 against 646 ps from the later input
+net to the later output net. The skew alone or the unequal slews alone account for only part of it. Single-net
+arcs indexed by one net's slew cannot carry this, and signoff ramps a pair with one waveform, so these edges stay
+listed.
+
+fscl2cmos into one cmos2fscl at the slow corner now reads 0.955. A second simulation of the stage on the
+layout of 3231d91 split its earlier shortfall (87 ps of 1725 ps): 62 ps come from the levels that buf_x1 drives
+at the slow corner and 125 C (1.620 to 2.373 V, where the arcs are characterised between 1.65 and 2.30 V),
+23 ps from the slow tail of the driving pair, 5 ps from its skew and none from the load.
+
 The table gives the ratio of STA to ngspice before (the Liberty of 7baafe1, true-pin arcs only) and after
 (the Liberty of 1e3ca62), from ``make char`` and ``make check-paths`` at 1e3ca62 on 2026-12-20. The rise of
 a stage is the rise of its output's true net. The slow and fast corners are in the check's own print.
@@ -191,7 +337,8 @@ corner). After, three do, all of them the rise of and2_x1 through A: 0.887 at th
 drains of A_N and B_N against Y_N's one device, so in that chain Y rises in about 720 ps while Y_N falls in
 440 ps. The pair then crosses late and slowly, and the output follows the slow differential, which no
 single-net arc can see: the later net's arc is read at its own fast slew. buf_x1, whose nets are alike, reads
-1.05 to 1.29 with the complement arcs.
+1.05 to 1.29 with the complement arcs. Evening the loads later took that rise to 0.949 and 0.924, not past the limit,
+because the pair's shape remains (section Even output loads above).
 
 The method is pessimistic where the two nets differ most. cmos2fscl reads 1.29 to 1.91, because its Y moves well
 after its Y_N (178 ps against 6 ps in the specify block), and a path through it is timed from Y. buf_x1 reads up to 1.29 at the

@@ -138,7 +138,7 @@ where the part is not built yet.
      - Parent choices without an order, or unary steps, make an exclusion a statement about the encoding.
      - high
      - Integer labels, one a node, exact for any length; bit-vector labels were measured far slower.
-     - the unit test ``Exact.DetachedRingIsUnsatisfiable``; the measurement in ``generator.rst``
+     - the unit test ``Exact.DetachedRingIsUnsatisfiable``; the measurement in *Layout generator*
    * - 14
      - A capped routing query per placement spends the CI row on the three-level cells, and an exclusion of one
        placement lets the same NMOS order come back with its PMOS islands shifted.
@@ -147,7 +147,7 @@ where the part is not built yet.
        placements before z3 searches; a placement whose NMOS part alone has no routing is excluded with every
        PMOS arrangement.
      - the unit tests ``Budget.TotalJustPastTheLimitStops`` and ``Budget.SpentTotalLeavesNoOutput``; the gds step
-       in ``ci.rst``
+       in *CI time*
    * - 15
      - Counted by its units, the CI run would reach 69 to 88 minutes with the step 3 cells, before the path
        check, the ao21 fault and the studies.
@@ -156,7 +156,7 @@ where the part is not built yet.
        less, the chains run in the characteriser's pool, the restoration sweep takes 2 mV steps, the toggle
        loop stops after every output misses, and the Python tests run on two workers. The run of 22057df took
        13 minutes on two cores where 5de6941 took 18 on the same machine.
-     - the forecast by unit in ``ci.rst``: 64 minutes for steps 3 and 4 and the studies at today's windows, 52
+     - the forecast by unit in *CI time*: 64 minutes for steps 3 and 4 and the studies at today's windows, 52
        with chain and cascade windows tied to the stage delay; each landing checks its run against it
    * - 16
      - A skewed characterisation drive cannot pass signoff's arcs check, and the true-pin arcs left STA short on
@@ -165,7 +165,7 @@ where the part is not built yet.
      - Arcs from both pins of every pair, from the same runs, and the same paths in the specify blocks, so that
        STA takes the later net. signoff's liberty and arcs checks pass with them (544 of 544 arcs). STA now
        reads 0.83 to 1.91 of ngspice; the three edges still short are and2_x1's rise through A at the typical
-       and fast corners, listed in ``signoff/pending`` (``characterisation.rst``).
+       and fast corners, listed in ``signoff/pending`` (*Characterisation*).
      - the path check ``checks/paths`` (``make check-paths``), on every cell, input, fanout 1 and 4 and corner,
        and its tests ``tests/python/test_paths.py``
    * - 17
@@ -176,7 +176,7 @@ where the part is not built yet.
        query of its own. Its speed comes from order literals of the columns and from two bounds that every
        placement keeps, the islands a band can hold and an island end at every net of odd degree, which take
        and3_x1's queries at 43 to 46 sites to 4 to 12 million units where 200 million gave no answer
-       (``generator.rst``). CP-SAT states the same bounds, written afresh.
+       (*Layout generator*). CP-SAT states the same bounds, written afresh.
      - the unit tests ``Islands.LeastIslandsOfTheCells``, ``Islands.OddEndsTakeABreak`` (a least width that
        rests on the odd ends alone) and ``test_island_bounds_cut_no_placement`` (the same least width with and
        without the bounds on four cells); the solver check on every cell (``make check-solver``) and on the study
@@ -187,6 +187,18 @@ where the part is not built yet.
      - medium
      - Every level is unshifted. and3_x1's sizing run gives a least ratio of 1.851 (C, at slow_3p00V_125C and
        125 C) with three fingers of 1.6 um on every pair device, over the goal of 1.8, and its tail node stays at
-       1.083 V or more (``sizing_and3_x1.rst``). The cell builds at 47 sites.
+       1.083 V or more (*Sizing of and3_x1*). The cell builds at 47 sites.
      - the sizing run ``benches/sizing/and3_x1.py``, and the restore_and3_x1_A, _B and _C rows at every corner
        and temperature
+   * - 19
+     - An AND tree puts the drains of every complement branch on Y and only the top pair's on Y_N, so the pair's
+       nets carry unequal loads (and2_x1 9.76 against 7.14 fF, 1.37) and cross late. STA on single-net arcs
+       then reads and2_x1's rise through A at 0.878 of ngspice (fast corner, fanout 1).
+     - high
+     - A load on Y_N for the drains that Y carries: in and2_x1 the held-off XNDB, a copy of XNBN, and in
+       and3_x1 a PMOS gate XPCY in the PMOS band. Every output pair of the library is within 1.10 (and2_x1
+       1.056, and3_x1 1.048). The path check still reads ten edges short (eleven before), listed in ``signoff/pending``,
+       because the rising net of every pair leads the falling one (*Layout generator*, section Even output loads,
+       and *Characterisation*, section Even output loads).
+     - the capacitance measure ``checks/wiring/output_caps.py`` (``make check-caps``) on every cell, with its
+       tests ``tests/python/test_output_caps.py``, and the path check (``make check-paths``)

@@ -64,8 +64,11 @@ so a cell that would go past it stops with an error and leaves no view. A rebuil
    of every routing on the grid, which the crossing constraints of the routing query below state again.
    Of the placements that pass it, the search first lowers the load of the NMOS channel (the most nets without
    a PMOS terminal that cross one column), then the spread (the sum over nets of the column span of their
-   terminals), each in a few steps under a sixteenth of the per-query limit. The encoding is described under
-   "Placement encoding" below.
+   terminals), each in a few steps under a sixteenth of the per-query limit. Where those steps leave the spread
+   unproven, the PMOS band alone takes the same steps with every NMOS finger held at its column and flip (goal
+   ``pmos`` in the record). That search is small and answers where the whole row's ends unknown, so a
+   three-level cell's outputs no longer run the length of the row to their PMOS stripes. The encoding is
+   described under "Placement encoding" below.
 2. Routing. The placements found on the way are routed in turn, the least spread first. A negotiated-congestion
    router (``router.cpp``, PathFinder's costs: history and the nets present on a node, 150 rounds) looks for a
    routing that keeps every rule of the grid model, and z3 decides that routing in the exact query, with its
@@ -398,6 +401,12 @@ and the tie) were: buf_x1 A 1.02 and Y 1.18, and2_x1 A 1.23, B 1.18 and Y 1.41, 
 * buf_x2's Y carries 1.24 times Y_N's wiring (1.19 before), and A and A_N a little over 0.3 fF to VBN. The tie's
   nets never switch, so its ratio of 1.26 moves no edge, and its coupling to the bias lines is that of a constant.
 
+The layouts of buf_x2, and2_x1, and3_x1 and fscl2cmos changed again with the PMOS step and the even output
+loads (section Even output loads). On them the same check gives pair ratios of 1.04 for buf_x2's A and Y, 1.05,
+1.01 and 1.00 for and2_x1's A, B and Y, 1.52, 1.12, 1.28 and 1.44 for and3_x1's A, B, C and Y, and 1.08 for
+fscl2cmos's A. and3_x1's Y_N runs 1.20 fF beside VBP (1.64 fF before) and its Y 0.49 fF beside VBN, and
+and2_x1's Y_N 0.34 fF beside VBN.
+
 The same measure on earlier buf_x1 layouts, for comparison:
 
 =====================================  ============  ===========  ==========  ==========
@@ -456,6 +465,120 @@ and S1 not weighted (working tree between commits 3837b1e and c46604b, not commi
 1.50 uA, and kicks of 5.1 and 9.6 mV, so weighting S1 off VBN costs 10 ps of delay at fanout 1 and halves the
 VBN kick.
 
+Even output loads
+-----------------
+
+A pair output switches the next stage at the crossing of its two nets, so a net that carries more capacitance
+than its partner moves the crossing late, slows it, and leaves a step in the supply current at every edge. In
+the series-gated cells the logic tree puts the drains of every complement branch on Y and only the top pair's
+drain on Y_N. Each of them now carries a load on Y_N in the CDL for the drains that Y carries:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - W / L (um)
+     - Connection
+     - Stands for
+   * - and2_x1
+     - XNDB
+     - 3 x 1.6 / 0.45
+     - drain Y_N, gate VSS, source N1 (held off)
+     - XNBN's three fingers on Y
+   * - and3_x1
+     - XPCY
+     - 1.0 / 1.1
+     - gate Y_N, source, drain and well on VDD
+     - the drains of XNBN and XNCN on Y
+
+XNDB is a copy of XNBN that never conducts, so its junction and overlap track XNBN's over the corners and the
+sizing run's figures are unchanged (least ratio 1.881 for and2_x1, 1.851 for and3_x1). and3_x1 would need six
+such fingers. With them its least placement width was 57 sites, and no routing was found within the cell's
+budget, whether the copies took their sources from N2 and N1, all from N1 or all from VSS. A gate in the PMOS
+band, where and3_x1 has free columns, costs no site. Its capacitance does not track the junctions it stands
+for. With the gate at 1.6 and 2.3 V it is 5.18 and 4.91 fF at typ_3p30V_27C, 5.45 and 5.35 fF at
+fast_3p60V_m40C, and 4.89 and 4.08 fF at slow_3p00V_125C, where the gate at the high level nears the PMOS
+threshold (one AC run a point, ``sg13_hv_pmos`` alone, on 2026-12-21).
+
+The capacitance measure (``checks/wiring/output_caps.py``, ``make check-caps``) gives the total capacitance of
+each output net on the extracted netlist, which is the wiring, the drain junctions and overlaps, and the cell's
+own gates. In ngspice, each input state gets one operating point and one AC run at 100 MHz with a unit current
+into the net, every input on its own source, and reads C = Im(1/V) / w. An edge's figure for a net is the mean
+over the two states that the edge joins. The check fails where one net of a pair carries more than 1.10 times
+the other at any edge, and it runs at typ_3p30V_27C. Its tests read back a lone 10 fF capacitor as 10.000 fF
+and 10.9 fF as 10.900 fF, and cases at 1.105 with either net the heavier fail.
+
+Totals in fF (true / complement) and the ratio, from ``make check-caps``. Before: the layouts of 3231d91,
+measured on 2026-12-21 with the same script. After: this change.
+
+=========  ==============  =============  ======  =============  ======
+Cell       Edge of         Before fF      Ratio   After fF       Ratio
+=========  ==============  =============  ======  =============  ======
+buf_x1     A               5.55 / 5.49    1.011   5.55 / 5.49    1.011
+buf_x2     A               10.66 / 9.40   1.134   10.26 / 9.81   1.046
+and2_x1    A with B=1      9.50 / 7.14    1.331   9.09 / 8.78    1.036
+and2_x1    B with A=1      9.76 / 7.14    1.367   9.29 / 8.79    1.056
+and3_x1    A with B=1 C=1  15.26 / 13.77  1.108   13.56 / 14.21  1.048
+and3_x1    B with A=1 C=1  15.83 / 13.79  1.148   13.69 / 14.13  1.032
+and3_x1    C with A=1 B=1  16.04 / 13.74  1.167   14.12 / 14.13  1.000
+cmos2fscl  A               6.90 / 7.39    1.072   6.90 / 7.39    1.072
+=========  ==============  =============  ======  =============  ======
+
+buf_x2 evens by the PMOS step of the placement search alone. and2_x1 goes from 33 to 37 sites, and its wiring
+ratios come to 1.05 (A), 1.01 (B) and 1.00 (Y). and3_x1 stays at 47 sites. Its Y_N carried 9.2 fF of wiring
+before, 1.64 fF of it beside VBP, which is what held its ratio near 1.1. With the PMOS step alone Y_N carries
+3.7 fF and the ratio is 2.0 (15.14 against 7.59 fF).
+
+Each of the trials below was built with seed 1 and the Makefile's limits, extracted and measured the same way.
+Gates of one width often gave one layout over several lengths (0.6 to 0.8 um at 2.25 um, 1.1 to 1.5 um at
+1.0 um), while 1.0 / 1.0 um and 1.5 / 1.0 um spent the total without a routing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Sites
+     - Ratio
+     - Outcome
+   * - and2_x1, XNDB with its source on VSS
+     - 37
+     - 1.056
+     - the same ratio as the chosen one
+   * - and2_x1, PMOS gate of 0.8 to 1.2 um by 0.45 to 0.55 um
+     - 33
+     - 1.005 to 1.046
+     - Y carries 5.43 fF of wiring (3.98 fF in the chosen one), the totals are 10.2 to 10.75 fF, and Y_N runs
+       0.46 fF beside VBP
+   * - and2_x1, PMOS gate of 1.0 / 0.6 um
+     - 33
+     - 1.139
+     - Y_N the heavier (10.33 against 9.06 fF)
+   * - and3_x1, six held-off fingers
+     - 57
+     - none
+     - no routing within 300 million units
+   * - and3_x1, NMOS gate of 1.6 / 0.9 um
+     - 50
+     - 1.109
+     - Y runs 3.2 fF beside VBP
+   * - and3_x1, PMOS gate of 2.25 / 0.6 to 0.8 um
+     - 47
+     - 1.253 to 1.481
+     - Y runs 3.1 fF beside VBP
+   * - and3_x1, PMOS gate of 2 x 1.0 / 0.75 um
+     - 47
+     - 1.037
+     - C_N carries 8.65 fF of wiring, 2.54 fF of it beside VBN
+   * - and3_x1, PMOS gate of 1.0 / 1.2 um
+     - 47
+     - 1.083
+     - the chosen layout with a longer gate
+
+The chosen and3_x1 takes 281 million of its 300 million units, because the first placement at 47 sites finds
+no routing and is excluded. Its input pairs' wiring ratios are 1.52 (A), 1.12 (B) and 1.28 (C), and Y_N runs
+beside VBP for 1.20 fF, both misses of the wiring aim.
+
 Solver check
 ------------
 
@@ -487,5 +610,6 @@ Open points
 * The router finds no routing for most compact placements of a three-level cell, and z3 does not decide them
   within the limit when it searches alone. Where a cell's narrower widths hold such placements, the proof stays
   open with that reason. No cell built so far needs it: every width is least by the span or the cut.
-* The steps towards a lower NMOS load and spread end unknown on and3_x1, so its placement is the first that the
-  cut admits at 47 sites after one load step. Its pairs keep 25 nodes beside a bias line.
+* The steps towards a lower NMOS load and spread end unknown on and3_x1. The PMOS step lowers the spread of
+  the PMOS band alone, and the first placement at 47 sites finds no routing, so the cell takes 281 million of
+  its 300 million units. A small change to the search or to the cell can leave it without a layout.

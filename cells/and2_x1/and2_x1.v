@@ -9,13 +9,13 @@ module and2_x1 (A, A_N, B, B_N, Y, Y_N);
 
     // Delays of the typ_3p30V_27C Liberty tables at input slew 0.05 ns and load 4 fF, written by char/characterise.py
     specify
-        (A => Y) = (0.303, 0.357);
-        (A_N => Y) = (0.303, 0.357);
-        (B => Y) = (0.340, 0.361);
-        (B_N => Y) = (0.340, 0.361);
-        (A => Y_N) = (0.252, 0.282);
-        (A_N => Y_N) = (0.252, 0.282);
-        (B => Y_N) = (0.375, 0.769);
-        (B_N => Y_N) = (0.375, 0.769);
+        (A => Y) = (0.289, 0.336);
+        (A_N => Y) = (0.289, 0.336);
+        (B => Y) = (0.322, 0.304);
+        (B_N => Y) = (0.322, 0.304);
+        (A => Y_N) = (0.286, 0.331);
+        (A_N => Y_N) = (0.286, 0.331);
+        (B => Y_N) = (0.406, 0.767);
+        (B_N => Y_N) = (0.406, 0.767);
     endspecify
 endmodule

@@ -9,9 +9,9 @@ module buf_x2 (A, A_N, Y, Y_N);
 
     // Delays of the typ_3p30V_27C Liberty tables at input slew 1 ns and load 1 fF, written by char/characterise.py
     specify
-        (A => Y) = (0.104, 0.212);
-        (A_N => Y) = (0.104, 0.212);
-        (A => Y_N) = (0.088, 0.192);
-        (A_N => Y_N) = (0.088, 0.192);
+        (A => Y) = (0.100, 0.208);
+        (A_N => Y) = (0.100, 0.208);
+        (A => Y_N) = (0.094, 0.198);
+        (A_N => Y_N) = (0.094, 0.198);
     endspecify
 endmodule

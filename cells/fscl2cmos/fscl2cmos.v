@@ -8,7 +8,7 @@ module fscl2cmos (A, A_N, Y);
 
     // Delays of the typ_3p30V_27C Liberty tables at input slew 0.05 ns and load 4 fF, written by char/characterise.py
     specify
-        (A => Y) = (1.648, 1.418);
-        (A_N => Y) = (1.648, 1.418);
+        (A => Y) = (1.478, 1.423);
+        (A_N => Y) = (1.478, 1.423);
     endspecify
 endmodule

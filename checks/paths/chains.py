@@ -218,7 +218,7 @@ def saved(chain):
 
 def control(chain):
     _, stop = chain.stop()
-    return [".control", "set wr_singlescale", f"tran {MAX_STEP:.4g} {stop:.6g} 0 {MAX_STEP:.4g}",
+    return [".control", "set wr_singlescale", "set numdgt=12", f"tran {MAX_STEP:.4g} {stop:.6g} 0 {MAX_STEP:.4g}",
             f"wrdata {chain.name}.txt {' '.join(f'v({net})' for net in saved(chain))}", "quit", ".endc", ".end"]
 
 
