@@ -1,7 +1,7 @@
 and2_x1
 =======
 
-Figures of ``and2_x1`` after extraction, from the sign-off run of 2026-12-21 on commit d43eec5
+Figures of ``and2_x1`` after extraction, from the sign-off run of 2026-12-21 on commit 3b0782b
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays).
 Written by ``char/datasheet.py``.
@@ -27,36 +27,36 @@ Written by ``char/datasheet.py``.
      - 2.34 / 2.11 / 1.91
      - 2.39 / 2.15 / 1.94
      - 45.4
-     - 327 / 320 (STA 293 / 328)
-     - 770 / 772 (STA 797 / 843)
-     - 615 / 407 (STA 769 / 416)
-     - 1137 / 929 (STA 1371 / 987)
-     - 704 / 692 / 669
-     - 498 / 494 / 478
+     - 332 / 333 (STA 316 / 322)
+     - 771 / 773 (STA 810 / 833)
+     - 582 / 397 (STA 730 / 405)
+     - 1105 / 895 (STA 1325 / 948)
+     - 691 / 677 / 651
+     - 517 / 509 / 491
    * - slow_3p00V_125C
      - 578 / 649 / 749
      - 19.9 / 20.0 / 20.0
      - 2.34 / 2.11 / 1.88
      - 2.39 / 2.14 / 1.90
      - 43.7
-     - 395 / 389 (STA 398 / 454)
-     - 940 / 940 (STA 1143 / 1193)
-     - 761 / 525 (STA 928 / 556)
-     - 1405 / 1176 (STA 1702 / 1294)
-     - 701 / 686 / 655
-     - 499 / 492 / 473
+     - 403 / 404 (STA 436 / 445)
+     - 941 / 944 (STA 1154 / 1182)
+     - 729 / 517 (STA 907 / 512)
+     - 1378 / 1143 (STA 1666 / 1259)
+     - 688 / 671 / 639
+     - 517 / 508 / 485
    * - fast_3p60V_m40C
      - 556 / 626 / 737
      - 20.1 / 20.1 / 20.1
      - 2.33 / 2.10 / 1.91
      - 2.38 / 2.14 / 1.94
      - 46.3
-     - 281 / 274 (STA 245 / 271)
-     - 655 / 656 (STA 620 / 650)
-     - 517 / 327 (STA 670 / 330)
-     - 963 / 762 (STA 1173 / 803)
-     - 703 / 692 / 672
-     - 494 / 492 / 478
+     - 284 / 284 (STA 262 / 266)
+     - 655 / 656 (STA 626 / 643)
+     - 486 / 317 (STA 628 / 325)
+     - 931 / 729 (STA 1120 / 762)
+     - 691 / 678 / 654
+     - 513 / 508 / 490
 
 The tail current is what the cell's supply gives and neither load takes, the mean of its input states.
 The static current is the cell's own VDD current, the larger of its input states, without the bias reference's current.

@@ -1,7 +1,7 @@
 and3_x1
 =======
 
-Figures of ``and3_x1`` after extraction, from the sign-off run of 2026-12-21 on commit d43eec5
+Figures of ``and3_x1`` after extraction, from the sign-off run of 2026-12-21 on commit 3b0782b
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays).
 Written by ``char/datasheet.py``.
@@ -32,15 +32,15 @@ Written by ``char/datasheet.py``.
      - 2.39 / 2.14 / 1.93
      - 2.36 / 2.11 / 1.89
      - 45.4
-     - 478 / 481 (STA 460 / 457)
-     - 935 / 955 (STA 1017 / 878)
-     - 808 / 497 (STA 919 / 462)
-     - 1255 / 986 (STA 1484 / 1017)
-     - 1173 / 689 (STA 1597 / 738)
-     - 1750 / 1336 (STA 2296 / 1338)
-     - 507 / 500 / 489
-     - 435 / 431 / 413
-     - 334 / 330 / 320
+     - 445 / 436 (STA 455 / 396)
+     - 878 / 880 (STA 1003 / 795)
+     - 724 / 440 (STA 813 / 418)
+     - 1171 / 900 (STA 1369 / 873)
+     - 1042 / 598 (STA 1384 / 664)
+     - 1558 / 1162 (STA 1954 / 1119)
+     - 567 / 546 / 527
+     - 423 / 425 / 412
+     - 361 / 356 / 338
    * - slow_3p00V_125C
      - 576 / 647 / 746
      - 19.9 / 19.9 / 20.0
@@ -48,15 +48,15 @@ Written by ``char/datasheet.py``.
      - 2.39 / 2.14 / 1.90
      - 2.36 / 2.10 / 1.85
      - 43.7
-     - 569 / 573 (STA 613 / 610)
-     - 1136 / 1155 (STA 1480 / 1243)
-     - 1006 / 634 (STA 1168 / 599)
-     - 1589 / 1272 (STA 1835 / 1409)
-     - 1442 / 873 (STA 1853 / 890)
-     - 2246 / 1654 (STA 2745 / 1663)
-     - 505 / 497 / 482
-     - 435 / 429 / 402
-     - 333 / 328 / 315
+     - 528 / 519 (STA 595 / 534)
+     - 1066 / 1064 (STA 1440 / 1125)
+     - 901 / 560 (STA 1044 / 541)
+     - 1480 / 1169 (STA 1710 / 1228)
+     - 1286 / 767 (STA 1622 / 806)
+     - 1965 / 1469 (STA 2372 / 1431)
+     - 568 / 546 / 523
+     - 427 / 425 / 404
+     - 365 / 356 / 332
    * - fast_3p60V_m40C
      - 554 / 624 / 734
      - 20.1 / 20.1 / 20.1
@@ -64,15 +64,15 @@ Written by ``char/datasheet.py``.
      - 2.38 / 2.14 / 1.93
      - 2.35 / 2.10 / 1.89
      - 46.3
-     - 414 / 415 (STA 358 / 364)
-     - 795 / 815 (STA 790 / 678)
-     - 674 / 404 (STA 776 / 368)
-     - 1040 / 790 (STA 1242 / 779)
-     - 979 / 556 (STA 1408 / 612)
-     - 1450 / 1094 (STA 1980 / 1113)
-     - 507 / 501 / 491
-     - 433 / 430 / 416
-     - 333 / 330 / 321
+     - 385 / 377 (STA 362 / 333)
+     - 747 / 751 (STA 774 / 621)
+     - 606 / 358 (STA 697 / 331)
+     - 974 / 719 (STA 1136 / 673)
+     - 868 / 476 (STA 1211 / 551)
+     - 1300 / 936 (STA 1675 / 940)
+     - 567 / 545 / 527
+     - 419 / 423 / 414
+     - 358 / 354 / 339
 
 The tail current is what the cell's supply gives and neither load takes, the mean of its input states.
 The static current is the cell's own VDD current, the larger of its input states, without the bias reference's current.

@@ -1,7 +1,7 @@
 buf_x1
 ======
 
-Figures of ``buf_x1`` after extraction, from the sign-off run of 2026-12-21 on commit d43eec5
+Figures of ``buf_x1`` after extraction, from the sign-off run of 2026-12-21 on commit 3b0782b
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays).
 Written by ``char/datasheet.py``.
@@ -24,7 +24,7 @@ Written by ``char/datasheet.py``.
      - 45.4
      - 226 / 222 (STA 257 / 250)
      - 573 / 578 (STA 659 / 655)
-     - 743 / 741 / 726
+     - 746 / 744 / 727
    * - slow_3p00V_125C
      - 579 / 650 / 751
      - 19.9 / 20.0 / 20.0
@@ -32,7 +32,7 @@ Written by ``char/datasheet.py``.
      - 43.7
      - 282 / 278 (STA 364 / 355)
      - 696 / 702 (STA 892 / 891)
-     - 742 / 736 / 711
+     - 745 / 739 / 713
    * - fast_3p60V_m40C
      - 557 / 627 / 738
      - 20.1 / 20.1 / 20.1
@@ -40,7 +40,7 @@ Written by ``char/datasheet.py``.
      - 46.3
      - 190 / 187 (STA 202 / 198)
      - 489 / 494 (STA 534 / 529)
-     - 739 / 741 / 728
+     - 742 / 743 / 730
 
 The tail current is what the cell's supply gives and neither load takes, the mean of its input states.
 The static current is the cell's own VDD current, the larger of its input states, without the bias reference's current.

@@ -1,7 +1,7 @@
 buf_x2
 ======
 
-Figures of ``buf_x2`` after extraction, from the sign-off run of 2026-12-21 on commit d43eec5
+Figures of ``buf_x2`` after extraction, from the sign-off run of 2026-12-21 on commit 3b0782b
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays).
 Written by ``char/datasheet.py``.
@@ -25,34 +25,34 @@ Written by ``char/datasheet.py``.
      - 40.1 / 40.1 / 40.1
      - 2.06 / 1.86 / 1.69
      - 90.9
-     - 208 / 213 (STA 236 / 247)
-     - 560 / 561 (STA 649 / 622)
-     - 183 / 186 (STA 227 / 236)
-     - 320 / 330 (STA 376 / 384)
+     - 210 / 215 (STA 243 / 247)
+     - 568 / 569 (STA 656 / 633)
+     - 185 / 189 (STA 232 / 234)
+     - 323 / 333 (STA 382 / 384)
      - 573 / 578 (STA 659 / 655)
-     - 880 / 861 / 816
+     - 880 / 860 / 813
    * - slow_3p00V_125C
      - 579 / 650 / 751
      - 39.9 / 39.9 / 39.9
      - 2.05 / 1.86 / 1.66
      - 87.5
-     - 259 / 264 (STA 332 / 341)
-     - 678 / 678 (STA 880 / 835)
-     - 230 / 232 (STA 326 / 336)
-     - 394 / 404 (STA 518 / 528)
+     - 262 / 267 (STA 341 / 342)
+     - 687 / 689 (STA 889 / 853)
+     - 232 / 236 (STA 333 / 335)
+     - 397 / 407 (STA 525 / 528)
      - 696 / 702 (STA 892 / 891)
-     - 878 / 854 / 797
+     - 879 / 854 / 796
    * - fast_3p60V_m40C
      - 557 / 627 / 738
      - 40.3 / 40.3 / 40.3
      - 2.05 / 1.86 / 1.69
      - 92.6
-     - 175 / 180 (STA 185 / 198)
-     - 480 / 481 (STA 525 / 509)
-     - 153 / 156 (STA 176 / 185)
-     - 271 / 281 (STA 301 / 309)
+     - 177 / 181 (STA 192 / 197)
+     - 487 / 488 (STA 532 / 517)
+     - 155 / 158 (STA 180 / 184)
+     - 274 / 283 (STA 306 / 309)
      - 489 / 494 (STA 534 / 529)
-     - 877 / 861 / 820
+     - 878 / 860 / 817
 
 The tail current is what the cell's supply gives and neither load takes, the mean of its input states.
 The static current is the cell's own VDD current, the larger of its input states, without the bias reference's current.

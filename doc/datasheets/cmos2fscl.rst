@@ -1,7 +1,7 @@
 cmos2fscl
 =========
 
-Figures of ``cmos2fscl`` after extraction, from the sign-off run of 2026-12-21 on commit d43eec5
+Figures of ``cmos2fscl`` after extraction, from the sign-off run of 2026-12-21 on commit 3b0782b
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays).
 Written by ``char/datasheet.py``.
@@ -20,22 +20,22 @@ Written by ``char/datasheet.py``.
      - 543 / 612 / 715
      - 19.9 / 19.9 / 19.8
      - 54.7
-     - 122 / 238 (STA 214 / 461)
-     - 306 / 579 (STA 503 / 804)
+     - 123 / 241 (STA 214 / 467)
+     - 308 / 581 (STA 503 / 809)
      - 550 / 589 / 619
    * - slow_3p00V_125C
      - 539 / 600 / 680
      - 19.7 / 19.6 / 19.5
      - 48.7
-     - 176 / 259 (STA 285 / 539)
-     - 436 / 660 (STA 633 / 962)
+     - 175 / 265 (STA 284 / 546)
+     - 437 / 665 (STA 633 / 968)
      - 507 / 545 / 569
    * - fast_3p60V_m40C
      - 541 / 610 / 718
      - 20.1 / 20.0 / 20.0
      - 63.4
-     - 91 / 219 (STA 166 / 381)
-     - 250 / 528 (STA 412 / 677)
+     - 92 / 221 (STA 166 / 385)
+     - 251 / 529 (STA 412 / 681)
      - 586 / 625 / 660
 
 The tail current is what the cell's supply gives and neither load takes, the mean of its input states.
