@@ -9,9 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(ROOT / "char"))
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import chains  # noqa: E402
 import characterise as char  # noqa: E402
 from chains import PathError  # noqa: E402
+from table import simple_table  # noqa: E402
 
 LIMIT = 0.05            # the timer may read at most this share below ngspice
 PENDING_KEY = "plan:check:paths:"
@@ -133,11 +135,7 @@ def table(rows):
         cell, pin, fanout = key.split("/")
         body.append((cell, pin, fanout[2:], corner, edge, f"{timed * 1e12:.0f}", f"{measured * 1e12:.0f}",
                      f"{ratio:.3f}", verdict))
-    widths = [max(len(row[i]) for row in body + [heads]) for i in range(len(heads))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(h.ljust(w) for h, w in zip(heads, widths)).rstrip(), rule]
-    lines += ["  ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in body]
-    return "\n".join(lines + [rule])
+    return simple_table(heads, body)
 
 
 def main(argv=None):

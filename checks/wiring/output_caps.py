@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import spice  # noqa: E402
+from table import simple_table  # noqa: E402
 
 LIMIT = 1.10            # larger over smaller total capacitance of an output pair
 FREQUENCY = 1e8         # Hz; far below every stage's bandwidth, so Im(Y) / w is the charge a slow edge moves
@@ -245,11 +246,7 @@ def table(rows, worst, verdicts):
         verdict = verdicts[key] if worst[key] is row else ""
         body.append((row.cell, row.edge, f"{row.true}/{row.complement}", f"{row.farads[0] * 1e15:.2f}",
                      f"{row.farads[1] * 1e15:.2f}", f"{row.ratio:.3f}", verdict))
-    widths = [max(len(line[i]) for line in body + [heads]) for i in range(len(heads))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(h.ljust(w) for h, w in zip(heads, widths)).rstrip(), rule]
-    lines += ["  ".join(c.ljust(w) for c, w in zip(line, widths)).rstrip() for line in body]
-    return "\n".join(lines + [rule])
+    return simple_table(heads, body)
 
 
 def main(argv=None):

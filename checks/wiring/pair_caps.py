@@ -5,6 +5,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches" / "lib"))
+from table import simple_table  # noqa: E402
+
 BIAS = ("VBN", "VBP")
 AIM_RATIO = 1.20        # larger over smaller wiring capacitance of a pair
 AIM_BIAS = 0.3          # fF from one net of a pair to one bias line
@@ -131,13 +134,7 @@ def table(cells, pairs):
                 rows.append((cell, net.name, f"{net.total * 1e15:.3f}", f"{net.bias['VBN'] * 1e15:.3f}",
                              f"{net.bias['VBP'] * 1e15:.3f}", f"{pair.ratio:.2f}" if index == 0 else "",
                              ("met" if not misses else "miss: " + ", ".join(misses)) if index == 0 else ""))
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(rows[0], widths)).rstrip(), rule]
-    for row in rows[1:]:
-        lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
-    lines.append(rule)
-    return "\n".join(lines)
+    return simple_table(rows[0], rows[1:])
 
 
 def main(argv=None):
