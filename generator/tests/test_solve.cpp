@@ -81,13 +81,16 @@ TEST(Problem, BiasGateFollowsItsLine) {
 
 // Fingers of one width share columns along a trail of their diffusion graph, one island a trail. buf_x1's NMOS
 // fingers (Y_N and Y each on two, S1 on five, VSS on the tail) leave S1 and VSS odd: one island. Its PMOS band
-// has two widths, the sources (Y, VDD, Y_N) and the loads (Y, VSS, Y_N), one island each. and2_x1 leaves Y_N,
-// N2, N1 and VSS odd (3, 9, 7 and 1 sides): two islands. In and3_x1 Y_N, Y, N3, N2, N1 and VSS are odd: three.
+// has two widths, the sources (Y, VDD, Y_N) and the loads (Y, VSS, Y_N), one island each. and2_x1's held-off
+// XNDB gives Y_N and N1 three sides more, which leaves N2 and VSS odd (9 and 1 sides): one island. In and3_x1
+// Y_N, Y, N3, N2, N1 and VSS are odd: three. Its PMOS gate XPCY (VDD on both sides) is a width of its own, so
+// its PMOS band takes three.
 TEST(Islands, LeastIslandsOfTheCells) {
     EXPECT_EQ(least_islands(cell_problem("buf_x1"), 'n'), 1);
     EXPECT_EQ(least_islands(cell_problem("buf_x1"), 'p'), 2);
-    EXPECT_EQ(least_islands(cell_problem("and2_x1"), 'n'), 2);
+    EXPECT_EQ(least_islands(cell_problem("and2_x1"), 'n'), 1);
     EXPECT_EQ(least_islands(cell_problem("and3_x1"), 'n'), 3);
+    EXPECT_EQ(least_islands(cell_problem("and3_x1"), 'p'), 3);
     EXPECT_EQ(least_islands(problem_of("unequal_widths.cdl", "two"), 'n'), 2);
 }
 
