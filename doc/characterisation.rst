@@ -147,7 +147,7 @@ Even output loads
 and2_x1 and and3_x1 now carry a load on Y_N for the drains that their trees put on Y, so every output pair of
 the library is within 1.06 in total capacitance (*Layout generator*, section Even output loads). The table gives
 the chains' stage delays and the ratio of STA to ngspice at the typical corner before (the views of 3231d91) and
-after (the views of COMMIT), from ``make char`` and ``make check-paths`` at each commit on 2026-12-21. The
+after (the views of 3b0782b), from ``make char`` and ``make check-paths`` at each commit on 2026-12-21. The
 first figure of a pair is the rise of the output's true net.
 
 .. list-table::

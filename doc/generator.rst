@@ -510,7 +510,7 @@ the other at any edge, and it runs at typ_3p30V_27C. Its tests read back a lone 
 and 10.9 fF as 10.900 fF, and cases at 1.105 with either net the heavier fail.
 
 Totals in fF (true / complement) and the ratio, from ``make check-caps``. Before: the layouts of 3231d91,
-measured on 2026-12-21 with the same script. After: this change.
+measured on 2026-12-21 with the same script. After: the layouts of 22d9f54.
 
 =========  ==============  =============  ======  =============  ======
 Cell       Edge of         Before fF      Ratio   After fF       Ratio
