@@ -68,7 +68,8 @@ $(GENERATOR): $(SETUP_DONE) generator/CMakeLists.txt $(wildcard generator/src/*)
 
 # CELLS
 # The generator writes each cell's LEF beside its GDS, and the site LEF comes with them
-gds: $(GDS) $(BUILD)/lef/dustack_site.lef
+# The three-level cell builds longest, so it starts first and the other workers share the rest
+gds: $(BUILD)/gds/and3_x1.gds $(GDS) $(BUILD)/lef/dustack_site.lef
 
 $(BUILD)/gds/%.gds: cells/$$*/$$*.cdl $(TEMPLATE) $(GENERATOR)
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/solver
@@ -168,7 +169,7 @@ $(BUILD)/study/%/solver.txt: template/study/%.cdl $(TEMPLATE) $(GENERATOR) check
 
 # TESTS AND SIGN-OFF
 unit: $(SETUP_DONE) $(GENERATOR)
-	cd $(BUILD)/generator && ctest --output-on-failure
+	cd $(BUILD)/generator && ctest --output-on-failure -j $(JOBS)
 	$(PYTHON) -m pytest -q -n $(JOBS) tests/python
 
 # The datasheets of every logic cell are refreshed from the last sign-off run, characterisation and path check

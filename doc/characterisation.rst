@@ -128,6 +128,14 @@ of the swing only some 30 ns after an edge. On the schematic VBP moved by 1 mV i
 stage, the fanout-4 chains through B and C still ended unsettled at the typical and slow corners (runs of
 2026-12-21 on the netlists of 3c6b2d5).
 
+On the even layouts (section Even output loads below) and3_x1 through C takes up to 1.29 ns a stage at fanout 1
+and 1.97 ns at fanout 4, and its Y_N carries 1.20 fF to VBP. The fanout-4 window of a three-level cell is now
+4 ns a stage. At 4 ns and at 4.5 ns every and3_x1 chain settled within 5% at all three corners, and against
+the 6 ns window the rises were the same and the falls, which start where the first window ends, moved by at most
+10.4 ps at 4 ns (through A at the slow corner, 1064 ps) and 7.1 ps at 4.5 ns (runs of 2026-12-21 on the
+netlists of 22d9f54). The shorter window takes about a third off these nine chains, which were 1,450 of the
+2,770 core-seconds of the characterisation pool.
+
 On the views of 3c6b2d5 the check times 120 stage edges, and eleven read more than 5% short, each listed in
 ``signoff/pending`` with its figure:
 
@@ -144,11 +152,11 @@ late. The least ratio is 0.832, through A at fanout 4 at the fast corner.
 Even output loads
 ~~~~~~~~~~~~~~~~~
 
-and2_x1 and and3_x1 now carry a load on Y_N for the drains that their trees put on Y, so every output pair of
-the library is within 1.06 in total capacitance (*Layout generator*, section Even output loads). The table gives
-the chains' stage delays and the ratio of STA to ngspice at the typical corner before (the views of 3231d91) and
-after (the views of 3b0782b), from ``make char`` and ``make check-paths`` at each commit on 2026-12-21. The
-first figure of a pair is the rise of the output's true net.
+and2_x1 and and3_x1 now carry a load on Y_N for the drains that their trees put on Y, so every output pair of the
+library is within 1.06 in total capacitance (*Layout generator*, section Even output loads). The table gives the
+chains' stage delays and the ratio of STA to ngspice at the typical corner before (the views of 3231d91) and after
+(the views of 3b0782b, with the 4 ns fanout-4 window of three-level chains above), from ``make char`` and ``make
+check-paths`` on 2026-12-21. The first figure of a pair is the rise of the output's true net.
 
 .. list-table::
    :header-rows: 1
@@ -185,9 +193,9 @@ first figure of a pair is the rise of the output's true net.
      - 1.024 / 0.908
    * - and3_x1 through A, fanout 4
      - 935 / 955
-     - 878 / 880
+     - 878 / 874
      - 1.088 / 0.920
-     - 1.143 / 0.903
+     - 1.143 / 0.909
    * - and3_x1 through B, fanout 1
      - 808 / 497
      - 724 / 440
@@ -205,9 +213,9 @@ first figure of a pair is the rise of the output's true net.
      - 1.328 / 1.112
    * - and3_x1 through C, fanout 4
      - 1750 / 1336
-     - 1558 / 1162
+     - 1558 / 1163
      - 1.312 / 1.002
-     - 1.254 / 0.963
+     - 1.254 / 0.962
    * - buf_x1 through A, fanout 1
      - 226 / 222
      - 226 / 222
@@ -265,7 +273,7 @@ is faster, by up to 192 ps (and3_x1 through C at fanout 4, 1750 to 1558 ps), bec
 chosen and3_x1 layout carry less wiring.
 
 After the change ten of the 120 stage edges read more than 5% short, where eleven did, each listed in
-``signoff/pending`` with its figure. The least ratio is 0.826 (and3_x1 through A, fanout 4, fast corner, fall,
+``signoff/pending`` with its figure. The least ratio is 0.831 (and3_x1 through A, fanout 4, fast corner, fall,
 0.832 before). The rows of and2_x1 through A at fanout 4, of and3_x1 through B at fanout 1 at the typical and
 slow corners, and of fscl2cmos at the slow corner are met and left the list. Three are new: and2_x1 through A at
 fanout 1, fast corner, fall (0.937), and3_x1 through A at fanout 1, typical corner, fall (0.908), and and3_x1

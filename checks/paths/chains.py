@@ -9,10 +9,10 @@ INPUT_SLEW = 0.1e-9              # the chain's input pair, 20% to 80%
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 START = 0.2e-9                   # first input edge
 STAGE_ALLOWANCE = {1: 0.8e-9, 4: 2.0e-9}   # time given to each stage of an edge, by fanout
-# A cell of three levels gets longer. and3_x1 through C takes up to 1.44 ns a stage at fanout 1 and 2.25 ns at
-# fanout 4, and at fanout 4 its Y_N (1.64 fF to VBP) kicks the shared VBP by some 25 mV, which takes over 30 ns
-# to settle back within 5% of the swing at the typical and slow corners.
-DEEP_ALLOWANCE = {1: 2.5e-9, 4: 6.0e-9}
+# A cell of three levels gets longer. and3_x1 through C takes up to 1.29 ns a stage at fanout 1 and 1.97 ns at
+# fanout 4, and at fanout 4 the 33 cells of a chain kick the shared VBP through and3_x1's Y_N (1.20 fF to VBP),
+# which must settle back within 5% of the swing before the second edge.
+DEEP_ALLOWANCE = {1: 2.5e-9, 4: 4.0e-9}
 DEEP_LEVELS = 3
 MAX_STEP = 20e-12
 SETTLED = 0.05                   # share of the swing within which every output must end each edge

@@ -1,7 +1,7 @@
 and3_x1
 =======
 
-Figures of ``and3_x1`` after extraction, from the sign-off run of 2026-12-21 on commit 3b0782b
+Figures of ``and3_x1`` after extraction, from the sign-off run of 2026-12-21 on commit c455b51
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays).
 Written by ``char/datasheet.py``.
@@ -33,11 +33,11 @@ Written by ``char/datasheet.py``.
      - 2.36 / 2.11 / 1.89
      - 45.4
      - 445 / 436 (STA 455 / 396)
-     - 878 / 880 (STA 1003 / 795)
+     - 878 / 874 (STA 1003 / 795)
      - 724 / 440 (STA 813 / 418)
      - 1171 / 900 (STA 1369 / 873)
      - 1042 / 598 (STA 1384 / 664)
-     - 1558 / 1162 (STA 1954 / 1119)
+     - 1558 / 1163 (STA 1954 / 1119)
      - 567 / 546 / 527
      - 423 / 425 / 412
      - 361 / 356 / 338
@@ -49,11 +49,11 @@ Written by ``char/datasheet.py``.
      - 2.36 / 2.10 / 1.85
      - 43.7
      - 528 / 519 (STA 595 / 534)
-     - 1066 / 1064 (STA 1440 / 1125)
+     - 1066 / 1054 (STA 1440 / 1125)
      - 901 / 560 (STA 1044 / 541)
-     - 1480 / 1169 (STA 1710 / 1228)
+     - 1480 / 1166 (STA 1710 / 1228)
      - 1286 / 767 (STA 1622 / 806)
-     - 1965 / 1469 (STA 2372 / 1431)
+     - 1965 / 1466 (STA 2372 / 1431)
      - 568 / 546 / 523
      - 427 / 425 / 404
      - 365 / 356 / 332
@@ -65,11 +65,11 @@ Written by ``char/datasheet.py``.
      - 2.35 / 2.10 / 1.89
      - 46.3
      - 385 / 377 (STA 362 / 333)
-     - 747 / 751 (STA 774 / 621)
+     - 747 / 747 (STA 774 / 621)
      - 606 / 358 (STA 697 / 331)
      - 974 / 719 (STA 1136 / 673)
      - 868 / 476 (STA 1211 / 551)
-     - 1300 / 936 (STA 1675 / 940)
+     - 1300 / 938 (STA 1675 / 940)
      - 567 / 545 / 527
      - 419 / 423 / 414
      - 358 / 354 / 339

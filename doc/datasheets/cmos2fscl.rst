@@ -1,7 +1,7 @@
 cmos2fscl
 =========
 
-Figures of ``cmos2fscl`` after extraction, from the sign-off run of 2026-12-21 on commit 3b0782b
+Figures of ``cmos2fscl`` after extraction, from the sign-off run of 2026-12-21 on commit c455b51
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays).
 Written by ``char/datasheet.py``.

@@ -62,7 +62,7 @@ def test_three_input_gate_gets_a_chain_through_each_input_at_both_fanouts():
 def test_three_level_chains_get_the_longer_window():
     paths = chains.chains([buffer(), and_gate(), and3_gate()])
     windows = {chain.name: chain.stop() for chain in paths}
-    assert windows["and3_x1_C_fo4"] == pytest.approx((9 * 6.0e-9, 0.2e-9 + 18 * 6.0e-9))
+    assert windows["and3_x1_C_fo4"] == pytest.approx((9 * 4.0e-9, 0.2e-9 + 18 * 4.0e-9))
     assert windows["and3_x1_A_fo1"] == pytest.approx((9 * 2.5e-9, 0.2e-9 + 18 * 2.5e-9))
     assert windows["and2_x1_B_fo4"] == pytest.approx((9 * 2.0e-9, 0.2e-9 + 18 * 2.0e-9))
     assert windows["buf_x1_A_fo1"] == pytest.approx((9 * 0.8e-9, 0.2e-9 + 18 * 0.8e-9))
