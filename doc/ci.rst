@@ -342,3 +342,61 @@ window. The unit step grew by 120 s with the tests of the new benches and chains
 at and3_x1's measured share, the forecast for the rest of steps 3 and 4 and the studies on two cores of this
 machine is about 3195 + 2 x 1060 + 186 + 1980 = 7481 s, 125 minutes, so the units named above must fall before
 they land.
+
+The even output loads
+~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` of c455b51 (the even loads, with the chain windows of e564f1c) and of a1aa6ad (the same with the
+three-level fanout-4 chains at 4 ns a stage, and3_x1 built first in the gds step and ctest on every worker),
+each in a fresh clone on 2026-12-21 with an empty HOME, held to two cores by ``taskset -c 0,1`` on the machine
+of the earlier runs. During the run of c455b51 characterisations of six workers and the Python tests on two ran
+on cores 2 to 7; during the run of a1aa6ad those cores were idle. The speed reference deck of 047c25d took
+96.5 s on core 7 during the first run (93 s before). The toggle deck of this library takes 160.8 s alone on one
+core, against 151.6 s for that of e564f1c run beside it on another, as and2_x1 and and3_x1 carry more devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - e564f1c (s)
+     - c455b51, cores 2 to 7 busy (s)
+     - a1aa6ad, cores 2 to 7 idle (s)
+   * - environment
+     - 37
+     - 47
+     - 38
+   * - unit
+     - 435
+     - 494
+     - 283
+   * - gds: and3_x1 takes 281 million units and starts first in a1aa6ad
+     - 190
+     - 328
+     - 213
+   * - check-template, check-solver, extract, check-wiring, check-caps
+     - 54
+     - 63
+     - 39
+   * - char
+     - 1086
+     - 1396
+     - 977
+   * - check-paths, block, pending
+     - 87
+     - 63
+     - 57
+   * - signoff
+     - 1306
+     - 1692
+     - 1555
+   * - total
+     - 3195 (53 minutes)
+     - 4083 (68 minutes)
+     - 3162 (52 minutes)
+
+The run of c455b51 missed the hour. Of its char step's 419 s more than a1aa6ad's, the shorter chain window
+accounts for about 240 s (some 480 core-seconds off the pool) and the load on the other cores for the rest. The
+sign-off, whose decks are the same in both runs, took 137 s (9%) more under that load. The capacitance check adds 5 s. Against the forecast above, the rest of steps 3
+and 4 and the studies on two cores of this machine now comes to about 3162 + 2 x 820 + 186 + 1980 = 6968 s,
+116 minutes, taking the AO and OA cells at and3_x1's share less the shorter chains, so the units named above
+must still fall before those cells land.

@@ -193,7 +193,8 @@ where the part is not built yet.
    * - 19
      - An AND tree puts the drains of every complement branch on Y and only the top pair's on Y_N, so the pair's
        nets carry unequal loads (and2_x1 9.76 against 7.14 fF, 1.37) and cross late. STA on single-net arcs
-       then reads and2_x1's rise through A at 0.878 of ngspice (fast corner, fanout 1).
+       then reads and2_x1's rise through A at 0.878 of ngspice (fast corner, fanout 1, run of 70565b5;
+       0.872 at 3231d91).
      - high
      - A load on Y_N for the drains that Y carries: in and2_x1 the held-off XNDB, a copy of XNBN, and in
        and3_x1 a PMOS gate XPCY in the PMOS band. Every output pair of the library is within 1.10 (and2_x1
