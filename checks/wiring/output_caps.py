@@ -141,7 +141,7 @@ def state_name(cell, state):
     return " ".join(f"{pin}={value}" for (pin, _), value in zip(cell.inputs, state)) or "none"
 
 
-def deck(cell, corner, probe, complement):
+def deck(cell, corner, pair, probe):
     """One operating point and AC run a state, a unit current into the probed net, every input on its own source."""
     process, vdd, temp = spice.CORNERS[corner]
     sources = []
@@ -157,8 +157,7 @@ def deck(cell, corner, probe, complement):
             control.append(f"alter V{pin} dc = {high if value else low}")
             if pin_n:
                 control.append(f"alter V{pin_n} dc = {low if value else high}")
-        true = probe if complement != probe else next(t for t, c in cell.outputs if c == probe)
-        control += ["op", f"let out_{index} = v({true}) - v({complement})", f"print out_{index}",
+        control += ["op", f"let out_{index} = v({pair[0]}) - v({pair[1]})", f"print out_{index}",
                     f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
                     f"let cap_{index} = imag(1 / v({probe})) / (2 * pi * {FREQUENCY:g})", f"print cap_{index}"]
     return (f"output capacitance of {cell.name}, {probe}\n" + spice.header(process, vdd, temp) + spice.fixture() + "\n"
@@ -167,10 +166,10 @@ def deck(cell, corner, probe, complement):
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
-def run(cell, corner, probe, complement, work):
-    """Capacitance of the probed net and the pair's output in every state."""
+def run(cell, corner, pair, probe, work):
+    """Capacitance of the probed net of the pair and the pair's output in every state."""
     try:
-        found = spice.run(deck(cell, corner, probe, complement), work)
+        found = spice.run(deck(cell, corner, pair, probe), work)
     except spice.SimulationError as error:
         raise InputError(f"{cell.name}: the run on {probe} failed: {error}") from None
     caps, outs = [], []
@@ -201,8 +200,8 @@ def measure(cell, corner, work):
     """A row for every edge of every output pair: each net's capacitance, the mean over the edge's two states."""
     rows = []
     for true, complement in cell.outputs:
-        caps_true, outs = run(cell, corner, true, complement, work)
-        caps_complement, _ = run(cell, corner, complement, complement, work)
+        caps_true, outs = run(cell, corner, (true, complement), true, work)
+        caps_complement, _ = run(cell, corner, (true, complement), complement, work)
         for first, second, name in edges(cell, outs):
             farads = ((caps_true[first] + caps_true[second]) / 2, (caps_complement[first] + caps_complement[second]) / 2)
             rows.append(Row(cell.name, name, true, complement, farads))
