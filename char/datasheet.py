@@ -172,6 +172,7 @@ class Sheet:
     transfer: bool = False        # the restore bench's transfer curve
     beside: str = ""              # the one-drive cell that a double drive is timed into and set beside
     extra: dict = field(default_factory=dict)    # column: spec row or bench figure, at each temperature
+    note: str = ""                # what the cell's delays assume, under the delay note
 
 
 FANOUTS = (1, 4)
@@ -182,7 +183,11 @@ SHEETS = {
                      toggle={"A": "toggle.and2_x1_A_fmax_mhz", "B": "toggle.and2_x1_B_fmax_mhz"}),
     "and3_x1": Sheet(("A", "B", "C"), restore=("A", "B", "C"),
                      toggle={pin: f"toggle.and3_x1_{pin}_fmax_mhz" for pin in "ABC"}),
-    "cmos2fscl": Sheet(("A",), toggle={"A": "toggle.cmos2fscl_fmax_mhz"}, load="into {n} buf_x1"),
+    "cmos2fscl": Sheet(("A",), toggle={"A": "toggle.cmos2fscl_fmax_mhz"}, load="into {n} buf_x1",
+                       note="The delays are for A driven by an fscl2cmos, as in the path check's chain, in which the "
+                            "fscl2cmos drives as many cmos2fscl as each cmos2fscl drives buf_x1. A CMOS gate "
+                            "usually drives A with a faster edge, and from a faster edge Y falls later than the "
+                            "table gives."),
     "fscl2cmos": Sheet(("A",), swing=False, toggle={"A": "toggle.fscl2cmos_fmax_mhz"}, load="into {n} cmos2fscl"),
     "buf_x2": Sheet(("A",), restore=("A",), toggle={"A": "toggle.buf_x2_fmax_mhz"}, beside="buf_x1"),
     "tie": Sheet((), extra={"Swing of an and2_x1 with B on the tie (mV)": "restore.tie_and2_x1_swing_mv"}),
@@ -254,6 +259,8 @@ def datasheet(cell, figures, paths, values, spec_folder, transfer_name, run):
                      "pair (or a CMOS output's midpoint), with each output loaded by the inputs named. STA is "
                      "OpenSTA's delay of the same stage on the committed Liberty, whose arcs from both pins of a pair "
                      "take the later net.")
+    if sheet.note:
+        notes.append(sheet.note)
     if not sheet.inputs:
         notes.append("The tie has no inputs. Its swing is V(Y) - V(Y_N) while it holds B of an and2_x1 high, and the "
                      "and2_x1's own swing from A shows that B is fully switched.")
