@@ -1,7 +1,7 @@
 cmos2fscl
 =========
 
-Figures of ``cmos2fscl`` after extraction, from the sign-off run of 2026-12-21 on commit c455b51
+Figures of ``cmos2fscl`` after extraction, from the sign-off run of 2026-12-22 on commit ff0e48e
 (``signoff run signoff/dustack.toml``: the restore, dc and toggle benches), from ``make char`` on
 the same netlists (the DC states) and from ``make check-paths`` (the delays).
 Written by ``char/datasheet.py``.
@@ -41,4 +41,5 @@ Written by ``char/datasheet.py``.
 The tail current is what the cell's supply gives and neither load takes, the mean of its input states.
 The static current is the cell's own VDD current, the larger of its input states, without the bias reference's current.
 A delay is the stage delay of the path check's chain of extracted cells in ngspice, rising and falling, from the crossing of the input pair (or a CMOS input's midpoint) to that of the output pair (or a CMOS output's midpoint), with each output loaded by the inputs named. STA is OpenSTA's delay of the same stage on the committed Liberty, whose arcs from both pins of a pair take the later net.
+The delays are for A driven by an fscl2cmos, as in the path check's chain, in which the fscl2cmos drives as many cmos2fscl as each cmos2fscl drives buf_x1. A CMOS gate usually drives A with a faster edge, and from a faster edge Y falls later than the table gives.
 The toggle rate is the highest input frequency at which the output still swings 400 mV each way.
