@@ -56,22 +56,19 @@ def test_static_current_takes_the_larger_state_in_either_order():
         datasheet.static_current([])
 
 
-def translator_sheet(tmp_path, cell):
+def test_cmos2fscl_sheet_names_the_driver_of_its_delays(tmp_path):
     corner = "typ_3p30V_27C"
-    for bench, name in (("dc", f"{cell}_tail_ua = 19.9"), ("toggle", f"{cell}_fmax_mhz = 589")):
+    for bench, line in (("dc", "cmos2fscl_tail_ua = 19.9"), ("toggle", "cmos2fscl_fmax_mhz = 589")):
         for temp in datasheet.TEMPS:
             log = tmp_path / bench / f"{corner}_temp_{temp}" / "post.log"
             log.parent.mkdir(parents=True, exist_ok=True)
-            log.write_text(name + "\n")
+            log.write_text(line + "\n")
     delay = {"rise": {"spice": 123e-12, "sta": 214e-12}, "fall": {"spice": 241e-12, "sta": 467e-12}}
-    paths = {corner: {f"{cell}/A/fo{n}": delay for n in datasheet.FANOUTS}}
-    values = {f"swing_{cell}": {f"{corner} temp={temp}": 600.0 for temp in datasheet.TEMPS}}
-    figures = {corner: {cell: {"states": [{"ivdd": 54.7e-6}]}}}
-    return datasheet.datasheet(cell, figures, paths, values, tmp_path, "x.svg", ("2026-12-22", "abc"))
+    paths = {corner: {f"cmos2fscl/A/fo{n}": delay for n in datasheet.FANOUTS}}
+    values = {"swing_cmos2fscl": {f"{corner} temp={temp}": 600.0 for temp in datasheet.TEMPS}}
+    figures = {corner: {"cmos2fscl": {"states": [{"ivdd": 54.7e-6}]}}}
+    text = datasheet.datasheet("cmos2fscl", figures, paths, values, tmp_path, "x.svg", ("2026-12-22", "abc"))
 
-
-def test_cmos2fscl_sheet_names_the_driver_of_its_delays(tmp_path):
-    text = translator_sheet(tmp_path, "cmos2fscl")
     assert "123 / 241 (STA 214 / 467)" in text
     delay_note = text.index("A delay is the stage delay")
     driver_note = text.index("The delays are for A driven by an fscl2cmos")
